@@ -271,3 +271,33 @@ def mean_value(t: np.ndarray, x: np.ndarray, t0: float, t1: float, tref: float) 
     tt = np.concatenate([[t0], t[inner], [t1]])
     xx = np.concatenate([[np.interp(t0, t, x)], x[inner], [np.interp(t1, t, x)]])
     return float(np.sum(0.5 * (xx[1:] + xx[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+# ------------------------------------------------------------------------------ lock settling
+
+def phase_deg(edge: float, ref_rise: np.ndarray, tref: float) -> float:
+    """Phase of one edge against the last REF rising edge at or before it, in degrees of the
+    reference period (0 to 360)."""
+    before = ref_rise[ref_rise <= edge]
+    if before.size == 0:
+        raise MeasureError("no REF rising edge before the edge")
+    return float((edge - before[-1]) / tref * 360.0)
+
+
+def settle_periods(rise: np.ndarray, t_start: float, t_end: float, tref: float,
+                   tol: float = 1e-3) -> float:
+    """Reference periods from t_start until the ring is locked for good: the first rising edge
+    of the injected phase after which every period (rising to rising, one per reference period
+    when locked) up to t_end lies within tol of tref. Raises if it never settles in the record
+    or the span holds fewer than four periods."""
+    e = rise[(rise > t_start) & (rise <= t_end)]
+    if e.size < 5:
+        raise MeasureError(f"only {e.size} edges between {t_start * 1e9:.3f} and "
+                           f"{t_end * 1e9:.3f} ns: too short to judge the settling")
+    per = np.diff(e)
+    bad = np.nonzero(np.abs(per - tref) > tol * tref)[0]
+    first = 0 if bad.size == 0 else int(bad[-1]) + 1
+    if first >= per.size - 2:
+        raise MeasureError("the period never settles within "
+                           f"{tol * 100:g}% of the reference before {t_end * 1e9:.3f} ns")
+    return float((e[first] - t_start) / tref)

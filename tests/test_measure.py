@@ -204,3 +204,35 @@ def test_no_edge_before_spectrum_window_fails():
     rise, fall = square_edges(224e6, 0.5, 5 * TREF, 30 * TREF)
     with pytest.raises(m.MeasureError, match="starting level"):
         m.fourier_edges(rise, fall, 0.0, N * TREF, np.array([112]))
+
+
+# ---- lock settling after the ring preset is released (design review case 1, DR-14)
+
+def test_settle_periods_exponential_approach():
+    tref = 1.0 / m.F_REF
+    # period error decays by half each reference period from 5%: within 0.1% after 6 periods
+    err = 0.05 * 0.5 ** np.arange(40)
+    rise = 1e-9 + np.concatenate([[0.0], np.cumsum(tref * (1 + err))])
+    n = m.settle_periods(rise, 0.0, rise[-1], tref)
+    first_ok = int(np.nonzero(err <= 1e-3)[0][0])      # period index 6
+    assert n == pytest.approx((rise[first_ok] - 0.0) / tref)
+
+
+def test_settle_periods_never_settles_fails():
+    tref = 1.0 / m.F_REF
+    rise = np.cumsum(np.full(30, tref * 1.01))
+    with pytest.raises(m.MeasureError):
+        m.settle_periods(rise, 0.0, rise[-1], tref)
+
+
+def test_settle_periods_short_record_fails():
+    tref = 1.0 / m.F_REF
+    rise = np.arange(3) * tref
+    with pytest.raises(m.MeasureError):
+        m.settle_periods(rise, -1e-9, rise[-1], tref)
+
+
+def test_phase_deg():
+    tref = 1.0 / m.F_REF
+    ref = np.arange(10) * tref
+    assert m.phase_deg(3 * tref + tref / 4, ref, tref) == pytest.approx(90.0)

@@ -1,0 +1,41 @@
+# raplock: build the logic model, run the tests and the sign-off.
+#   make wake     one wake-up at typical, with the logic in the loop; prints its figures
+#   make test     the logic model from source, the Python and logic tests, then `signoff run`
+#                 on each configuration in signoff/, whole; prints signoff/pending
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+RTL     := rtl/raplock_ctrl.sv rtl/raplock_ctrl_cosim.sv
+COSIM   := build/cosim/raplock_ctrl_cosim.so
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all cosim wake pytest signoff test clean
+
+all: cosim
+
+# The logic as a shared library for ngspice's d_cosim, compiled by Verilator through ngspice's
+# own vlnggen script (which names its output after a .v file, hence the rename).
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -Wall --top-module raplock_ctrl_cosim \
+		$(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $(COSIM)
+
+cosim: $(COSIM)
+
+wake: $(COSIM)
+	signoff sim signoff/raplock.toml wake --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(COSIM)
+	@rc=0; for c in $(SIGNED); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$rc
+
+test: cosim pytest signoff
+
+clean:
+	rm -rf build

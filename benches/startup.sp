@@ -1,0 +1,69 @@
+* startup: the ring's start into its fundamental mode, from PD falling, at trim codes 0 and 63,
+* and once from all ring nodes equal (PD low from the start: the operating point of a ring is
+* its metastable all-equal state). dac, ring, comb and buf run as in the IP (the whole top, with
+* INJ_EN and OE low). Figures: raplock/post.py (startup): start_ns, the worst of the three.
+.param vdd=1.8
+.param tref=31.25n
+.param pd0=1 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/raplock_std.spice
+.include cells/raplock_dac.spice
+.include cells/raplock_ring.spice
+.include cells/raplock_comb.spice
+.include cells/raplock_buf.spice
+.include cells/raplock.spice
+
+VDD vdd 0 {vdd}
+VBS vbs 0 {vdd}
+IBIAS vbs ibias dc 10u
+RBIAS vbs ibias 10meg
+VREF refsrc 0 pulse(0 {vdd} 5n 0.5n 0.5n {tref/2-0.5n} {tref})
+RREF refsrc ref 500
+* logic levels as the logic's bridges give them: 100 ps edges into each block's input inverter
+VPD pd 0 pwl(0 {pd0*vdd} 50n {pd0*vdd} 50.1n 0)
+VPRE pre 0 0
+VINJ inj_en 0 0
+VOE oe 0 0
+VT0 t0 0 {b0*vdd}
+VT1 t1 0 {b1*vdd}
+VT2 t2 0 {b2*vdd}
+VT3 t3 0 {b3*vdd}
+VT4 t4 0 {b4*vdd}
+VT5 t5 0 {b5*vdd}
+XDUT vdd 0 ibias ref pd pre inj_en oe t0 t1 t2 t3 t4 t5 clk cnt oeq raplock
+CCLK clk 0 100f
+CCNT cnt 0 40f
+COEQ oeq 0 5f
+
+.options reltol=1e-4
+.save v(pd) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.n0)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+* code 0, from the PD preset
+tran 1n 700n
+wrdata startup_code0.dat v(pd) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.n0)
+* code 63, from the PD preset
+alterparam b0=1
+alterparam b1=1
+alterparam b2=1
+alterparam b3=1
+alterparam b4=1
+alterparam b5=1
+reset
+tran 1n 700n
+wrdata startup_code63.dat v(pd) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.n0)
+* code 32, PD low from the start: every ring node at the same operating point
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=0
+alterparam b4=0
+alterparam pd0=0
+reset
+tran 1n 700n
+wrdata startup_equal.dat v(pd) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.n0)
+.endc
+.end

@@ -1,0 +1,100 @@
+* raplock_ring: seven-cell current-starved pseudo-differential ring, 32 MHz at I_dac = 10 uA (tt).
+* P ring: P(i+1) = starved_inv(P(i)), P0 = starved_inv(P6); N ring the same; a cross-coupled latch in
+* every cell holds P(i) and N(i) complementary. Rising order P0, P2, P4, P6, P1, P3, P5, T/7 apart.
+* Bias contract: VBN / VBP are the gates of the dac's nfet/pfet w=2 l=2 diodes carrying I_dac;
+* every starve device here is w=4 l=2, so each starved inverter is limited to 2*I_dac.
+* Injection on cell 0 only (INJP pulls P0 down, INJN pulls N0 down, both behind INJ_EN's switch);
+* cells 1..6 carry identical dummy pairs, off, so all fourteen nodes see the same load.
+* PD or PRE presets the one-edge state P(i) = i mod 2, N(i) = complement. PD expects the dac off
+* (VBN = VSS, VBP = VDD): then nothing draws current. PRE keeps the bias on; its presets overpower
+* the starved inverters (2*I_dac) and the latch. PD, PRE and INJ_EN each enter through an input inverter.
+
+* ---- one cell: two starved inverters, latch, two preset pairs, injection pair (or its dummy) ----
+* IP/IN: inputs P(i-1)/N(i-1); OP/ON: outputs P(i)/N(i)
+* GSP/GRP: gates of OP's preset pull-down (nfet) / pull-up (pfet); GSN/GRN the same for ON
+* GIP/GIN: injection gates on OP/ON; GEN: injection switch gate (cells 1..6: all tied off)
+.subckt raplock_ring_cell VDD VSS VBP VBN IP IN OP ON GSP GRP GSN GRN GIP GIN GEN
+* P-side starved inverter. Starve devices 8 um2 each (>= 4 um2, mismatch range of sub-periods),
+* the same kind and length as the dac diodes (nfet l=2 on VBN; pfet_01v8_lvt l=1 on VBP, whose
+* diode is w=4), so the mirror ratio is 2 on both rails at every corner. lvt on the pfet side: a
+* regular pfet of l=2 needs VSG 1.66 V at 12.5 uA at ss_cold (notes/dac-headroom.md).
+XSPP vpp VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* switching pair: minimum length and 4x the minimum nfet, so it is fully on early in the input ramp and
+* the starve device alone sets the slope (with l=0.38 they limited the current and f rose only 16%
+* for +25% I_dac, see notes/ring-span.md); gate area on the previous node about 0.38 um2
+XMPP OP IP vpp VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNP OP IP vnp VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSNP vnp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* N-side starved inverter, identical
+XSPN vpn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPN ON IN vpn VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNN ON IN vnn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSNN vnn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled latch, unstarved and deliberately weak: W/L about 0.14 (nfet) and 0.42 (pfet, narrow,
+* high |Vt|) keeps its pull during a transition near 3.5 uA, under the 15 uA a starved inverter gives at
+* code 0; its gate area (2.9 um2 on each node) is the node's main load, sized so that 2*I_dac = 20 uA
+* gives T/14 = 2.23 ns (32 MHz) at code 32, tt; larger area than needed also helps P/N matching
+XLNP OP ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=3.9 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XLPP OP ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=1.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XLNN ON OP VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=3.9 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XLPN ON OP VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=1.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* preset pairs on both nodes (one active, one tied off, so every node carries the same drains);
+* minimum devices sink/source over 100 uA, several times the starved drive plus the latch
+XRNP OP GSP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPP OP GRP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRNN ON GSN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPN ON GRN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* injection pair: the injecting device sits on the ring node, the INJ_EN switch below it, so with
+* INJP/INJN static low the switch adds nothing to the node (shift). Size sets the lock range.
+XIP OP GIP xip VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEP xip GEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN ON GIN xin VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEN xin GEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* estimated wire load, 2 fF per internal net (architecture), removed when drawn
+CWOP OP VSS 2f
+CWON ON VSS 2f
+CWVPP vpp VSS 2f
+CWVNP vnp VSS 2f
+CWVPN vpn VSS 2f
+CWVNN vnn VSS 2f
+CWXIP xip VSS 2f
+CWXIN xin VSS 2f
+.ends raplock_ring_cell
+
+.subckt raplock_ring VDD VSS PD PRE VBP VBN INJP INJN INJ_EN P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6
+* input inverters (the logic drives only these gates)
+XPDN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRN preb PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRP preb PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XENN enb INJ_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XENP enb INJ_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* s = PD or PRE = nand(pdb, preb): drives the seven active preset pull-downs (and seven tied-off gates)
+XSN1 s pdb xs VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN2 xs preb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP1 s pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP2 s preb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* sb = not s: drives the seven active preset pull-ups
+XSBN sb s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSBP sb s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* en = not enb: the injection switches (cell 0 only)
+XEEN en enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEEP en enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* estimated wire load, 2 fF per internal net (architecture), removed when drawn
+CWPDB pdb VSS 2f
+CWPREB preb VSS 2f
+CWXS xs VSS 2f
+CWS s VSS 2f
+CWSB sb VSS 2f
+CWENB enb VSS 2f
+CWEN en VSS 2f
+* seven cells, one by one (matched units). Preset: even cells P low / N high, odd cells P high / N low.
+*                                             IP IN OP ON GSP GRP GSN GRN GIP  GIN  GEN
+X0 VDD VSS VBP VBN P6 N6 P0 N0 s   VDD VSS sb  INJP INJN en  raplock_ring_cell
+X1 VDD VSS VBP VBN P0 N0 P1 N1 VSS sb  s   VDD VSS  VSS  VSS raplock_ring_cell
+X2 VDD VSS VBP VBN P1 N1 P2 N2 s   VDD VSS sb  VSS  VSS  VSS raplock_ring_cell
+X3 VDD VSS VBP VBN P2 N2 P3 N3 VSS sb  s   VDD VSS  VSS  VSS raplock_ring_cell
+X4 VDD VSS VBP VBN P3 N3 P4 N4 s   VDD VSS sb  VSS  VSS  VSS raplock_ring_cell
+X5 VDD VSS VBP VBN P4 N4 P5 N5 VSS sb  s   VDD VSS  VSS  VSS raplock_ring_cell
+X6 VDD VSS VBP VBN P5 N5 P6 N6 s   VDD VSS sb  VSS  VSS  VSS raplock_ring_cell
+.ends raplock_ring

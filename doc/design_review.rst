@@ -1,0 +1,114 @@
+raplock design review table
+===========================
+
+Each finding of the design review of the plan (DR-1 to DR-19) and each case of the issue
+"Cases from a second review of the plan" (R2-1, R2-2), with the test or run that shows it and
+its state. *Shown* means the named test or sign-off row ran and holds, at the corners it names;
+*pending* names the issue that will show it; *miss* means the run was made and the figure does
+not meet its bound (it stands in ``signoff/pending``). Figures name their run; "schematic" means
+transistors from the hand-written netlists with estimated wire loads (nothing is drawn yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 40 22
+
+   * - Finding
+     - What it is
+     - Test or run
+     - State
+   * - DR-1
+     - The +/-32 MHz spur follows the share *a* of cell 0's correction and the half-period
+       asymmetry, not the detuning; the detuning drives +/-64 MHz.
+     - ``wake`` prints ``spur_dbc`` and ``spur64_dbc``; ``tests/test_measure.py`` checks the
+       spectrum on edge trains and sampled waveforms with analytic spectra, a 55%-duty square
+       wave among them. The model's measurement of cell 0's two corrections: the model issue.
+     - measurement shown; transistors at tt (schematic): see README; model pending (model issue)
+   * - DR-2
+     - Sub-period spread: 7 max(a, 1-a) d plus mismatch; mismatch needs its own budget.
+     - ``raplock:spec:subperiod_spread`` (every corner) and
+       ``raplock:spec:subperiod_spread_mismatch`` (10 fixed-seed samples at tt), ``wake`` bench.
+     - miss at tt (schematic, see ``notes/wake-spread.md``); mismatch run pending (corners issue)
+   * - DR-3
+     - Both-edge counting inside one rising-edge window gives only even counts.
+     - Logic bench (``tests/logic/tb_raplock_ctrl.sv``, run by ``tests/test_logic.py``): cases
+       ``count_within_half_cycle_*`` (CNT swept in 0.1% steps at random phase) and
+       ``count_odd_seen``.
+     - shown (logic, Icarus)
+   * - DR-4
+     - A runt CLK pulse at enable.
+     - Project row ``raplock:spec:first_pulse`` (``wake.first_pulse_pct`` >= 45, every corner).
+     - shown at tt (schematic); other corners pending (corners issue)
+   * - DR-5
+     - CNT must not clock the counters once locked.
+     - Project row ``raplock:spec:cnt_quiet`` (``wake.cnt_edges_after_ready`` = 0).
+     - shown at tt (schematic); other corners pending (corners issue)
+   * - DR-6
+     - With REF stopped after lock, EN must still power the IP down.
+     - Logic bench cases ``refstop_state*`` (REF stopped in each state, ring running or stopped,
+       then EN low). The transistor proof (the wake bench's tail: REF stopped, IBIAS off, EN low,
+       ``wake.sleep_current_ua``) is the corners issue's.
+     - logic shown; transistors pending (corners issue)
+   * - DR-7
+     - A dead ring returned a stale count that passed CAL_OK.
+     - Logic bench cases ``dead_stuck_low``, ``dead_stuck_high``, ``dead_stop_window_*`` and
+       ``enblip_state*``.
+     - shown (logic, Icarus)
+   * - DR-8
+     - The start-up row could not tell the ring's mode.
+     - ``raplock:spec:ring_startup`` (``startup`` bench: codes 0 and 63 from the PD preset, and
+       all-equal nodes; only the fundamental mode counts).
+     - shown at tt (schematic); other corners: see ``signoff/pending``
+   * - DR-9
+     - Three corners missed the ring's extremes.
+     - The lock's five corners; every transistor row runs at each.
+     - pending (corners issue)
+   * - DR-10
+     - Calibration residual (LSB, half-cycle count, DNL, shift when injection turns on).
+     - ``raplock:spec:free_run_error`` (``wake`` bench, the code the search selected);
+       frequency against code at 0, 31, 32, 63 and the shift in the model's block benches.
+     - free-running error shown at tt (schematic); DNL and shift pending (model issue)
+   * - DR-11
+     - The Adler step was too short.
+     - ``wake`` prints ``ready_us`` and ``lock_settle_ref``; ``model.wake_us`` from the worst
+       restart phase.
+     - wake figures printed; model pending (model issue)
+   * - DR-12
+     - The count clock's timing ignored both-edge counting.
+     - The flow's slack rows (``flow.setup_slack_ns``, ``flow.hold_slack_ns``).
+     - pending (model, logic and flow issue)
+   * - DR-13
+     - A fixed 10 ps step would put CI past its aim.
+     - The benches take no print step below 1 ns and set ``xtrtol``; one wake run's time is
+       recorded in ``notes/wake-runtime.md``; ``.ci/run`` prints its wall time.
+     - shown (see the note)
+   * - DR-14 / R2-1
+     - Locking could start at the unstable phase, so READY could rise before lock.
+     - PRE in the logic; ``wake`` prints ``restart_phase_deg``, ``locked_phase_deg`` and
+       ``lock_settle_ref`` (reference periods from PRE's release until every P0 period stays
+       within 0.1% of the reference, up to OE); project row ``raplock:spec:lock_settle``
+       (``lock_settle_ref`` <= 32, the logic's INJ_WAIT) at every corner.
+     - fixed (logic); shown at tt (schematic); other corners pending (corners issue)
+   * - DR-15 / R2-2
+     - Power-down hung when the ring stopped with the clock gate open.
+     - The buffer's clock-free clear and PD's clear of the gate latches; ``gateoff`` bench
+       (comb and buf, OE falling with the ungated clock running, stopped high, stopped low):
+       project rows ``raplock:spec:gate_close`` (``oeq_fall_ns`` <= 40) and
+       ``raplock:spec:gate_no_runt`` (``min_clk_high_pct`` >= 45) at every corner; logic bench
+       cases ``refstop_state*`` with the ring stopped.
+     - fixed; shown at tt (schematic); other corners: see ``signoff/pending``
+   * - DR-16
+     - PD and INJ_EN were decoded from a binary state register.
+     - The flow's netlist, read for the drivers of PD, PRE, INJ_EN, OE and TRIM.
+     - pending (model, logic and flow issue); the landed RTL still decodes PD and INJ_EN
+   * - DR-17
+     - The wake-up margin shrank to 4%, and SETTLE was assumed.
+     - ``codestep`` bench and a project row ``wake.ready_us`` <= 5.4 us.
+     - pending (corners issue); ``wake.ready_us`` is 5.77 us at tt (schematic)
+   * - DR-18
+     - The phase wires would lie in a cell that nothing checks.
+     - The ring's layout with the wires inside it; the layout fault.
+     - pending (corners and layout issue)
+   * - DR-19
+     - The edge counters never clear in Icarus when EN is low from time zero.
+     - The Icarus reset test from EN low at time zero (``logic.reset_unknowns``).
+     - pending (model, logic and flow issue)
