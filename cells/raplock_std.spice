@@ -6,8 +6,8 @@
 * Both phases come from the one node A, so both see the same input edge; the
 * transmission gate is sized so that its RC delay (buffer + gate into the load)
 * equals the inverter's delay at both edges: skew <= 10 ps at the injection gates.
-* INJ_EN low: ENB high holds B low, so A = VSS, INJP = VDD and INJN = VSS, static
-* while REF runs; the ring's own INJ_EN switch keeps them from acting on the ring.
+* INJ_EN low: ENB high holds B low, so A = VSS and INJN = VSS, and ENB holds INJP at VSS:
+* both static low while REF runs, so the ring's injection devices are off.
 * Load assumed on each output: one nfet_01v8 w=2 l=0.15 gate plus 2 fF of wire.
 * Ports: VDD VSS INJ_EN REF INJP INJN
 .subckt raplock_std VDD VSS INJ_EN REF INJP INJN
@@ -39,9 +39,20 @@ XMA_N A C VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XMA_P A C VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CA A VSS 2f    $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 
-* INJP: inverter, pfet 2x nfet (equal rise and fall into about 6 fF)
+* INJP: NOR(A, ENB), an inverter on A while enabled, pfet 2.6x nfet (equal rise and fall into
+* about 6 fF). While INJ_EN is low, ENB holds INJP low, as INJN is (A = VSS): the ring's
+* injection devices are then off, so cell 0 carries the same load as cells 1..6 while the search
+* measures the free-running frequency (INJP held high put the injection device's inner node on P0:
+* 0.66% slower, notes/wake-spread.md).
 XMP_N INJP A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_P INJP A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_P INJP A XP VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* enable pfet in series at VDD: 4x the A pfet, so INJP still rises with INJN (skew 5.8 ps rising,
+* 6.9 ps falling, benches/blocks/std.sp at tt; the A pfet went from 2 to 2.6 um); hvt, because it is off with
+* the supply across it while disabled (leakage at ff, 85 C)
+XMP_PE XP ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* hold-off pull-down while disabled, minimum
+XMP_NE INJP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CXP XP VSS 2f   $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 
 * INJN: transmission gate, always on. Its delay (A's buffer in series with the
 * gate) equals the inverter's: nfet at the minimum width carries the falling

@@ -27,7 +27,9 @@ transistors from the hand-written netlists with estimated wire loads (nothing is
      - Sub-period spread: 7 max(a, 1-a) d plus mismatch; mismatch needs its own budget.
      - ``raplock:spec:subperiod_spread`` (every corner) and
        ``raplock:spec:subperiod_spread_mismatch`` (10 fixed-seed samples at tt), ``wake`` bench.
-     - miss at tt (schematic, see ``notes/wake-spread.md``); mismatch run pending (corners issue)
+     - met at tt (6.42%, schematic, after raplock_std holds INJP low while INJ_EN is low,
+       ``notes/wake-spread.md``); miss at ss_hot and in the mismatch run (8.0% to 20.0%): pending
+       (corners and mismatch issue)
    * - DR-3
      - Both-edge counting inside one rising-edge window gives only even counts.
      - Logic bench (``tests/logic/tb_raplock_ctrl.sv``, run by ``tests/test_logic.py``): cases

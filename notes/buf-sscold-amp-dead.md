@@ -14,3 +14,11 @@ instead give the amplifier a small fixed NMOS tail in parallel (a start-up/minim
 replace it with an NMOS pair and PMOS mirror load biased from the combiner's vbn.
 Also seen: the ss -40 C bin of nfet_01v8 w=0.42 l=20 stops ngspice (Pclm < 0); the starve device
 is now four l=5 devices in series.
+
+Seen again in the sign-off run of the first circuit (all five corners, schematic): the wake-up at
+ss_cold ends with TRIM at 63 and CAL_OK low (CNT never toggles, so every count reads 0), and the
+gateoff bench (comb and buf driven by rail-to-rail phases with 1.25 ns edges) gives no clock at
+ss_cold nor at ss_hot: both corners are at 1.62 V. In the whole IP at ss_hot the buffer does run
+(the ring's own phases), but its first CLK pulse after OE is 38.7% of a period, under the 45%
+row (DR-4): the amplifier is marginal at low supply whatever the temperature. Still open; the
+corners issue takes it with the fix above.
