@@ -1,6 +1,7 @@
 * startup: the ring's start into its fundamental mode, from PD falling, at trim codes 0 and 63,
-* and once from all ring nodes equal (PD low from the start: the operating point of a ring is
-* its metastable all-equal state). dac, ring, comb and buf run as in the IP (the whole top, with
+* and once from all ring nodes equal (PD low from the start, every ring node held at vdd/2 for the
+* operating point by .ic and released at t = 0: the ring's metastable all-equal state; left to
+* itself the operating point failed at ff_cold and ngspice's transient operating point hung). dac, ring, comb and buf run as in the IP (the whole top, with
 * INJ_EN and OE low). Figures: raplock/post.py (startup): start_ns, the worst of the three.
 .param vdd=1.8
 .param tref=31.25n
@@ -30,6 +31,12 @@ VT2 t2 0 {b2*vdd}
 VT3 t3 0 {b3*vdd}
 VT4 t4 0 {b4*vdd}
 VT5 t5 0 {b5*vdd}
+* the all-equal start: the operating point holds every ring node at mid-supply (in the runs from
+* the PD preset the preset takes the nodes to its one-edge state within a nanosecond, long before
+* PD falls at 50 ns)
+.ic v(xdut.p0)={vdd/2} v(xdut.p1)={vdd/2} v(xdut.p2)={vdd/2} v(xdut.p3)={vdd/2} v(xdut.p4)={vdd/2}
++ v(xdut.p5)={vdd/2} v(xdut.p6)={vdd/2} v(xdut.n0)={vdd/2} v(xdut.n1)={vdd/2} v(xdut.n2)={vdd/2}
++ v(xdut.n3)={vdd/2} v(xdut.n4)={vdd/2} v(xdut.n5)={vdd/2} v(xdut.n6)={vdd/2}
 XDUT vdd 0 ibias ref pd pre inj_en oe t0 t1 t2 t3 t4 t5 clk cnt oeq raplock
 CCLK clk 0 100f
 CCNT cnt 0 40f

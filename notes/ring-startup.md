@@ -15,3 +15,17 @@ Fix (not in this block; for the dac and the integrator): the dac pre-charges VBN
 at the bias level during PD), or the sequencer's start-up wait (8 REF cycles, 250 ns) keeps covering
 it. The ring's gate load cannot shrink without halving I per inverter against the contract.
 Not yet shown: the start time with the real dac.
+
+# startup: the all-equal start hung at ff_cold (operating point)
+
+Seen: the sign-off run of the first circuit at five corners: benches/startup.sp at ff_cold
+finished the runs from the PD preset (code 0: 160.8 ns, code 63: 151.8 ns) but the third run,
+PD low from the start, never left its operating point: gmin and source stepping failed and
+ngspice's transient operating point ran past the 10-minute time-out.
+
+Cause: with PD low and nothing holding them, the fourteen ring nodes have no unique operating
+point (the ring's all-equal state is an unstable equilibrium), and at ff_cold the strong latches
+make it hard to find.
+
+Fix: `.ic` holds every ring node at vdd/2 for the operating point and releases it at t = 0: the
+same all-equal start, now well posed. ff_cold: 161.5 ns worst (equal start 66.7 ns), 3.8 minutes.
