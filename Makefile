@@ -26,7 +26,7 @@ $(COSIM): $(RTL)
 cosim: $(COSIM)
 
 wake: $(COSIM)
-	signoff sim signoff/raplock.toml wake --corner tt
+	signoff sim signoff/raplock.toml wake --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

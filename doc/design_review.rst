@@ -28,7 +28,7 @@ transistors from the hand-written netlists with estimated wire loads (nothing is
      - ``raplock:spec:subperiod_spread`` (every corner) and
        ``raplock:spec:subperiod_spread_mismatch`` (10 fixed-seed samples at tt), ``wake`` bench.
      - met at tt (6.42%, schematic, after raplock_std holds INJP low while INJ_EN is low,
-       ``notes/wake-spread.md``); miss at ss_hot and in the mismatch run (8.0% to 20.0%): pending
+       ``notes/wake-spread.md``); miss at ss_hot and in the mismatch run (7.4% to 20.0%): pending
        (corners and mismatch issue)
    * - DR-3
      - Both-edge counting inside one rising-edge window gives only even counts.
@@ -59,7 +59,7 @@ transistors from the hand-written netlists with estimated wire loads (nothing is
      - The start-up row could not tell the ring's mode.
      - ``raplock:spec:ring_startup`` (``startup`` bench: codes 0 and 63 from the PD preset, and
        all-equal nodes; only the fundamental mode counts).
-     - shown at tt (schematic); other corners: see ``signoff/pending``
+     - shown at all five corners (schematic; worst 197.8 ns at ff_hot)
    * - DR-9
      - Three corners missed the ring's extremes.
      - The lock's five corners; every transistor row runs at each.

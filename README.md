@@ -35,7 +35,37 @@ IBIAS ->|  dac  |--------------------+                           +-----------+
 
 ## Results
 
-RESULTS_TABLE
+All figures: transistors on the hand-written schematics with estimated wire loads (nothing is
+drawn yet: rows that the specification asks on the extracted core run on the schematic until
+then), from one `.ci/run` on a clean clone of commit 4c79503 (8 cores, 1620 s, `SIGNOFF OPEN`:
+every failing row stands in `signoff/pending`). The tt column is that run's tt run (its
+`spec/wake/tt/post.log`, `spec/startup/tt/post.log`, `spec/gateoff/tt/run.log`); `spec/table.md`
+gives a row's worst figure only where every corner of it gave one. Margin is to the limit, at tt.
+
+| row | limit | tt | margin at tt | the other corners (same run) | state |
+|---|---|---|---|---|---|
+| function_tt: CLK cycles in the last 16 REF periods | 112 | 112 | exact | - | met |
+| function | 112 | 112 | exact | 112 at ff_hot, ff_cold, ss_hot; no wake-up at ss_cold | pending |
+| period_error | <= 0.1 % | 0.00008 % | 0.0999 | <= 0.0003 % where locked | pending (ss_cold) |
+| free_run_error | <= 2 % | 0.39 % | 1.61 | 0.27 to 0.56 % where locked | pending (ss_cold) |
+| spur (+/-32 MHz) | >= 18 dBc | 43.3 dB | 25.3 dB | 38.8 to 43.2 dB; 22.9 dB at ss_hot | pending (ss_cold) |
+| subperiod_spread | <= 8 % | 6.42 % | 1.58 | 3.4 to 4.2 % at ff; 20.9 % at ss_hot | pending |
+| subperiod_spread_mismatch (10 samples, tt) | <= 8 % | 7.42 to 20.0 % | -12.0 | - | pending |
+| supply_current (locked) | <= 0.75 mA | 0.452 mA | 0.298 mA | - | met |
+| powerdown_current (ff_hot) | <= 2 uA | - | - | 1.078 uA at ff_hot (0.92 uA margin) | met |
+| ring_startup | <= 200 ns | 174.3 ns | 25.7 ns | 140.6 to 197.8 ns (ff_hot: 2.2 ns margin) | met |
+| spur_stretch (tt) | >= 25 dBc | 43.3 dB | 18.3 dB | - | stretch, met |
+| wake_time, detune_range, model_agreement, detune_range_stretch | model | - | - | - | pending: no model yet |
+| logic_bench, logic_reset, flow_* | logic | - | - | - | pending: not built yet |
+| first_pulse (own, DR-4) | >= 45 % | 48.7 % | 3.7 | 48.6, 48.8 % at ff; 39.0 % at ss_hot | pending |
+| cnt_quiet (own, DR-5) | 0 edges | 0 | - | 0 where locked | pending (ss_cold) |
+| lock_settle (own, DR-14, review case 1) | <= 32 REF periods | 2.54 | 29.5 | 1.5 to 3.5 where locked | pending (ss_cold) |
+| gate_close (own, DR-15, review case 2) | <= 40 ns | 32.1 ns | 7.9 ns | 24.2 ns at ff; no clock at ss_cold, ss_hot | pending |
+| gate_no_runt (own, DR-15) | >= 45 % | 48.7 % | 3.7 | 48.3 % at ff; no clock at ss | pending |
+
+Also printed at tt (same run): READY 5.768 us after EN, trim code 38 (223.1 MHz free-running),
++/-64 MHz spur 29.6 dB below the carrier, restart phase 193 degrees and locked phase 200
+degrees of the reference period after PRE.
 
 ## On a fresh machine
 

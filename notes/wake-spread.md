@@ -41,7 +41,7 @@ figures below.
 Attempt 3, figures (signoff sim signoff/raplock.toml wake --corner tt, schematic, with the ten
 fixed-seed mismatch samples): nominal spread 6.42% at code 38 (free-running error 0.39%), spur
 43.3 dB below the carrier, lock settled 2.54 reference periods after PRE: the tt row is met with
-1.6 points to spare. The mismatch samples spread 8.0% to 20.0% (codes 30 to 47): mismatch, not
+1.6 points to spare. The mismatch samples spread 7.4% to 20.0%, 8 of 10 over 8% (codes 30 to 47 in the seven read): mismatch, not
 the injection, now dominates (DR-2's 2.5% budget), and the injection's P/N skew floor (item 2
 above) is still there. Left for the corners and mismatch issue: the architecture's reserve lever
 (resistor averaging between neighbouring phases) and larger switching devices.
@@ -50,3 +50,7 @@ Also seen: benches/blocks/ring_lock.sp biases the ring through a regular pfet w=
 not the dac's pfet_01v8_lvt w=4 l=1, so it runs the ring near 60 MHz, about twice the IP's
 operating point: its lock range (+20% / -64% at the bisection's end) is not the IP's. Not fixed
 here; the model issue measures the lock range with the real dac.
+
+In the CI run of the first circuit (five corners, schematic, with attempt 3): 4.2% at ff_hot,
+3.4% at ff_cold, 20.9% at ss_hot (the buffer's amplifier at 1.62 V also shortens the first CLK
+pulse there, notes/buf-sscold-amp-dead.md), no lock at ss_cold.
