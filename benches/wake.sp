@@ -41,7 +41,7 @@ ABRREC [d_ready d_calok] [ready cal_ok] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 * ngspice cuts the truncation tolerance trtol from 7 to 1 whenever an XSPICE device is present,
-* which put three times the time points into this deck than into the same circuit without the
+* which put about twice the time points into this deck as into the same circuit without the
 * logic (notes/wake-runtime.md); xtrtol=7 keeps the analog default. The logic reads CNT and REF
 * at the analog time points either way. tran's step (1 ns) is no cap on the time step in practice:
 * the edges set it.

@@ -46,8 +46,8 @@ CA A VSS 2f    $ estimated wire load, 2 fF per internal net (architecture), remo
 * 0.66% slower, notes/wake-spread.md).
 XMP_N INJP A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_P INJP A XP VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-* enable pfet in series at VDD: 4x the A pfet, so INJP still rises with INJN (skew 5.8 ps rising,
-* 6.9 ps falling, benches/blocks/std.sp at tt; the A pfet went from 2 to 2.6 um); hvt, because it is off with
+* enable pfet in series at VDD: about 4x the A pfet, so INJP still rises with INJN (skew 6.2 ps
+* rising, 7.2 ps falling, benches/blocks/std.sp at tt; the A pfet went from 2 to 2.6 um); hvt, because it is off with
 * the supply across it while disabled (leakage at ff, 85 C)
 XMP_PE XP ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * hold-off pull-down while disabled, minimum
