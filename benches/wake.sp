@@ -1,4 +1,10 @@
-* wake: raplock with its logic in the loop, from EN rising to locked, about 6.5 us.
+* wake: raplock with its logic in the loop, from EN rising to locked, then the power-down tail
+* (DR-6, DR-15), 6.6 us in all.
+* Tail: REF's last rising edge is its 193rd (6.005 us, the end of the figures' 16 reference
+* periods); REF then stops high, IBIAS falls to zero over 10 ns from 6.03 us (the ring stops),
+* and EN falls at 6.06 us with no clock running: the logic clears OE at once, the buffer's
+* clock-free clear shuts the gate, and PD follows OEQ. The supply current 480 to 500 ns after EN
+* falls is the sleep current (wake.sleep_current_ua).
 * The logic (rtl/raplock_ctrl.sv) runs through d_cosim (Verilator, built by `make cosim`); its
 * outputs reach the blocks through dac_bridges with 100 ps edges, each into the receiving block's
 * own input inverter; CNT, OEQ, REF and EN reach it through adc_bridges with 50 ps delays, and the
@@ -16,13 +22,16 @@
 VDD vdd 0 {vdd}
 * bench bias: 10 uA into IBIAS from its own supply, 10 Mohm in parallel (not counted in I(VDD))
 VBS vbs 0 {vdd}
-IBIAS vbs ibias dc 10u
+IBIAS vbs ibias pwl(0 10u 6.03u 10u 6.04u 0)
 RBIAS vbs ibias 10meg
 * REF: 32 MHz, 50% duty, 0.5 ns edges, through 500 ohm; first rising edge at 5 ns
-VREF refsrc 0 pulse(0 {vdd} 5n 0.5n 0.5n {tref/2-0.5n} {tref})
+* (through a behavioural stop: after 6.013 us, a quarter period into its last high phase, REF
+* holds high; the bench's source, not part of the IP)
+VREF refrun 0 pulse(0 {vdd} 5n 0.5n 0.5n {tref/2-0.5n} {tref})
+BREF refsrc 0 v = time < {5n+192*tref+tref/4} ? v(refrun) : {vdd}
 RREF refsrc ref 500
-* EN rises at 50 ns, at an arbitrary phase of REF
-VEN en 0 pwl(0 0 50n 0 50.5n {vdd})
+* EN rises at 50 ns, at an arbitrary phase of REF, and falls at 6.06 us in the tail
+VEN en 0 pwl(0 0 50n 0 50.5n {vdd} 6.06u {vdd} 6.0605u 0)
 
 XDUT vdd 0 ibias ref pd pre inj_en oe t0 t1 t2 t3 t4 t5 clk cnt oeq raplock
 * loads: CLK drives the clock tree's root; CNT the counters' 16 clock pins and wire; OEQ one gate
@@ -46,8 +55,8 @@ ABRREC [d_ready d_calok] [ready cal_ok] bridge_out
 * at the analog time points either way. tran's step (1 ns) is no cap on the time step in practice:
 * the edges set it.
 .options reltol=1e-4 xtrtol=7 klu
-.save v(xdut.p0) v(ref) v(cnt) v(clk) v(oeq) v(pre) v(inj_en) v(oe) v(ready) v(cal_ok) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vdd)
-.tran 1n {208*tref}
+.save v(en) v(pd) v(xdut.p0) v(ref) v(cnt) v(clk) v(oeq) v(pre) v(inj_en) v(oe) v(ready) v(cal_ok) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vdd)
+.tran 1n 6.6u
 .control
 set num_threads=1
 run
@@ -55,6 +64,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let ivdd = -i(vdd)
-wrdata wake.dat v(xdut.p0) v(ref) v(cnt) v(clk) v(oeq) v(pre) v(inj_en) v(oe) v(ready) v(cal_ok) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) ivdd
+wrdata wake.dat v(en) v(pd) v(xdut.p0) v(ref) v(cnt) v(clk) v(oeq) v(pre) v(inj_en) v(oe) v(ready) v(cal_ok) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) ivdd
 .endc
 .end

@@ -54,12 +54,16 @@ def wake(d: str) -> dict[str, float]:
     pre_r = logic_edges(t, w["pre"], vdd)
     inj_r = logic_edges(t, w["inj_en"], vdd)
     fig: dict[str, float] = {}
-    fig["cal_ok"] = float(w["cal_ok"][-1] > half)
+    # the wake-up's outcome is read just before EN falls in the tail (EN low clears the logic)
+    en_f = logic_edges(t, w["en"], vdd, "fall")
+    t_tail = float(en_f[0]) if en_f.size else float(t[-1])
+    i_tail = max(int(np.searchsorted(t, t_tail - 1e-9)) - 1, 0)
+    fig["cal_ok"] = float(w["cal_ok"][i_tail] > half)
 
     # trim code against time
     bits = np.stack([w[f"t{i}"] > half for i in range(6)])
     code = (bits * (1 << np.arange(6))[:, None]).sum(axis=0)
-    final_code = int(code[-1])
+    final_code = int(code[i_tail])
     fig["trim_code"] = final_code
 
     if ready_r.size == 0:
@@ -96,7 +100,7 @@ def wake(d: str) -> dict[str, float]:
     f_after = clk_f[clk_f > r_after[0]]
     fig["first_pulse_pct"] = (f_after[0] - r_after[0]) / (TREF / m.MULT) * 100.0
     # CNT must be held low once the gate is open (DR-5): rising edges after READY
-    fig["cnt_edges_after_ready"] = int(np.sum(cnt_r > t_ready))
+    fig["cnt_edges_after_ready"] = int(np.sum((cnt_r > t_ready) & (cnt_r <= t1)))
 
     # Locking from the preset (design review case 1, DR-14): PRE holds the ring and releases it
     # on a REF edge with injection on, so the ring restarts at a known phase. Printed: P0's first
@@ -146,6 +150,21 @@ def wake(d: str) -> dict[str, float]:
     fig["free_run_error_pct"] = m.free_run_error_pct(cnt_r, w0, w1, TREF, record)
     f_free = m.frequency(cnt_r, w0, w1)
     fig["free_run_mhz"] = f_free / 1e6
+
+    # The power-down tail (DR-6, DR-15): REF stopped high after t1, IBIAS off, then EN falls with
+    # no clock; the supply current 480 to 500 ns after EN falls.
+    if en_f.size == 0 or en_f[0] < t1:
+        raise m.MeasureError("EN never fell after the figures' window (no power-down tail)")
+    t_sl = float(en_f[0]) + 500e-9
+    if t[-1] < t_sl:
+        raise m.MeasureError("the record ends before the sleep current's time (truncated record)")
+    a, b = t_sl - 20e-9, t_sl
+    inner = (t > a) & (t < b)
+    ts = np.concatenate([[a], t[inner], [b]])
+    xs = np.concatenate([[np.interp(a, t, w["ivdd"])], w["ivdd"][inner], [np.interp(b, t, w["ivdd"])]])
+    fig["sleep_current_ua"] = float(np.sum(0.5 * (xs[1:] + xs[:-1]) * np.diff(ts)) / (b - a)) * 1e6
+    if not np.any(w["pd"][t >= t_sl - 20e-9] > half):
+        print("note: PD is not high 500 ns after EN fell")
     return fig
 
 

@@ -16,7 +16,9 @@ module raplock_ctrl #(
     parameter int START_WAIT = 8,     // ring start-up row is 200 ns; 8 REF cycles = 250 ns
     parameter int SETTLE     = 2,     // cycles between a TRIM change and the count's start
     parameter int COUNT      = 16,    // reference periods in one count window
-    parameter int INJ_WAIT   = 32,    // injection settling, 10 Adler time constants at +/-5%
+    parameter int INJ_WAIT   = 16,    // injection settling: 4.5x the worst settling measured on
+                                      // transistors (3.5 REF periods from PRE's release, wake bench,
+                                      // every corner that locks; project row lock_settle)
     parameter int TARGET     = 224,   // half-cycles of CNT in COUNT periods: 2 * 7 * COUNT
     parameter int CAL_TOL    = 3,     // CAL_OK when the chosen count is within 3 half-cycles
     parameter int NB_TOL     = 8      // and the neighbour window's own count within 8 (below)
