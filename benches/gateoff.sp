@@ -26,7 +26,8 @@
 .param fph=32e6 tlin=1.25n kst=100000
 .param tp={1/fph} tu={1/fph/14}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+* no .temp: signoff sets the corner's temperature, and a .temp here came after it and won (every
+* corner ran at 27 C until this was removed); ngspice runs at 27 C when the deck is run alone.
 .options reltol=1e-4
 .include cells/raplock_comb.spice
 .include cells/raplock_buf.spice

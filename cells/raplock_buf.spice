@@ -29,23 +29,28 @@ XMI3P oeb OE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMI4N oei oeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ oei = OE, data of L1
 XMI4P oei oeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 *
-* self-biased differential amplifier; ao follows OUTP. l=0.3 on the tails keeps the standing
-* current near 25 uA at a 1 V input common mode.
+* input amplifier: NMOS pair, PMOS mirror load, a tail with its gate on pdb (at VDD while PD is low).
+* Why not the self-biased complementary pair of the first cut: at 1.62 V the combiner's common mode
+* (0.93-0.98 V) leaves the PMOS pair about 0.65 V of |Vgs| less its tail's drop, so the loop that
+* biases both tails from the amplifier's own drain settled at zero current at ss_cold (no clock) and
+* at a few uA at ss_hot (notes/buf-sscold-amp-dead.md). An NMOS pair needs only Vgs + the tail's
+* Vds below the common mode, and the mirror diode sits VDD - |Vgs| above the pair's drains: headroom
+* at 1.62 V. The tail is no loop: it conducts as soon as PD falls (no zero-current state, nothing to
+* start), about 14 uA at ss_cold, 22 uA at tt, 36 uA at ff_cold (it runs in triode, so it tracks VDD).
+* Outputs: ao follows OUTP and swings from about 0.05-0.2 V (the pair's source) to VDD; the pair
+* steers fully at the combiner's 0.3 V single-sided swing.
 
-XMA1 vb OUTP sn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NMOS pair
-XMA2 ao OUTN sn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA3 vb OUTP sp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ PMOS pair, 2x for equal strength
-XMA4 ao OUTN sp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA5 sn vb sn2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NMOS tail, gate on vb (self-bias)
-XMA6 sp vb sp2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ PMOS tail, gate on vb
-XMA7 sn2 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ PD series switch
-XMA8 sp2 pdi VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ PD series switch
-XMA9 ao pdi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ PD: ao low, so u low
-XMA10 vb pdi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ PD: vb low with ao, so the pair carries no current from a pull-up
+XMA1 d1 OUTP sn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NMOS pair: Vov about 0.1 V at half the tail, steers fully at 0.15 V; 2 um keeps the combiner's load that of the old pair
+XMA2 ao OUTN sn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA3 d1 d1 sp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ mirror diode: small, so its pole (d1) stays near 2 GHz; pulls ao up with the whole tail current
+XMA4 ao d1 sp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA5 sn pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ tail, gate on pdb; l=0.8: 22 uA at tt, ao slews about 3 V/ns
+XMA8 sp pdi VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ PD series switch of the mirror, a few mV at 36 uA
+XMA9 ao pdi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ PD: ao low, so u low; the tail and the mirror's switch are open, so the on pair (inputs at VDD) joins no rail to another
 *
 * ungated clock u and its complement ub (each drives the latches' clocks, about 10 fF)
 
-XMU1N u1 ao VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ restores ao to the rails; n 0.7 against p 0.84 lowers the threshold: CLK duty to 50%
+XMU1N u1 ao VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ restores ao to the rails; n 0.42 against p 0.84: threshold near the middle of ao's swing, u duty 49-51.5 %
 XMU1P u1 ao VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMU2N u u1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ u, ungated clock
 XMU2P u u1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -93,8 +98,8 @@ XML3FN1 ml3fn q3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 *
 * gates: CLK = NOR(ub, q3n) = u AND g; CNT = NOT NAND(u, q3n) = u AND NOT g; OEQ = g
 
-XMGCPB mgcx q3n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ CLK gate, series PMOS 1 um
-XMGCPA ck1 ub mgcx VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGCPB mgcx q3n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ CLK gate, series PMOS 2 um: rise as fast as the fall (1 um took 2.6 % off the duty at ss_cold)
+XMGCPA ck1 ub mgcx VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGCNA ck1 ub VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGCNB ck1 q3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC1N ck2 ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ taper x4
@@ -111,15 +116,16 @@ XMGNNB mgnx q3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XMN1N CNT cn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ CNT driver, 40 fF load
 XMN1P CNT cn1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
-* clock-free close: x charges at once while OE is high and discharges through about 2.7 uA once OE is low
+* clock-free close: x charges at once while OE is high and discharges through a poly resistor once OE
+* is low. Delay = R C ln(VDD/Vth(XMD4)), with Vth a near-fixed share of VDD: set by R and C alone.
+* The first cut's starve transistor (gate on VDD) gave 19.4 ns at ff_cold and 51 ns at ss_hot
+* (notes/buf-clear-corners.md); res_high_po moves +/-15 % with its corner and 0.05 %/K.
 
-XMD1 x oeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ x to VDD at once when OE rises
-XMD2 x oeb xd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ discharge enable when OE is low
-XMD3A xd VDD xd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ starve: four l=5 in series (l=20 in one falls in a bin with Pclm < 0 at ss -40 C), about 2.7 uA, sets the delay
-XMD3B xd1 VDD xd2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD3C xd2 VDD xd3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD3D xd3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDC VSS x VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58   $ MOS capacitor, 14 um2, about 130 fF: sets oeq_fall near 30 ns
+XMD1 x oeb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ x to VDD at once when OE rises: 1.5 um charges 360 fF past the threshold in about 1 ns, so the reset lets go before the first ungated edge
+XRD1 x xd1 VSS sky130_fd_pr__res_high_po_0p35 l=48   $ discharge resistor, two halves of about 49 kohm (97 kohm): sets the delay
+XRD2 xd1 xd VSS sky130_fd_pr__res_high_po_0p35 l=48
+XMD2 xd oeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ discharge enable at the bottom: Vgs = VDD, a few kohm against 97 kohm; no current while OE is high
+XMDC VSS x VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=6 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ MOS capacitor, 42 um2, about 360 fF, in inversion down to XMD4's threshold: RC about 35 ns, oeq_fall about 25 ns
 XMD4N xb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ threshold about 0.85 V
 XMD4P xb x VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMD5N xs xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -137,7 +143,7 @@ CW_pdb pdb VSS 2f
 CW_pdi pdi VSS 2f
 CW_oeb oeb VSS 2f
 CW_oei oei VSS 2f
-CW_vb vb VSS 2f
+CW_d1 d1 VSS 2f
 CW_ao ao VSS 2f
 CW_sn sn VSS 2f
 CW_sp sp VSS 2f
@@ -156,8 +162,6 @@ CW_cn1 cn1 VSS 2f
 CW_x x VSS 2f
 CW_xd xd VSS 2f
 CW_xd1 xd1 VSS 2f
-CW_xd2 xd2 VSS 2f
-CW_xd3 xd3 VSS 2f
 CW_xb xb VSS 2f
 CW_xs xs VSS 2f
 CW_r r VSS 2f
