@@ -1,20 +1,31 @@
 * raplock_buf: combiner output to a rail-to-rail clock, and the integrated clock gate
 *
-* 1. Self-biased complementary differential amplifier (after Bazes: NMOS and PMOS pairs on the same
-*    inputs, both tails biased by the amplifier's own left drain vb). It needs no bias pin, takes the
-*    combiner's common mode near 1 V and gives an almost rail-to-rail ao; two inverters give the
-*    ungated clock u (and ub).
+* 1. Input amplifier: NMOS differential pair with a PMOS mirror load and a fixed tail whose gate is
+*    the PD inverter's output pdb (at VDD while PD is low). It needs no bias pin, works from the
+*    combiner's common mode (0.93 to 1.05 V) down to VDD = 1.62 V, and gives an almost rail-to-rail
+*    ao; two inverters give the ungated clock u (and ub). It has no zero-current state: no node of
+*    the amplifier sets its own tail current (the tail's gate is a logic level, the mirror diode only
+*    follows the pair), so it conducts as soon as PD falls or the supply rises;
+*    benches/bufstart.sp shows it (row buf_start). The first cut's self-biased complementary
+*    amplifier (Bazes) settled at zero current at 1.62 V (notes/buf-sscold-amp-dead.md).
 * 2. OE passes L1 (transparent u low) and L2 (transparent u high): a flip-flop on u's rise against
 *    metastability. L3, the clock-gate latch, is transparent while u is low, so its output g only
 *    changes while u is low: CLK = u AND g, CNT = u AND NOT g have no runt pulse.
-* 3. Clock-free closing: node x follows OE up at once (PMOS) and falls slowly (a long, starved NMOS
-*    into a MOS capacitor); about 30 ns after OE falls, x passes the inverter threshold and the reset
-*    r clears L1..L3, so OEQ falls even with the clock stopped. The normal close takes at most about
+* 3. Clock-free closing: node x follows OE up at once (PMOS) and falls through a poly resistor into
+*    a MOS capacitor; 21 to 31 ns after OE falls, x passes the inverter threshold and the reset r
+*    clears L1..L3, so OEQ falls even with the clock stopped. The normal close takes at most about
 *    3 ungated cycles (13.4 ns), so with the clock running the reset only clears latches already clear.
-* 4. PD: amplifier tails open, vb and ao to VSS (u low), latches reset: CLK, CNT, OEQ low; no static current.
-* Figures (tt, benches/blocks/comb.sp): CLK 224 MHz, duty 49 %, first pulse 49 %, 68.5 uA with CLK
-* running into 100 fF (40 uA of it is C V f of that load), 36 uA with OE low (CNT running); clear
-* 32.6 ns after OE falls with the clock stopped.
+* 4. PD: the tail (gate pdb) and the mirror's supply switch open, ao to VSS (u low), latches reset:
+*    CLK, CNT, OEQ low; no static current.
+* Figures (schematic; benches/blocks/comb.sp with each corner's models, supply and temperature as
+* signoff writes them; CLK into 100 fF, C V f of that load about 40 uA at tt):
+*   corner   CLK duty  first pulse  I(OE high)  I(OE low)  clear (clock stopped)  CNT duty 1.35x/0.74x
+*   tt        50.9 %    50.9 %       87.5 uA     54.4 uA    25.1 ns                51.2/50.6 %
+*   ss_cold   48.8 %    48.8 %       70.6 uA     41.4 uA    31.0 ns                48.7/49.3 %
+*   ff_hot    51.8 %    51.8 %      107.1 uA     70.4 uA    22.7 ns                52.0/51.1 %
+*   ff_cold   50.6 %    50.6 %      107.9 uA     71.5 uA    30.3 ns                50.5/50.3 %
+*   ss_hot    51.5 %    51.5 %       72.5 uA     42.8 uA    20.8 ns                51.9/51.0 %
+* Power-down (benches/blocks/comb_pd.sp, ff_hot): 0.76 uA.
 *
 .subckt raplock_buf VDD VSS PD OE OUTP OUTN CLK CNT OEQ
 *
@@ -98,7 +109,7 @@ XML3FN1 ml3fn q3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 *
 * gates: CLK = NOR(ub, q3n) = u AND g; CNT = NOT NAND(u, q3n) = u AND NOT g; OEQ = g
 
-XMGCPB mgcx q3n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ CLK gate, series PMOS 2 um: rise as fast as the fall (1 um took 2.6 % off the duty at ss_cold)
+XMGCPB mgcx q3n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ CLK gate, series PMOS 2 um: rise as fast as the fall (1 um put CLK duty 3.3 % under u's at ss_cold; 2 um: 0.8 %)
 XMGCPA ck1 ub mgcx VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGCNA ck1 ub VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGCNB ck1 q3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

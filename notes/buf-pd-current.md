@@ -10,3 +10,5 @@ VDD -> pull-up -> vb -> MA1 -> sn -> MA2 -> ao -> pull-down -> VSS, about 114 uA
 Fix: vb is now pulled to VSS with ao (MA10 an NMOS on pdi); both tails are open, so the nodes the
 on pair joins all sit at VSS. After the fix: pd_current_ua = 0.67 (comb 0.05, buf 0.63) at ff_hot.
 Rule kept: a power-down clamp must not pull two nodes that a conducting device joins to opposite rails.
+
+After the amplifier's change (NMOS pair, tail on pdb): pd_buf_current_ua = 0.76, pd_current_ua = 0.80 (comb_pd.sp's figures at ff_hot, schematic); the tail's gate and the mirror's supply switch open, ao to VSS.
