@@ -1,4 +1,6 @@
 # raplock: build the logic model, run the tests and the sign-off.
+#   make layout   the drawn core (layout/core.py): build/layout/raplock_ring.gds, raplock_comb.gds,
+#                 and the two cells abutted (raplock_core.gds); renders doc/raplock_{ring,comb}.png
 #   make wake     one wake-up at typical, with the logic in the loop; prints its figures
 #   make test     the logic model from source, the Python and logic tests, then `signoff run`
 #                 on each configuration in signoff/, whole; prints signoff/pending
@@ -10,7 +12,7 @@ COSIM   := build/cosim/raplock_ctrl_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim wake pytest signoff test clean
+.PHONY: all cosim layout wake pytest signoff test clean
 
 all: cosim
 
@@ -25,13 +27,17 @@ $(COSIM): $(RTL)
 
 cosim: $(COSIM)
 
+# The ring and the combiner, drawn by one klayout.db script ($$PYTHON_EXE has the klayout module).
+layout:
+	$${PYTHON_EXE:-python3} layout/core.py build/layout doc
+
 wake: $(COSIM)
 	signoff sim signoff/raplock.toml wake --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	@rc=0; for c in $(SIGNED); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 

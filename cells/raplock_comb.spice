@@ -64,8 +64,8 @@ XMUB6 sb6 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 *
 * cross-coupled pair: Ix = 0.7 u (w 2.8 against 4), below one switch's u, so it never holds
 
-XMX1 OUTP OUTN sx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ full steer at +/-0.25 V; common centroid in layout
-XMX2 OUTN OUTP sx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX1 OUTP OUTN sx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ full steer at +/-0.25 V; drawn as two fingers w=0.5, ABBA with XMX2 (common centroid), same W and L totals
+XMX2 OUTN OUTP sx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drawn as two fingers w=0.5 (ABBA)
 XMXT sx vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ Ix = 0.7 u = 28 uA
 *
 * loads: Rl = 5.2 kohm; high side VDD - 3u Rl = 1.17 V, low side VDD - (4u+Ix) Rl = 0.82 V
@@ -73,27 +73,6 @@ XMXT sx vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 
 XRLP VDD OUTP VSS sky130_fd_pr__res_high_po_0p69 l=10   $ 5.2 kohm, load of side B
 XRLN VDD OUTN VSS sky130_fd_pr__res_high_po_0p69 l=10   $ 5.2 kohm, load of side A
 *
-* estimated wire loads, 2 fF per internal net (architecture), removed when drawn
-
-CW_pdb pdb VSS 2f
-CW_pdi pdi VSS 2f
-CW_nr nr VSS 2f
-CW_vbn vbn VSS 2f
-CW_sx sx VSS 2f
-CW_OUTP OUTP VSS 2f  $ comb-to-buf wire, counted here
-CW_OUTN OUTN VSS 2f  $ comb-to-buf wire, counted here
-CW_sa0 sa0 VSS 2f
-CW_sa1 sa1 VSS 2f
-CW_sa2 sa2 VSS 2f
-CW_sa3 sa3 VSS 2f
-CW_sa4 sa4 VSS 2f
-CW_sa5 sa5 VSS 2f
-CW_sa6 sa6 VSS 2f
-CW_sb0 sb0 VSS 2f
-CW_sb1 sb1 VSS 2f
-CW_sb2 sb2 VSS 2f
-CW_sb3 sb3 VSS 2f
-CW_sb4 sb4 VSS 2f
-CW_sb5 sb5 VSS 2f
-CW_sb6 sb6 VSS 2f
+* no estimated wire loads: the drawn layout (layout/core.py) replaces them, and sign-off simulates
+* its extracted capacitance
 .ends raplock_comb
