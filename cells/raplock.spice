@@ -12,22 +12,10 @@ Xring VDD VSS PD PRE VBP VBN INJP INJN INJ_EN P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N
 * side A of the combiner takes the P phases, side B the N phases
 Xcomb VDD VSS PD P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 OUTP OUTN raplock_comb
 Xbuf  VDD VSS PD OE OUTP OUTN CLK CNT OEQ raplock_buf
-* Estimated wire loads (architecture, benches) until the layout replaces them: 10 fF per
-* ring-to-combiner phase wire, 2 fF per other net between blocks.
-CwP0 P0 VSS 10f
-CwP1 P1 VSS 10f
-CwP2 P2 VSS 10f
-CwP3 P3 VSS 10f
-CwP4 P4 VSS 10f
-CwP5 P5 VSS 10f
-CwP6 P6 VSS 10f
-CwN0 N0 VSS 10f
-CwN1 N1 VSS 10f
-CwN2 N2 VSS 10f
-CwN3 N3 VSS 10f
-CwN4 N4 VSS 10f
-CwN5 N5 VSS 10f
-CwN6 N6 VSS 10f
+* Estimated wire loads (architecture, benches) for the wires between blocks that are not drawn:
+* 2 fF a net. The fourteen ring-to-combiner phase wires (10 fF each before) are drawn inside
+* raplock_ring out to pins that meet the combiner by abutment (layout/core.py, DR-18): their
+* capacitance comes with the ring's extraction, so they carry no estimate here.
 CwINJP INJP VSS 2f
 CwINJN INJN VSS 2f
 CwVBP VBP VSS 2f

@@ -50,15 +50,7 @@ XIP OP GIP xip VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 XEP xip GEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN ON GIN xin VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN xin GEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* estimated wire load, 2 fF per internal net (architecture), removed when drawn
-CWOP OP VSS 2f
-CWON ON VSS 2f
-CWVPP vpp VSS 2f
-CWVNP vnp VSS 2f
-CWVPN vpn VSS 2f
-CWVNN vnn VSS 2f
-CWXIP xip VSS 2f
-CWXIN xin VSS 2f
+* no estimated wire loads: the drawn layout (layout/core.py) replaces them
 .ends raplock_ring_cell
 
 .subckt raplock_ring VDD VSS PD PRE VBP VBN INJP INJN INJ_EN P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6
@@ -80,14 +72,8 @@ XSBP sb s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * en = not enb: the injection switches (cell 0 only)
 XEEN en enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEEP en enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* estimated wire load, 2 fF per internal net (architecture), removed when drawn
-CWPDB pdb VSS 2f
-CWPREB preb VSS 2f
-CWXS xs VSS 2f
-CWS s VSS 2f
-CWSB sb VSS 2f
-CWENB enb VSS 2f
-CWEN en VSS 2f
+* no estimated wire loads: the drawn layout replaces them, with the phase wires (P0..P6, N0..N6)
+* drawn inside this cell out to its pins on the top edge, which meet the combiner's inputs
 * seven cells, one by one (matched units). Preset: even cells P low / N high, odd cells P high / N low.
 *                                             IP IN OP ON GSP GRP GSN GRN GIP  GIN  GEN
 X0 VDD VSS VBP VBN P6 N6 P0 N0 s   VDD VSS sb  INJP INJN en  raplock_ring_cell

@@ -51,10 +51,12 @@ L = {'nwell': (64, 20), 'diff': (65, 20), 'tap': (65, 44), 'poly': (66, 20), 'li
      'lvtn': (125, 44), 'hvtp': (78, 44), 'rpm': (86, 20), 'polyres': (66, 13), 'bound': (235, 4),
      'met1pin': (68, 16), 'met1txt': (68, 5), 'met2pin': (69, 16), 'met2txt': (69, 5),
      'met3pin': (70, 16), 'met3txt': (70, 5)}
-EXT = 0.7      # diffusion beyond the gate on each side; S/D contact column 0.35 in from the edge
-GAP = 0.4      # diffusion to diffusion between devices (0.8 around lvt/hvt)
+EXT = 0.65     # diffusion beyond the gate on each side; S/D contact column 0.3 in from the edge
+GAP = 0.3      # diffusion to diffusion between devices (1.1 around lvt/hvt)
 TRK = 0.6      # met2 track pitch (track 0.3 wide)
-ZONE = 2.3     # half width of a cell's device-free zone (connectors, rail stubs)
+MTRK = 1.2     # ring wire pitch in the middle band: twice, against the coupling between phases
+ZONE = 3.0     # half width of a cell's device-free zone (connectors, rail stubs)
+DX_O, DX_I = 2.4, 1.0   # connectors of a cell's output (phase wire) and input, each side of the zone centre
 Y_NB = 1.6     # NMOS diffusion bottom
 
 ly = db.Layout()
@@ -82,9 +84,11 @@ class Block:
         self.tracks = {}                                        # (row name, segment) -> [x, ...]
         yn0 = Y_NB + wn + 1.3                                   # first N track, above the NMOS gates
         self.y = {}
-        for i, r in enumerate(nrows + mrows + prows):
-            self.y[r] = yn0 + i * TRK
-        self.ypt = yn0 + (len(nrows + mrows + prows) - 1) * TRK + 1.3 + wp   # PMOS diffusion top
+        y = yn0
+        for r in nrows + mrows + prows:
+            self.y[r] = y
+            y += MTRK if r in mrows else TRK
+        self.ypt = y - TRK + 1.3 + wp                           # PMOS diffusion top
         self.nrows, self.prows = set(nrows), set(prows)
         self.dev = []                                           # (x1, x2, kind) for implants
 
@@ -108,7 +112,7 @@ class Block:
         self.stub(xg, yc, g, nmos)
         n = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)           # S/D contacts, 0.34 pitch
         yl = (y1 + y2) / 2 - (n - 1) * 0.17
-        for xc, net in ((x1 + 0.35, d if flip else s), (x2 - 0.35, s if flip else d)):
+        for xc, net in ((x1 + 0.3, d if flip else s), (x2 - 0.3, s if flip else d)):
             for k in range(n):
                 sq(c, 'licon', xc, yl + k * 0.34, 0.17)
             lo, hi = yl - 0.165, yl + (n - 1) * 0.34 + 0.165
@@ -190,20 +194,22 @@ RP_LOCAL = ['Q%d' % i for i in range(8)]
 RING_NROWS = ['VSS', 'VBN', 's', 'en', 'INJP', 'INJN'] + RN_LOCAL
 RING_MROWS = ['R%d' % i for i in range(14)]  # ring wires P0..P6 (R0..R6), N0..N6 (R7..R13)
 RING_PROWS = ['VDD', 'VBP', 'sb'] + RP_LOCAL
-CELL_N = {'OP': 'L0', 'ON': 'L1', 'IP': 'L2', 'IN': 'L3', 'vnp': 'L4', 'vnn': 'L5', 'xip': 'L6', 'xin': 'L7'}
-CELL_P = {'OP': 'Q0', 'ON': 'Q1', 'IP': 'Q2', 'IN': 'Q3', 'vpp': 'Q4', 'vpn': 'Q5'}
+# OP and ON both span the cell (latch gates), so quiet or short rows lie between them: no coupling
+CELL_N = {'OP': 'L0', 'vnp': 'L1', 'xip': 'L2', 'IP': 'L3', 'IN': 'L4', 'xin': 'L5', 'vnn': 'L6', 'ON': 'L7'}
+CELL_P = {'OP': 'Q0', 'vpp': 'Q1', 'IP': 'Q2', 'IN': 'Q3', 'vpn': 'Q4', 'ON': 'Q5'}
 # the P half from the zone outwards; the N half is its mirror image
 HALF_N = [('MN', 'vnp', 'IP', 'OP'), ('LN', 'VSS', 'ON', 'OP'), ('RN', 'VSS', 'GSP', 'OP'),
           ('I', 'xip', 'GIP', 'OP'), ('E', 'VSS', 'GEN', 'xip'), ('SN', 'VSS', 'VBN', 'vnp')]   # (pair, S, G, D)
 HALF_P = [('MP', 'vpp', 'IP', 'OP'), ('LP', 'VDD', 'ON', 'OP'), ('RP', 'VDD', 'GRP', 'OP'), ('SP', 'VDD', 'VBP', 'vpp')]
 MIRROR = {'IP': 'IN', 'OP': 'ON', 'vnp': 'vnn', 'vpp': 'vpn', 'xip': 'xin', 'GSP': 'GSN', 'GRP': 'GRN', 'GIP': 'GIN'}
+MIRROR.update({v: k for k, v in MIRROR.items()})
 
 
 def half_width(devs, table):
     w = 0
     for dp, *_ in devs:
         k, _, l = table[dp]
-        w += 2 * EXT + l + (2 * GAP if k in ('plvt', 'phvt') else GAP)
+        w += 2 * EXT + l + GAP + (0.8 if k in ('plvt', 'phvt') else 0)
     return w
 
 
@@ -236,7 +242,7 @@ def ring_cell(b, i, xz):
         xl, xr = xz - ZONE, xz + ZONE
         for dp, s, gg, d in devs:
             kind, w, l = table[dp]
-            pad = GAP if kind in ('plvt', 'phvt') else 0
+            pad = 0.4 if kind in ('plvt', 'phvt') else 0
             nm = kind == 'n'
             wd = 2 * EXT + l
             # P half, left of the zone: S left, D right (towards the zone)
@@ -284,11 +290,11 @@ def draw_ring():
     # phase wires and ring wires: OP/ON straight up to the top edge (pins P_i/N_i), IP/IN joined
     height = b.ypt + 1.6
     ext = {}
-    seglen = 2 * CW + 0.8
+    seglen = 2 * CW + 2 * (DX_O - DX_I)
     for i in range(7):
         j = (i + 1) % 7
-        for side, (o, n_in, dx_o, dx_i, r) in enumerate((('OP', 'IP', -0.7, -1.5, 'R%d' % i),
-                                                         ('ON', 'IN', 0.7, 1.5, 'R%d' % (7 + i)))):
+        for side, (o, n_in, dx_o, dx_i, r) in enumerate((('OP', 'IP', -DX_O, -DX_I, 'R%d' % i),
+                                                         ('ON', 'IN', DX_O, DX_I, 'R%d' % (7 + i)))):
             xo, xi = xz[i] + dx_o, xz[j] + dx_i
             b.conn(xo, b.y[CELL_N[o]] - 0.2, height, [(CELL_N[o], i), (r, 'g'), (CELL_P[o], i)])
             pin(b.c, 'met3', ('P%d' if side == 0 else 'N%d') % i, xo - 0.2, height - 0.5, xo + 0.2, height)
@@ -371,7 +377,7 @@ def draw_comb(xz, width):
     x = 0.8
     for name, d, gg, s in (('MI1P', 'pdb', 'PD', 'VDD'), ('MI2P', 'pdi', 'pdb', 'VDD'), ('MR1', 'nr', 'pdi', 'VDD')):
         kind, w, l = COMB[name]
-        x = b.fet(x, kind, w, l, tn(s, False), tn(gg, False), tn(d, False)) + GAP + (GAP if kind == 'phvt' else 0)
+        x = b.fet(x, kind, w, l, tn(s, False), tn(gg, False), tn(d, False)) + GAP + (0.8 if kind == 'phvt' else 0)
     xc = max(xn, x) + 0.6
     for n in ('PD', 'pdb', 'pdi'):
         b.conn(xc, b.y[tn(n, True)[0]] - 0.2, b.y[tn(n, False)[0]] + 0.2, [tn(n, True), tn(n, False)])
@@ -387,7 +393,7 @@ def draw_comb(xz, width):
         b.fet(z - ZONE - dS - GAP - dU, kU, wU, lU, ('VSS', 'g'), ('vbn', 'g'), ('L2', i))
         b.fet(z + ZONE, kS, wS, lS, ('L3', i), ('L1', i), ('OUTP', 'g'), flip=True)
         b.fet(z + ZONE + dS + GAP, kU, wU, lU, ('VSS', 'g'), ('vbn', 'g'), ('L3', i), flip=True)
-        for dx, row, nm in ((-0.7, 'L0', 'A%d'), (0.7, 'L1', 'B%d')):
+        for dx, row, nm in ((-DX_O, 'L0', 'A%d'), (DX_O, 'L1', 'B%d')):
             b.conn(z + dx, 0, b.y[row] + 0.2, [(row, i)])
             pin(b.c, 'met3', nm % i, z + dx - 0.2, 0, z + dx + 0.2, 0.5)
     # resistors above the VDD rail: dummy, RLN, RLP, dummy (one pitch apart), then RREF
