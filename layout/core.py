@@ -191,17 +191,20 @@ FOLD = [0, 6, 1, 5, 2, 4, 3]                 # cells left to right
 POS = {cell: p for p, cell in enumerate(FOLD)}
 RN_LOCAL = ['L%d' % i for i in range(8)]
 RP_LOCAL = ['Q%d' % i for i in range(8)]
-RING_NROWS = ['VSS', 'VBN', 's', 'en', 'INJP', 'INJN'] + RN_LOCAL
+# a cell's own rows lie next to its devices (short stubs on the phase nodes), the quiet global rows
+# beyond them; the P half's net and its N twin share a row, left and right of the zone, so both
+# halves see the same wiring. OPX/ONX: the latch's cross gates reach over the zone on two rows.
+RING_NROWS = RN_LOCAL + ['VSS', 'VBN', 's', 'en', 'INJP', 'INJN']
 RING_MROWS = ['R%d' % i for i in range(14)]  # ring wires P0..P6 (R0..R6), N0..N6 (R7..R13)
-RING_PROWS = ['VDD', 'VBP', 'sb'] + RP_LOCAL
-# OP and ON both span the cell (latch gates), so quiet or short rows lie between them: no coupling
-CELL_N = {'OP': 'L0', 'vnp': 'L1', 'xip': 'L2', 'IP': 'L3', 'IN': 'L4', 'xin': 'L5', 'vnn': 'L6', 'ON': 'L7'}
-CELL_P = {'OP': 'Q0', 'vpp': 'Q1', 'IP': 'Q2', 'IN': 'Q3', 'vpn': 'Q4', 'ON': 'Q5'}
+RING_PROWS = ['VDD', 'VBP', 'sb'] + RP_LOCAL[::-1]
+CELL_N = {'OP': 'L0', 'ON': 'L0', 'IP': 'L1', 'IN': 'L1', 'OPX': 'L2', 'ONX': 'L3', 'vnp': 'L4', 'vnn': 'L4',
+          'xip': 'L5', 'xin': 'L5'}
+CELL_P = {'OP': 'Q0', 'ON': 'Q0', 'IP': 'Q1', 'IN': 'Q1', 'OPX': 'Q2', 'ONX': 'Q3', 'vpp': 'Q4', 'vpn': 'Q4'}
 # the P half from the zone outwards; the N half is its mirror image
-HALF_N = [('MN', 'vnp', 'IP', 'OP'), ('LN', 'VSS', 'ON', 'OP'), ('RN', 'VSS', 'GSP', 'OP'),
+HALF_N = [('MN', 'vnp', 'IP', 'OP'), ('LN', 'VSS', 'ONX', 'OP'), ('RN', 'VSS', 'GSP', 'OP'),
           ('I', 'xip', 'GIP', 'OP'), ('E', 'VSS', 'GEN', 'xip'), ('SN', 'VSS', 'VBN', 'vnp')]   # (pair, S, G, D)
-HALF_P = [('MP', 'vpp', 'IP', 'OP'), ('LP', 'VDD', 'ON', 'OP'), ('RP', 'VDD', 'GRP', 'OP'), ('SP', 'VDD', 'VBP', 'vpp')]
-MIRROR = {'IP': 'IN', 'OP': 'ON', 'vnp': 'vnn', 'vpp': 'vpn', 'xip': 'xin', 'GSP': 'GSN', 'GRP': 'GRN', 'GIP': 'GIN'}
+HALF_P = [('MP', 'vpp', 'IP', 'OP'), ('LP', 'VDD', 'ONX', 'OP'), ('RP', 'VDD', 'GRP', 'OP'), ('SP', 'VDD', 'VBP', 'vpp')]
+MIRROR = {'IP': 'IN', 'OP': 'ON', 'OPX': 'ONX', 'vnp': 'vnn', 'vpp': 'vpn', 'xip': 'xin', 'GSP': 'GSN', 'GRP': 'GRN', 'GIP': 'GIN'}
 MIRROR.update({v: k for k, v in MIRROR.items()})
 
 
@@ -236,7 +239,7 @@ def ring_cell(b, i, xz):
         if n in g:
             n = g[n]
         local = CELL_N if nmos else CELL_P
-        return (local[n], i) if n in local else (n, 'g')
+        return (local[n], (i, n)) if n in local else (n, 'g')
 
     for devs, table in ((HALF_N, RING_CELL), (HALF_P, RING_CELL)):
         xl, xr = xz - ZONE, xz + ZONE
@@ -296,9 +299,12 @@ def draw_ring():
         for side, (o, n_in, dx_o, dx_i, r) in enumerate((('OP', 'IP', -DX_O, -DX_I, 'R%d' % i),
                                                          ('ON', 'IN', DX_O, DX_I, 'R%d' % (7 + i)))):
             xo, xi = xz[i] + dx_o, xz[j] + dx_i
-            b.conn(xo, b.y[CELL_N[o]] - 0.2, height, [(CELL_N[o], i), (r, 'g'), (CELL_P[o], i)])
+            x = o + 'X'                                # the cross-gate row of the same node
+            b.conn(xo, b.y[CELL_N[o]] - 0.2, height, [(CELL_N[o], (i, o)), (CELL_N[x], (i, x)), (r, 'g'),
+                                                      (CELL_P[o], (i, o)), (CELL_P[x], (i, x))])
             pin(b.c, 'met3', ('P%d' if side == 0 else 'N%d') % i, xo - 0.2, height - 0.5, xo + 0.2, height)
-            b.conn(xi, b.y[CELL_N[n_in]] - 0.2, b.y[CELL_P[n_in]] + 0.2, [(CELL_N[n_in], j), (r, 'g'), (CELL_P[n_in], j)])
+            b.conn(xi, b.y[CELL_N[n_in]] - 0.2, b.y[CELL_P[n_in]] + 0.2,
+                   [(CELL_N[n_in], (j, n_in)), (r, 'g'), (CELL_P[n_in], (j, n_in))])
             lo, hi = min(xo, xi) - 0.25, max(xo, xi) + 0.25   # every ring wire as long as the longest
             short = seglen + 0.5 - (hi - lo)
             if hi + short < x0 + 7 * CW:
@@ -442,6 +448,9 @@ def png(cell, path):
     view.set_config('grid-visible', 'false')
     view.set_config('text-visible', 'false')
     view.load_layout(path)
+    lyp = os.path.expandvars('$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp')
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
     view.max_hier()
     view.zoom_fit()
     view.save_image(path.replace('.gds', '.png'), 900, 360)
