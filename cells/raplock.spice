@@ -12,22 +12,27 @@ Xring VDD VSS PD PRE VBP VBN INJP INJN INJ_EN P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N
 * side A of the combiner takes the P phases, side B the N phases
 Xcomb VDD VSS PD P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 OUTP OUTN raplock_comb
 Xbuf  VDD VSS PD OE OUTP OUTN CLK CNT OEQ raplock_buf
-* Estimated wire loads (architecture, benches) until the layout replaces them: 10 fF per
-* ring-to-combiner phase wire, 2 fF per other net between blocks.
-CwP0 P0 VSS 10f
-CwP1 P1 VSS 10f
-CwP2 P2 VSS 10f
-CwP3 P3 VSS 10f
-CwP4 P4 VSS 10f
-CwP5 P5 VSS 10f
-CwP6 P6 VSS 10f
-CwN0 N0 VSS 10f
-CwN1 N1 VSS 10f
-CwN2 N2 VSS 10f
-CwN3 N3 VSS 10f
-CwN4 N4 VSS 10f
-CwN5 N5 VSS 10f
-CwN6 N6 VSS 10f
+* Estimated wire loads (architecture, benches) for the wires between blocks that are not drawn:
+* 2 fF a net.
+* ESTIMATES, while the IP runs the ring's schematic (signoff/raplock.toml gives only the combiner
+* its layout; the first drawn ring carries about 37 fF a phase node, notes/layout-ring-wire-load.md):
+* 12 fF on each phase node, the 10 fF phase wire and the 2 fF of the ring cell's own output wire,
+* which raplock_ring's schematic no longer carries since it is compared with its layout. They go
+* when the compact ring's extraction replaces them (the phase wires lie inside raplock_ring, DR-18).
+CwP0 P0 VSS 12f
+CwP1 P1 VSS 12f
+CwP2 P2 VSS 12f
+CwP3 P3 VSS 12f
+CwP4 P4 VSS 12f
+CwP5 P5 VSS 12f
+CwP6 P6 VSS 12f
+CwN0 N0 VSS 12f
+CwN1 N1 VSS 12f
+CwN2 N2 VSS 12f
+CwN3 N3 VSS 12f
+CwN4 N4 VSS 12f
+CwN5 N5 VSS 12f
+CwN6 N6 VSS 12f
 CwINJP INJP VSS 2f
 CwINJN INJN VSS 2f
 CwVBP VBP VSS 2f
