@@ -56,7 +56,11 @@ ABRREC [d_ready d_calok] [ready cal_ok] bridge_out
 * the edges set it.
 .options reltol=1e-4 xtrtol=7 klu
 .save v(en) v(pd) v(xdut.p0) v(ref) v(cnt) v(clk) v(oeq) v(pre) v(inj_en) v(oe) v(ready) v(cal_ok) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vdd)
-.tran 1n 6.6u
+* uic: no operating point. At ff_cold every operating-point method failed (gmin and source
+* stepping) and ngspice's transient operating point ran for over 20 minutes without ending; from
+* all nodes at 0 V the logic's power-up PD (EN low) presets the ring, clears the buffer's latches
+* and holds the dac off, all within the 50 ns before EN rises.
+.tran 1n 6.6u uic
 .control
 set num_threads=1
 run

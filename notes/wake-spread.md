@@ -54,3 +54,46 @@ here; the model issue measures the lock range with the real dac.
 In the CI run of the first circuit (five corners, schematic, with attempt 3): 4.2% at ff_hot,
 3.4% at ff_cold, 20.9% at ss_hot (the buffer's amplifier at 1.62 V also shortens the first CLK
 pulse there, notes/buf-sscold-amp-dead.md), no lock at ss_cold.
+
+## Corners and mismatch issue
+
+Attempt 4 (larger matching devices in the ring; not taken). Cause looked for first: the mismatch
+range comes from the ring cells, not the combiner (the free-running ring's P edges alone, measured
+at half supply in a block deck of the whole top at code 40 with INJ_EN low, spread 3.7 to 5.3% on
+P and 5.9 to 7.0% on N over two fixed seeds at tt, against 0.02% without mismatch). A DC mismatch
+run of 30 single devices at 10 uA each (tt) gives the current sigma of the starve devices: pfet_01v8_lvt
+w=8 l=1 3.2%, nfet w=4 l=2 1.6%; long and narrow devices of the same kind: lvt w=4 l=4 0.76%, nfet
+w=2 l=4 0.77%; the minimum-length switching pair (nfet w=0.84 l=0.15) sits near its threshold
+when the starved input ramps through it, so its threshold mismatch shifts each edge.
+Tried: starve devices lvt w=4 l=4 and nfet w=2 l=4 (dac diodes w=2 l=4 and w=1 l=4, ratio 2 kept),
+switching pair twice as wide, latch w=0.53: the free-running mismatch spread fell to 1.4 to 1.8% (P)
+and 1.5 to 2.9% (N) over three seeds, and the span held (code 63 at ff_cold 33.8 MHz, code 0 at
+ss_hot 26.6 MHz, code 63 at ss_cold 35.1 MHz). But the locked spread grew: the wake bench at tt
+(signoff sim wake --corner tt --samples 0, schematic) gave 14.8% at code 42 with a free-running
+error of 0.07%, against 6.4% before. In a block deck locked from an arbitrary phase at the
+free-running frequency (no PRE; P edges only) the long starve devices alone doubled the
+injected cell's distortion (29% against 14.6%), while the wider switching pair alone left it as
+it was (14.7%) but bought little mismatch (3.6 to 4.2% P over two seeds, against 3.7 to 5.3%).
+Not taken: the injected cell's correction, not the mismatch, is the larger term once the devices
+match.
+
+Also seen (wake at ss_cold with the buffer's new amplifier, schematic): the IP wakes and locks at
+ss_cold (code 48, free-running error 0.18%, period error 0.0003%, spur 30.6 dB below the carrier)
+but spreads 12.9%: at 1.62 V the injected cell's hard pull against the starved drive (item 2 of
+the cause above) is the largest term. The remaining lever is the architecture's resistor averaging
+between neighbouring phases, which spreads cell 0's correction over several cells; it needs a PD
+path that opens the averaging resistors (the one-edge preset puts full supply across two of them).
+
+Attempt 5 (resistor averaging between neighbouring phases; not taken). Fourteen res_high_po_0p35
+l=98 (about 100 kohm) in a ring over the phases T/14 apart (P0, N1, P2, N3, P4, N5, P6, N0, P1,
+N2, P3, N4, P5, N6), with the buffer's new amplifier and the drawn combiner (wake bench at tt,
+schematic ring, a scratch copy): spread 7.33% at code 21 (free-running error 0.25%), against 5.49%
+at code 50 (0.10%) without the resistors in the same set-up; the ring runs faster (the resistors
+feed each phase forward), and the sleep current rose to 34.5 uA, as expected from the preset's two
+opposed neighbours. Not taken at this value; other values and the PD switches were not tried.
+
+Where the spread comes from now (wake bench, schematic, buffer's new amplifier, drawn combiner):
+the seven CLK sub-periods at tt are 4469 4451 4475 4462 4593 4348 4452 ps (5.49%), at ss_hot
+4463 4438 4482 4463 4765 4210 4429 ps (12.4%): one CLK edge, cell 0's (P0 rises about 1.8 ns after
+REF falls), is late by about 130 ps at tt and 270 ps at ss_hot. INJN pulls N0 down hard at REF's
+fall while P0 rises on the starved current, and the combiner's crossing falls between them.
