@@ -50,13 +50,12 @@ L = {'nwell': (64, 20), 'diff': (65, 20), 'tap': (65, 44), 'poly': (66, 20), 'li
      'via2': (69, 44), 'met3': (70, 20), 'nsdm': (93, 44), 'psdm': (94, 20), 'npc': (95, 20),
      'lvtn': (125, 44), 'hvtp': (78, 44), 'rpm': (86, 20), 'polyres': (66, 13), 'bound': (235, 4),
      'met1pin': (68, 16), 'met1txt': (68, 5), 'met2pin': (69, 16), 'met2txt': (69, 5),
-     'met3pin': (70, 16), 'met3txt': (70, 5)}
+     'met3pin': (70, 16), 'met3txt': (70, 5), 'via3': (70, 44), 'met4': (71, 20)}
 EXT = 0.65     # diffusion beyond the gate on each side; S/D contact column 0.3 in from the edge
 GAP = 0.3      # diffusion to diffusion between devices (1.1 around lvt/hvt)
 TRK = 0.6      # met2 track pitch (track 0.3 wide)
-MTRK = 1.2     # ring wire pitch in the middle band: twice, against the coupling between phases
-ZONE = 3.0     # half width of a cell's device-free zone (connectors, rail stubs)
-DX_O, DX_I = 2.4, 1.0   # connectors of a cell's output (phase wire) and input, each side of the zone centre
+MTRK = 1.2     # pitch of a Block's middle rows
+ZONE = 3.0     # half width of a combiner slice's device-free zone (its input connectors)
 Y_NB = 1.6     # NMOS diffusion bottom
 
 ly = db.Layout()
@@ -157,7 +156,7 @@ class Block:
         self.tracks.setdefault((rail, seg), []).append(x)
 
     # -- tracks, implants, taps, rails, well and boundary; returns the cell
-    def finish(self, width, height, extend=None, rings=()):
+    def finish(self, width, height, extend=None, nwell_y1=None):
         c = self.c
         for (row, seg), xs in self.tracks.items():
             x1, x2 = min(xs) - 0.25, max(xs) + 0.25
@@ -179,44 +178,56 @@ class Block:
                 x += 0.5
         pin(c, 'met1', 'VSS', 0.2, 0.4, 1.2, 1.2)
         pin(c, 'met1', 'VDD', 0.2, yp + 0.4, 1.2, yp + 1.2)
-        wp = max(y2 - y1 for x1, x2, y1, y2, n in self.dev if not n)
-        box(c, 'nwell', 0, yp - wp - 1.0, width, yp + 1.4)
+        if nwell_y1 is None:
+            nwell_y1 = yp - max(y2 - y1 for x1, x2, y1, y2, n in self.dev if not n) - 1.0
+        box(c, 'nwell', 0, nwell_y1, width, yp + 1.4)
         box(c, 'bound', 0, 0, width, height)
         return c
 
 
 # ---------------------------------------------------------------------------------------------
-# raplock_ring
+# raplock_ring, compact: a cell pitch of CW = 16 um, the wiring of a phase node held near the
+# schematic's 12 fF estimate (notes/layout-ring-wire-load.md). A cell, bottom to top:
+#   VSS strip | N row 1: the bias devices SN, E (sources on the strip) | band T1 (their nets)
+#   | N row 2: MN, RN, I, the nfets on the phase node, gates contacted above | band T2
+#   | P row 2: MP, LP, RP, gates contacted below | band T3 | P row 1: SP, two fingers | VDD strip
+# The latch nfet LN (l=3.9) stands upright between N row 2 and the zone. A phase node's drains and
+# gates reach one short met2 row of T2 from both sides (N row 2 from below, P row 2 from above), so
+# the node holds a few um of met2, one met3 connector in the zone (the phase wire, straight up to its
+# pin on the top edge) and one met4 ring wire. Rows of a cell's own nets hold the P net left of the
+# zone and its N twin right of it; the global rows between (s, VSS3, sb, VDD3) shield them.
 FOLD = [0, 6, 1, 5, 2, 4, 3]                 # cells left to right
 POS = {cell: p for p, cell in enumerate(FOLD)}
-RN_LOCAL = ['L%d' % i for i in range(8)]
-RP_LOCAL = ['Q%d' % i for i in range(8)]
-# a cell's own rows lie next to its devices (short stubs on the phase nodes), the quiet global rows
-# beyond them; the P half's net and its N twin share a row, left and right of the zone, so both
-# halves see the same wiring. OPX/ONX: the latch's cross gates reach over the zone on two rows.
-RING_NROWS = RN_LOCAL + ['VSS', 'VBN', 's', 'en', 'INJP', 'INJN']
-RING_MROWS = ['R%d' % i for i in range(14)]  # ring wires P0..P6 (R0..R6), N0..N6 (R7..R13)
-RING_PROWS = ['VDD', 'VBP', 'sb'] + RP_LOCAL[::-1]
-CELL_N = {'OP': 'L0', 'ON': 'L0', 'IP': 'L1', 'IN': 'L1', 'OPX': 'L2', 'ONX': 'L3', 'vnp': 'L4', 'vnn': 'L4',
-          'xip': 'L5', 'xin': 'L5'}
-CELL_P = {'OP': 'Q0', 'ON': 'Q0', 'IP': 'Q1', 'IN': 'Q1', 'OPX': 'Q2', 'ONX': 'Q3', 'vpp': 'Q4', 'vpn': 'Q4'}
-# the P half from the zone outwards; the N half is its mirror image
-HALF_N = [('MN', 'vnp', 'IP', 'OP'), ('LN', 'VSS', 'ONX', 'OP'), ('RN', 'VSS', 'GSP', 'OP'),
-          ('I', 'xip', 'GIP', 'OP'), ('E', 'VSS', 'GEN', 'xip'), ('SN', 'VSS', 'VBN', 'vnp')]   # (pair, S, G, D)
-HALF_P = [('MP', 'vpp', 'IP', 'OP'), ('LP', 'VDD', 'ONX', 'OP'), ('RP', 'VDD', 'GRP', 'OP'), ('SP', 'VDD', 'VBP', 'vpp')]
+T1 = ['VBN', 'VSS1', 'en', 'vnp', 'xip', 'INJN', 'INJP', 's', 'VSS2']
+T2 = ['L0', 'L1', 'L2', 'L3']
+T3 = ['VDD2', 'sb', 'vpp', 'VBP']
+ROW = {'OP': 'L0', 'ON': 'L0', 'IP': 'L1', 'IN': 'L1', 'OPX': 'L2', 'ONX': 'L3', 'vnp': 'vnp', 'vnn': 'vnp',
+       'xip': 'xip', 'xin': 'xip', 'vpp': 'vpp', 'vpn': 'vpp'}
+Z = 1.2        # half width of the zone: phase connectors (met3), rail stubs at its centre, LN's gate contacts
+DX_O, DX_I = 1.15, 2.35  # a cell's output connector (the phase wire) and its input connector, from the zone centre
+CW = 16.0      # cell pitch: half 1.2 + 6.15 of devices, 0.85 to the next cell's
+W4 = 0.34      # met4 ring wire width
+# met4 rows of the ring wires, bottom to top (one row left empty): wires that share a row do not overlap,
+# and wires that overlap on neighbouring rows switch nearly together (P_i beside N_(i+1) or P_(i+2)),
+# never in antiphase (P_i beside N_i or P_(i+1)); chosen once, by weighing overlap against phase
+RING_ROWS = [['N2', 'P1'], ['N0'], ['N4', 'P6'], ['N5', 'P3'], [], ['N1'], ['N3', 'P0'], ['N6', 'P4'], ['P2', 'P5']]
+# the P half from the zone outwards, a row each: (pair, S, G, D, flip, gate away from T2); the N half is
+# its mirror image. The preset and injection gates are contacted away from T2, so that only the
+# phase nodes' four rows lie between N row 2 and P row 2.
+ROW_N2 = [('MN', 'vnp', 'IP', 'OP', 0, 0), ('RN', 'VSS', 'GSP', 'OP', 0, 1), ('I', 'xip', 'GIP', 'OP', 0, 1)]
+ROW_N1 = [('SN', 'VSS', 'VBN', 'vnp', 0, 0), ('E', 'VSS', 'GEN', 'xip', 0, 0)]
+ROW_P2 = [('MP', 'vpp', 'IP', 'OP', 0, 0), ('LP', 'VDD', 'ONX', 'OP', 0, 0), ('RP', 'VDD', 'GRP', 'OP', 1, 1)]
+ROW_P1 = [('SP', 'VDD', 'VBP', 'vpp', 0, 0), ('SP', 'VDD', 'VBP', 'vpp', 0, 0)]   # two fingers of w/2
 MIRROR = {'IP': 'IN', 'OP': 'ON', 'OPX': 'ONX', 'vnp': 'vnn', 'vpp': 'vpn', 'xip': 'xin', 'GSP': 'GSN', 'GRP': 'GRN', 'GIP': 'GIN'}
 MIRROR.update({v: k for k, v in MIRROR.items()})
-
-
-def half_width(devs, table):
-    w = 0
-    for dp, *_ in devs:
-        k, _, l = table[dp]
-        w += 2 * EXT + l + GAP + (0.8 if k in ('plvt', 'phvt') else 0)
-    return w
-
-
-CW = 2 * (ZONE + max(half_width(HALF_N, RING_CELL), half_width(HALF_P, RING_CELL))) + 0.6   # cell pitch
+# heights (um)
+Y_T1 = Y_NB + RING_CELL['SN'][1] + 1.3       # first T1 row
+Y_T2N = Y_T1 + (len(T1) - 1) * TRK + 1.4     # top of N row 2 (its devices top-aligned)
+Y_T2 = Y_T2N + 1.0
+Y_P2 = Y_T2 + (len(T2) - 1) * TRK + 1.0      # bottom of P row 2
+Y_T3 = Y_P2 + max(RING_CELL[p][1] for p in ('MP', 'LP', 'RP')) + 0.9
+Y_P1 = Y_T3 + (len(T3) - 1) * TRK + 1.0      # bottom of P row 1
+Y_PT = Y_P1 + RING_CELL['SP'][1] / 2         # its top: the VDD strip
 
 
 def cell_nets(i):
@@ -231,92 +242,199 @@ def cell_nets(i):
     return g
 
 
+class Ring(Block):
+    """raplock_ring: rows of devices at given heights, met2 rows between them (T1, T2, T3)"""
+
+    def __init__(self):
+        self.c = ly.create_cell('raplock_ring')
+        self.tracks, self.dev = {}, []
+        self.y = {}
+        for rows, y0 in ((T1, Y_T1), (T2, Y_T2), (T3, Y_T3)):
+            for k, r in enumerate(rows):
+                self.y[r] = round(y0 + k * TRK, 3)
+        self.ypt = Y_PT
+
+    def stub(self, x, y0, net, nmos=None):
+        """met1 from a contact at (x, y0) up or down to the net's row"""
+        row, seg = net
+        yt = self.y[row]
+        if yt > y0:
+            box(self.c, 'met1', x - 0.13, y0 - 0.145, x + 0.13, yt + 0.16)
+        else:
+            box(self.c, 'met1', x - 0.13, yt - 0.16, x + 0.13, y0 + 0.145)
+        sq(self.c, 'via', x, yt, 0.15)
+        self.tracks.setdefault((row, seg), []).append(x)
+
+    def gate(self, xg, yc, g, pad):
+        c = self.c
+        if pad:
+            sq(c, 'poly', xg, yc, 0.33)
+        sq(c, 'licon', xg, yc, 0.17)
+        sq(c, 'npc', xg, yc, 0.37)
+        box(c, 'li', xg - 0.085, yc - 0.17, xg + 0.085, yc + 0.17)
+        sq(c, 'mcon', xg, yc, 0.17)
+        self.stub(xg, yc, g)
+
+    def fet2(self, x, kind, w, l, s, g, d, y1, flip=False, gflip=False):
+        """one finger, S left and D right (swapped when flip), diffusion from y1; an nfet's gate is
+        contacted above, a pfet's below (the other side when gflip); a net ('VSS'/'VDD', 'strip')
+        goes on li to its strip"""
+        c, nmos = self.c, kind == 'n'
+        gup = nmos != gflip
+        x1, x2 = x, x + 2 * EXT + l
+        xg = (x1 + x2) / 2
+        y2 = y1 + w
+        box(c, 'diff', x1, y1, x2, y2)
+        box(c, 'poly', xg - l / 2, y1 - 0.13 if gup else y1 - 0.68, xg + l / 2, y2 + 0.68 if gup else y2 + 0.13)
+        self.gate(xg, y2 + 0.515 if gup else y1 - 0.515, g, l < 0.33)
+        n = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)
+        yl = (y1 + y2) / 2 - (n - 1) * 0.17
+        for xc, net in ((x1 + 0.3, d if flip else s), (x2 - 0.3, s if flip else d)):
+            for k in range(n):
+                sq(c, 'licon', xc, yl + k * 0.34, 0.17)
+            lo, hi = yl - 0.165, yl + (n - 1) * 0.34 + 0.165
+            if net[1] == 'strip':
+                box(c, 'li', xc - 0.085, 0.5 if nmos else lo, xc + 0.085, hi if nmos else self.ypt + 1.1)
+            else:
+                box(c, 'li', xc - 0.085, lo, xc + 0.085, hi)
+                ym = yl + (n - 1) * 0.34 if self.y[net[0]] > yl else yl   # the contact nearest the row
+                sq(c, 'mcon', xc, ym, 0.17)
+                self.stub(xc, ym, net)
+        if kind == 'plvt':
+            box(c, 'lvtn', x1 - 0.25, y1 - 0.25, x2 + 0.25, y2 + 0.25)
+        self.dev.append((x1, x2, y1, y2, nmos))
+        return x2
+
+    def upright(self, xa, w, l, ytop, s, g, d, side):
+        """an nfet standing upright (channel along y): diffusion xa..xa+w, source below, drain above,
+        the gate contacted beside it (side +1: right, -1: left), near its top"""
+        c = self.c
+        yb = ytop - 2 * EXT - l
+        box(c, 'diff', xa, yb, xa + w, ytop)
+        box(c, 'poly', xa - 0.13, yb + EXT, xa + w + 0.13, ytop - EXT)
+        xc = xa + w + 0.515 if side > 0 else xa - 0.515
+        yc = ytop - EXT - 0.165
+        box(c, 'poly', min(xa + w / 2, xc), yc - 0.165, max(xa + w / 2, xc), yc + 0.165)
+        self.gate(xc, yc, g, True)
+        for yy, net in ((yb + 0.3, s), (ytop - 0.3, d)):
+            sq(c, 'licon', xa + w / 2, yy, 0.17)
+            box(c, 'li', xa + w / 2 - 0.085, yy - 0.165, xa + w / 2 + 0.085, yy + 0.165)
+            sq(c, 'mcon', xa + w / 2, yy, 0.17)
+            self.stub(xa + w / 2, yy, net)
+        self.dev.append((xa, xa + w, Y_NB, ytop, True))           # its implant joins N row 1's
+
+    def railstubs(self, x, seg='g'):
+        """at a zone centre: VSS strip up to VSS2 (vias on VSS1, VSS2), VDD2 up to the VDD strip"""
+        c = self.c
+        box(c, 'met1', x - 0.13, 0.4, x + 0.13, self.y['VSS2'] + 0.16)
+        box(c, 'met1', x - 0.13, self.y['VDD2'] - 0.16, x + 0.13, self.ypt + 1.2)
+        for r in ('VSS1', 'VSS2', 'VDD2'):
+            sq(c, 'via', x, self.y[r], 0.15)
+            self.tracks.setdefault((r, seg), []).append(x)
+
+
 def ring_cell(b, i, xz):
-    """ring cell i with its zone centred at xz; both halves, mirrored"""
+    """ring cell i with its zone centred at xz; the N half the mirror image of the P half"""
     g = cell_nets(i)
 
-    def net(n, nmos):
-        if n in g:
-            n = g[n]
-        local = CELL_N if nmos else CELL_P
-        return (local[n], (i, n)) if n in local else (n, 'g')
+    def net(n, where):
+        n = g.get(n, n)
+        if n in ROW:
+            return (ROW[n], (i, n))
+        if n == 'VSS':
+            return {'n1': ('VSS', 'strip'), 'n1g': ('VSS1', 'g'), 'n2': ('VSS2', 'g'), 'n2g': ('VSS2', 'g'),
+                    'ln': ('VSS1', 'g')}[where]
+        if n == 'VDD':
+            return {'p1': ('VDD', 'strip'), 'p2': ('VDD2', 'g'), 'p2g': ('VDD2', 'g')}[where]
+        return (n, 'g')
 
-    for devs, table in ((HALF_N, RING_CELL), (HALF_P, RING_CELL)):
-        xl, xr = xz - ZONE, xz + ZONE
-        for dp, s, gg, d in devs:
-            kind, w, l = table[dp]
-            pad = 0.4 if kind in ('plvt', 'phvt') else 0
-            nm = kind == 'n'
+    m = lambda n: MIRROR.get(n, n)
+    for devs, where, start, y1top in ((ROW_N2, 'n2', 0.85, None), (ROW_N1, 'n1', 0.85, Y_NB),
+                                      (ROW_P2, 'p2', 0.0, Y_P2), (ROW_P1, 'p1', 0.0, Y_P1)):
+        off = start
+        for dp, s, gg, d, fl, gf in devs:
+            kind, w, l = RING_CELL[dp]
+            if devs is ROW_P1:
+                w = w / 2
+            pad = 0.4 if kind == 'plvt' else 0
             wd = 2 * EXT + l
-            # P half, left of the zone: S left, D right (towards the zone)
-            b.fet(xl - pad - wd, kind, w, l, net(s, nm), net(gg, nm), net(d, nm))
-            # N half, the mirror image right of the zone
-            m = lambda n: MIRROR.get(n, n)
-            b.fet(xr + pad, kind, w, l, net(m(s), nm), net(m(gg), nm), net(m(d), nm), flip=True)
-            xl -= wd + GAP + 2 * pad
-            xr += wd + GAP + 2 * pad
-    b.railstub(xz, 'VSS')
-    b.railstub(xz, 'VDD')
+            x2 = xz - Z - off - pad
+            y1 = Y_T2N - w if y1top is None else y1top
+            b.fet2(x2 - wd, kind, w, l, net(s, where), net(gg, where + 'g'), net(d, where), y1, flip=bool(fl), gflip=bool(gf))
+            b.fet2(2 * xz - x2, kind, w, l, net(m(s), where), net(m(gg), where + 'g'), net(m(d), where), y1,
+                   flip=not fl, gflip=bool(gf))
+            off += wd + GAP + 2 * pad
+    kind, w, l = RING_CELL['LN']                 # the latch nfets, upright beside the zone, drains under MP's
+    b.upright(xz - Z - 0.3 - w / 2, w, l, Y_T2N, net('VSS', 'ln'), net('ONX', 'n2g'), net('OP', 'n2'), +1)
+    b.upright(xz + Z + 0.3 - w / 2, w, l, Y_T2N, net('VSS', 'ln'), net('OPX', 'n2g'), net('ON', 'n2'), -1)
+    b.railstubs(xz)
+
+
+TOP_ROWS = {'PD': 'L0', 'PRE': 'L1', 'INJ_EN': 'L2', 'pdb': 'L3', 'preb': 'vnp', 'enb': 'xip', 'xs': 'VSS1'}
 
 
 def draw_ring():
-    b = Block('raplock_ring', RING_NROWS, RING_MROWS, RING_PROWS,
-              max(v[1] for v in RING_CELL.values() if v[0] == 'n'),
-              max(v[1] for v in RING_CELL.values() if v[0] != 'n'))
-    # input inverters, nand and inverters (raplock_ring's own devices), left of cell 0's place
-    top_n = {'PD': 'L0', 'PRE': 'L1', 'INJ_EN': 'L2', 'pdb': 'L3', 'preb': 'L4', 'enb': 'L5', 'xs': 'L6', 'sb': 'L7'}
-    top_p = {'PD': 'Q0', 'PRE': 'Q1', 'INJ_EN': 'Q2', 'pdb': 'Q3', 'preb': 'Q4', 'enb': 'Q5', 's': 'Q6', 'en': 'Q7'}
+    b = Ring()
+    # input inverters, nand and inverters (raplock_ring's own devices), left of cell 0's place: the
+    # nfets, then the pfets, so that their stubs never meet and a net's N and P terminals share a row
+    def tn(n, strip):
+        if n in ('VSS', 'VDD'):
+            return (n, 'strip')
+        return (TOP_ROWS[n], 'top') if n in TOP_ROWS else (n, 'g')
 
-    def tn(n, nmos):
-        local = top_n if nmos else top_p
-        return (local[n], 'top') if n in local else (n, 'g')
-
-    xn = xp = 0.8
+    x = 0.8
     for name, d, gg, s in (('PDN', 'pdb', 'PD', 'VSS'), ('PRN', 'preb', 'PRE', 'VSS'), ('ENN', 'enb', 'INJ_EN', 'VSS'),
                            ('SN1', 's', 'pdb', 'xs'), ('SN2', 'xs', 'preb', 'VSS'), ('SBN', 'sb', 's', 'VSS'),
                            ('EEN', 'en', 'enb', 'VSS')):
         k, w, l = RING_TOP[name]
-        xn = b.fet(xn, k, w, l, tn(s, True), tn(gg, True), tn(d, True)) + GAP
+        x = b.fet2(x, k, w, l, tn(s, 1), tn(gg, 1), tn(d, 1), Y_NB) + GAP
     for name, d, gg, s in (('PDP', 'pdb', 'PD', 'VDD'), ('PRP', 'preb', 'PRE', 'VDD'), ('ENP', 'enb', 'INJ_EN', 'VDD'),
                            ('SP1', 's', 'pdb', 'VDD'), ('SP2', 's', 'preb', 'VDD'), ('SBP', 'sb', 's', 'VDD'),
                            ('EEP', 'en', 'enb', 'VDD')):
         k, w, l = RING_TOP[name]
-        xp = b.fet(xp, k, w, l, tn(s, False), tn(gg, False), tn(d, False)) + GAP
-    xc = max(xn, xp) + 0.6
-    for n in ('PD', 'PRE', 'INJ_EN', 'pdb', 'preb', 'enb', 's', 'sb', 'en'):     # N track to P track
-        b.conn(xc, b.y[tn(n, True)[0]] - 0.2, b.y[tn(n, False)[0]] + 0.2, [tn(n, True), tn(n, False)])
-        xc += 0.8
-    x0 = max(xc + 0.4, comb_extras_width())                                    # cell 0's place starts here
+        x = b.fet2(x, k, w, l, tn(s, 1), tn(gg, 1), tn(d, 1), Y_PT - w) + GAP
+    x0 = max(x + 0.6, comb_extras_width())                                     # cell 0's place starts here
     xz = {i: x0 + POS[i] * CW + CW / 2 for i in range(7)}
     for i in range(7):
         ring_cell(b, i, xz[i])
-    # phase wires and ring wires: OP/ON straight up to the top edge (pins P_i/N_i), IP/IN joined
-    height = b.ypt + 1.6
-    ext = {}
-    seglen = 2 * CW + 2 * (DX_O - DX_I)
+    # phase wires: OP/ON straight up (met3) to pins P_i/N_i on the top edge. Ring wires on met4, every
+    # one as long as the longest (two pitches), on the rows of RING_ROWS spread over the band above T2
+    height = Y_PT + 1.6
+    seglen = 2 * CW + abs(DX_O - DX_I)
+    c = b.c
+    wires = []
     for i in range(7):
         j = (i + 1) % 7
-        for side, (o, n_in, dx_o, dx_i, r) in enumerate((('OP', 'IP', -DX_O, -DX_I, 'R%d' % i),
-                                                         ('ON', 'IN', DX_O, DX_I, 'R%d' % (7 + i)))):
+        for side, (o, n_in, dx_o, dx_i) in enumerate((('OP', 'IP', -DX_O, -DX_I), ('ON', 'IN', DX_O, DX_I))):
             xo, xi = xz[i] + dx_o, xz[j] + dx_i
-            x = o + 'X'                                # the cross-gate row of the same node
-            b.conn(xo, b.y[CELL_N[o]] - 0.2, height, [(CELL_N[o], (i, o)), (CELL_N[x], (i, x)), (r, 'g'),
-                                                      (CELL_P[o], (i, o)), (CELL_P[x], (i, x))])
-            pin(b.c, 'met3', ('P%d' if side == 0 else 'N%d') % i, xo - 0.2, height - 0.5, xo + 0.2, height)
-            b.conn(xi, b.y[CELL_N[n_in]] - 0.2, b.y[CELL_P[n_in]] + 0.2,
-                   [(CELL_N[n_in], (j, n_in)), (r, 'g'), (CELL_P[n_in], (j, n_in))])
-            lo, hi = min(xo, xi) - 0.25, max(xo, xi) + 0.25   # every ring wire as long as the longest
-            short = seglen + 0.5 - (hi - lo)
+            b.conn(xo, b.y['L0'] - 0.2, height, [('L0', (i, o)), (ROW[o + 'X'], (i, o + 'X'))])
+            pin(c, 'met3', ('P%d' if side == 0 else 'N%d') % i, xo - 0.2, height - 0.5, xo + 0.2, height)
+            lo, hi = min(xo, xi) - 0.2, max(xo, xi) + 0.2
+            short = seglen + 0.4 - (hi - lo)
             if hi + short < x0 + 7 * CW:
                 hi += short
             else:
                 lo -= short
-            ext[(r, 'g')] = (lo, hi)
+            wires.append((lo, hi, side, i, xo, xi, j, n_in, ('P%d' if side == 0 else 'N%d') % i))
+    rows = [[w for w in wires if w[8] in names] for names in RING_ROWS]
+    for r in rows:                                       # wires that share a row do not overlap
+        r.sort()
+        assert all(u[1] + 0.6 < v[0] for u, v in zip(r, r[1:])), r
+    y4a, y4b = b.y['L1'] + 0.6, height - 0.6
+    p4 = (y4b - y4a) / (len(rows) - 1)
+    for k, r in enumerate(rows):
+        y4 = round(y4a + k * p4, 2)
+        for lo, hi, side, i, xo, xi, j, n_in, name in r:
+            b.conn(xi, b.y['L1'] - 0.2, y4 + 0.2, [('L1', (j, n_in))])
+            box(c, 'met4', lo, y4 - W4 / 2, hi, y4 + W4 / 2)
+            sq(c, 'via3', xo, y4, 0.2)
+            sq(c, 'via3', xi, y4, 0.2)
+    print('ring wires on %d met4 rows, %.2f um apart' % (len(rows), p4))
     width = x0 + 7 * CW + 0.4
-    for r, segs in (('VBN', 'g'), ('INJP', 'g'), ('INJN', 'g'), ('VBP', 'g'), ('L0', 'top'), ('L1', 'top'), ('L2', 'top')):
-        lo, hi = ext.get((r, segs), (0.2, max(b.tracks[(r, segs)]) + 0.25))
-        ext[(r, segs)] = (0.2, hi)
-    c = b.finish(width, height, ext)
+    ext = {}
+    for r, seg in (('VBN', 'g'), ('INJP', 'g'), ('INJN', 'g'), ('VBP', 'g'), ('L0', 'top'), ('L1', 'top'), ('L2', 'top')):
+        ext[(r, seg)] = (0.2, max(b.tracks[(r, seg)]) + 0.25)
+    c = b.finish(width, height, ext, nwell_y1=Y_P2 - 0.4)
     for name, r in (('VBN', 'VBN'), ('INJP', 'INJP'), ('INJN', 'INJN'), ('VBP', 'VBP'), ('PD', 'L0'), ('PRE', 'L1'),
                     ('INJ_EN', 'L2')):
         pin(c, 'met2', name, 0.2, b.y[r] - 0.15, 0.8, b.y[r] + 0.15)
