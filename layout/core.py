@@ -205,7 +205,10 @@ ROW = {'OP': 'L0', 'ON': 'L0', 'IP': 'L1', 'IN': 'L1', 'OPX': 'L2', 'ONX': 'L3',
        'xip': 'xip', 'xin': 'xip', 'vpp': 'vpp', 'vpn': 'vpp'}
 Z = 1.2        # half width of the zone: phase connectors (met3), rail stubs at its centre, LN's gate contacts
 DX_O, DX_I = 1.15, 2.35  # a cell's output connector (the phase wire) and its input connector, from the zone centre
-CW = 16.0      # cell pitch: half 1.2 + 6.15 of devices, 0.85 to the next cell's
+CW = 15.6      # cell pitch: half 1.2 + 6.15 of devices, 0.45 to the next cell's (lvtn 0.5 apart)
+# drain diffusion past the gate of the devices on a phase node (its junction): 0.3 where the gate is
+# contacted on the other side or far off (l=1.3), 0.5 where the drain's stub runs 0.425 beside the gate's
+DEXT = {'MN': 0.5, 'MP': 0.5, 'LP': 0.3, 'RN': 0.3, 'I': 0.3, 'RP': 0.3}
 W4 = 0.34      # met4 ring wire width
 # met4 rows of the ring wires, bottom to top (one row left empty): wires that share a row do not overlap,
 # and wires that overlap on neighbouring rows switch nearly together (P_i beside N_(i+1) or P_(i+2)),
@@ -223,8 +226,8 @@ MIRROR.update({v: k for k, v in MIRROR.items()})
 # heights (um)
 Y_T1 = Y_NB + RING_CELL['SN'][1] + 1.3       # first T1 row
 Y_T2N = Y_T1 + (len(T1) - 1) * TRK + 1.4     # top of N row 2 (its devices top-aligned)
-Y_T2 = Y_T2N + 1.0
-Y_P2 = Y_T2 + (len(T2) - 1) * TRK + 1.0      # bottom of P row 2
+Y_T2 = Y_T2N + 0.55                            # L0 level with the gate contacts: short drain stubs
+Y_P2 = Y_T2 + (len(T2) - 1) * TRK + 0.55     # bottom of P row 2
 Y_T3 = Y_P2 + max(RING_CELL[p][1] for p in ('MP', 'LP', 'RP')) + 0.9
 Y_P1 = Y_T3 + (len(T3) - 1) * TRK + 1.0      # bottom of P row 1
 Y_PT = Y_P1 + RING_CELL['SP'][1] / 2         # its top: the VDD strip
@@ -275,21 +278,27 @@ class Ring(Block):
         sq(c, 'mcon', xg, yc, 0.17)
         self.stub(xg, yc, g)
 
-    def fet2(self, x, kind, w, l, s, g, d, y1, flip=False, gflip=False):
+    def fet2(self, x, kind, w, l, s, g, d, y1, flip=False, gflip=False, dext=None):
         """one finger, S left and D right (swapped when flip), diffusion from y1; an nfet's gate is
         contacted above, a pfet's below (the other side when gflip); a net ('VSS'/'VDD', 'strip')
-        goes on li to its strip"""
+        goes on li to its strip. dext: the drain's diffusion ends dext past the gate, its contacts
+        0.15 in from the edge"""
         c, nmos = self.c, kind == 'n'
         gup = nmos != gflip
         x1, x2 = x, x + 2 * EXT + l
         xg = (x1 + x2) / 2
+        xs, xd = (x2 - 0.3, x1 + 0.3) if flip else (x1 + 0.3, x2 - 0.3)
+        if dext and flip:
+            x1, xd = xg - l / 2 - dext, xg - l / 2 - dext + 0.15
+        elif dext:
+            x2, xd = xg + l / 2 + dext, xg + l / 2 + dext - 0.15
         y2 = y1 + w
         box(c, 'diff', x1, y1, x2, y2)
         box(c, 'poly', xg - l / 2, y1 - 0.13 if gup else y1 - 0.68, xg + l / 2, y2 + 0.68 if gup else y2 + 0.13)
         self.gate(xg, y2 + 0.515 if gup else y1 - 0.515, g, l < 0.33)
         n = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)
         yl = (y1 + y2) / 2 - (n - 1) * 0.17
-        for xc, net in ((x1 + 0.3, d if flip else s), (x2 - 0.3, s if flip else d)):
+        for xc, net in ((xs, s), (xd, d)):
             for k in range(n):
                 sq(c, 'licon', xc, yl + k * 0.34, 0.17)
             lo, hi = yl - 0.165, yl + (n - 1) * 0.34 + 0.165
@@ -302,18 +311,18 @@ class Ring(Block):
                 self.stub(xc, ym, net)
         if kind == 'plvt':
             box(c, 'lvtn', x1 - 0.25, y1 - 0.25, x2 + 0.25, y2 + 0.25)
-        self.dev.append((x1, x2, y1, y2, nmos))
+        self.dev.append((x, x + 2 * EXT + l, y1, y2, nmos))            # implants over the full size
         return x2
 
     def upright(self, xa, w, l, ytop, s, g, d, side):
         """an nfet standing upright (channel along y): diffusion xa..xa+w, source below, drain above,
         the gate contacted beside it (side +1: right, -1: left), near its top"""
         c = self.c
-        yb = ytop - 2 * EXT - l
+        yb = ytop - 0.45 - l - EXT                       # drain end 0.45 (contact 0.065 from the gate)
         box(c, 'diff', xa, yb, xa + w, ytop)
-        box(c, 'poly', xa - 0.13, yb + EXT, xa + w + 0.13, ytop - EXT)
+        box(c, 'poly', xa - 0.13, yb + EXT, xa + w + 0.13, ytop - 0.45)
         xc = xa + w + 0.515 if side > 0 else xa - 0.515
-        yc = ytop - EXT - 0.165
+        yc = ytop - 0.45 - 0.165
         box(c, 'poly', min(xa + w / 2, xc), yc - 0.165, max(xa + w / 2, xc), yc + 0.165)
         self.gate(xc, yc, g, True)
         for yy, net in ((yb + 0.3, s), (ytop - 0.3, d)):
@@ -360,9 +369,9 @@ def ring_cell(b, i, xz):
             wd = 2 * EXT + l
             x2 = xz - Z - off - pad
             y1 = Y_T2N - w if y1top is None else y1top
-            b.fet2(x2 - wd, kind, w, l, net(s, where), net(gg, where + 'g'), net(d, where), y1, flip=bool(fl), gflip=bool(gf))
+            b.fet2(x2 - wd, kind, w, l, net(s, where), net(gg, where + 'g'), net(d, where), y1, flip=bool(fl), gflip=bool(gf), dext=DEXT.get(dp))
             b.fet2(2 * xz - x2, kind, w, l, net(m(s), where), net(m(gg), where + 'g'), net(m(d), where), y1,
-                   flip=not fl, gflip=bool(gf))
+                   flip=not fl, gflip=bool(gf), dext=DEXT.get(dp))
             off += wd + GAP + 2 * pad
     kind, w, l = RING_CELL['LN']                 # the latch nfets, upright beside the zone, drains under MP's
     b.upright(xz - Z - 0.3 - w / 2, w, l, Y_T2N, net('VSS', 'ln'), net('ONX', 'n2g'), net('OP', 'n2'), +1)
@@ -443,7 +452,8 @@ def draw_ring():
 
 # ---------------------------------------------------------------------------------------------
 # raplock_comb
-COMB_NROWS = ['L0', 'L1', 'L2', 'L3', 'OUTN', 'OUTP', 'sx', 'vbn']
+COMB_NROWS = ['OUTN', 'e0', 'e1', 'OUTP', 'e2', 'L0', 'L1', 'L2', 'L3', 'vbn', 'sx']   # e0..e2 left empty: the
+# outputs next to their devices (short stubs on the cross pair), 1.8 um apart and 1.2 um from the inputs
 COMB_PROWS = ['Q0', 'Q1', 'Q2', 'Q3']
 
 
@@ -528,16 +538,23 @@ def draw_comb(xz, width):
     xr = min(xz.values()) - CW / 2 + 3.0
     xv = xr - 2.08 - 0.05                                     # VDD bar, left heads
     drops = []
+    # RLN's output at its right head, RLP's at its left, so that the two drops stand 13 um apart; the
+    # other heads on VDD: a bar on the left (dummy, RLN) and one on the right (RLP, top dummy)
+    xb = xr + ll + 2.45                                       # VDD bar, right
     for k, what in enumerate(('dummy', 'OUTN', 'OUTP', 'dummy')):
         h = resistor(c, xr, yr + k * 1.6, wl, ll)
-        box(c, 'met1', xv, h[0][1] - 0.145, xv + 0.4, h[0][1] + 0.145)
         if what == 'dummy':                                   # both ends on VDD: a shorted dummy
             box(c, 'met1', h[0][0], h[0][1] - 0.145, h[1][0], h[0][1] + 0.145)
-        else:
-            xd = h[1][0] + (0.5 if what == 'OUTN' else -0.5)
-            stack(c, xd, h[1][1])
-            drops.append((xd, h[1][1], what))
-    box(c, 'met1', xv, b.ypt + 0.4, xv + 0.4, yr + 3 * 1.6 + wl / 2 + 0.145)
+        if what == 'OUTN':
+            stack(c, h[1][0] + 0.5, h[1][1])
+            drops.append((h[1][0] + 0.5, h[1][1], what))
+        if what == 'OUTP':
+            stack(c, h[0][0] - 0.5, h[0][1])
+            drops.append((h[0][0] - 0.5, h[0][1], what))
+        if k >= 2:
+            box(c, 'met1', h[1][0], h[1][1] - 0.145, xb + 0.4, h[1][1] + 0.145)
+    box(c, 'met1', xv, b.ypt + 0.4, xv + 0.4, yr + 1.6 + wl / 2 + 0.145)
+    box(c, 'met1', xb, b.ypt + 0.4, xb + 0.4, yr + 3 * 1.6 + wl / 2 + 0.145)
     yref = yr + 4 * 1.6 + 0.4
     h = resistor(c, xr, yref, wr, lr)
     stack(c, h[0][0] + 0.5, h[0][1])
