@@ -4,16 +4,16 @@ Run:  $PYTHON_EXE layout/core.py [outdir] [pngdir]   (make layout)
 Writes outdir/raplock_ring.gds, outdir/raplock_comb.gds and, for a look at the abutment,
 outdir/raplock_core.gds (both cells placed; nothing is drawn in it). With pngdir, one PNG per cell.
 
-Floor plan of both cells (bottom to top): VSS rail on a p-tap strip, NMOS row (gates contacted above
-the diffusion), N channel (one met2 track a net), middle band (the ring's fourteen ring wires), P
-channel, PMOS row (gates contacted below), VDD rail on an n-tap strip; the combiner adds its poly
-resistors above. Every device terminal rises on a met1 stub to its net's track (via1); a net with
-NMOS and PMOS terminals joins its N and P tracks with a met3 connector (via2) in a device-free zone.
-The ring's seven cells sit in the folded order 0 6 1 5 2 4 3; each cell is drawn by one function,
-identically, its P half and N half mirror images about the cell's zone. The phase wires P0..P6 and
-N0..N6 are the met3 connectors of the cell outputs, straight up to pins on the ring's top edge; the
-combiner's slice for phase i stands right above ring cell i, its A/B inputs on met3 from pins on its
-bottom edge at the same x, so the two cells meet by abutment (raplock_core.gds shows it).
+Floor plan. raplock_ring, bottom to top: VSS strip, N row 1 (the bias devices), band T1, N row 2 (the
+nfets on the phase nodes), band T2 (four met2 rows, the phase nodes' own), P row 2, band T3, P row 1
+(the starve pfets), VDD strip; its seven cells sit in the folded order 0 6 1 5 2 4 3 at a 15.6 um
+pitch, each drawn by one function, its P half and N half mirror images about the cell's zone. The
+phase wires P0..P6 and N0..N6 are the met3 connectors of the cell outputs, straight up to pins on the
+ring's top edge; the ring wires run on met4 rows over the cells. raplock_comb keeps one NMOS row, met2
+rows above it and a PMOS row, with its poly resistors above: its slice for phase i stands right above
+ring cell i, its A/B inputs on met3 from pins on its bottom edge at the same x, so the two cells meet
+by abutment (raplock_core.gds shows it). Every device terminal rises (or falls) on a met1 stub to its
+net's met2 row.
 """
 import os
 import sys
@@ -452,8 +452,8 @@ def draw_ring():
 
 # ---------------------------------------------------------------------------------------------
 # raplock_comb
-COMB_NROWS = ['OUTN', 'e0', 'e1', 'OUTP', 'e2', 'L0', 'L1', 'L2', 'L3', 'vbn', 'sx']   # e0..e2 left empty: the
-# outputs next to their devices (short stubs on the cross pair), 1.8 um apart and 1.2 um from the inputs
+COMB_NROWS = ['L0', 'L1', 'L2', 'L3', 'OUTN', 'e0', 'e1', 'OUTP', 'e2', 'vbn', 'sx']   # e0..e2 left empty: the
+# outputs 1.8 um apart and 1.2 um from vbn; the inputs (ring phases) on the lowest rows, their connectors short
 COMB_PROWS = ['Q0', 'Q1', 'Q2', 'Q3']
 
 
