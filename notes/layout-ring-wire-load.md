@@ -20,6 +20,29 @@ zone: no change (43.6 to 43.3 fF); padding of the two one-pitch wires removed: 0
 own tracks moved next to its devices and each P net and its N twin put on one row: 43.6 to 36.9 fF
 (kept; it also makes P0 and N0 equal within 1%, before 43.6 against 41.9 fF).
 
-Fix (not done): a compact cell, about 15 um pitch or less, with the NMOS devices of a half in two
-rows and the phase nodes' stubs short; or the ring resized for the drawn load (more starve
-current per cell, a smaller latch), which is the lead's decision. The row stays unmet and pending.
+Fix: a compact ring (layout/core.py), sizes and connectivity unchanged. The cell pitch is 15.6 um
+(was 39.5; the ring 135.5 x 27.0 um, was 298.6 x 49.0): each half has two NMOS rows (the bias devices
+SN, E on the VSS strip; MN, RN, I on the phase node above them), the latch nfet LN (l=3.9) standing
+upright beside the zone, and two PMOS rows (MP, LP, RP; SP as two fingers of w=4 on the VDD strip).
+A phase node's drains and gates land from both sides on one of four met2 rows between N row 2 and
+P row 2 (preset and injection gates contacted away from them, level with the gate contacts), its
+phase wire is one met3 connector straight up to the pin, and the ring wires are on met4, nine rows
+over the cells (one left empty), where wires that overlap on neighbouring rows switch nearly together
+(P_i beside N_(i+1) or P_(i+2), never beside N_i or P_(i+1)). The drains on a phase node end 0.3 um
+(0.5 where the gate's stub runs beside) past the gate instead of 0.65.
+
+Extracted wiring, `signoff extract signoff/raplock_ring.toml` (sum of the netlist's capacitors on
+each node): 12.5 to 15.0 fF a phase node, mean 13.7 fF (was 37), of which 6.7 to 8.8 fF is coupling
+to other phases (P_i to N_i 2.2 to 2.8 fF). Still above the 12 fF estimate; what is left is spread
+over the met4 ring wire (about 33 um, two pitches), the met3 phase wire (13 um to the top edge),
+the input connectors to the met4 rows and the met1 stubs.
+
+`signoff run signoff/raplock_ring.toml` (whole): SIGNOFF PASS; ring_f_code32 on the extracted ring,
+benches/ring_alone.sp: 29.23 MHz at tt, 27.14 MHz at ss_cold, 26.07 MHz at ff_hot (band 25.6 to
+43.2). The margin at ff_hot is 0.47 MHz. On the way (`signoff sim ... ring_alone --corner tt`): 24.75 MHz at 19.5 fF
+a node (first compact draw: preset and injection gates on rows of the phase band, fourteen met4
+rows), 27.81 MHz at 14.4 fF (nine met4 rows; 24.94 MHz at ff_hot), before the short drains.
+
+Left: the combiner's input wiring adds to each phase node in the whole IP (2.2 to 2.4 fF a phase
+input in its extraction, notes/layout-comb-output-load.md), which ring_alone does not see (it
+simulates the combiner's schematic); the top bench will.
