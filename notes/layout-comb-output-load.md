@@ -9,7 +9,7 @@ Cause: the combiner's slices stand right above their ring cells, so OUTP and OUT
 across the ring's whole width (about 300 um): 61 fF on OUTP and 58 fF on OUTN in the extraction,
 where the schematic had 2 fF. At 302 MHz the load resistors (5.2 kohm) no longer settle.
 
-Fix: the compact ring (notes/layout-ring-wire-load.md) takes the combiner's width from 298.6 to
+Fix: the compact ring (note "the drawn ring runs at half its frequency") takes the combiner's width from 298.6 to
 135.5 um, and with it OUTP and OUTN (about 120 um each now, the cross pair on the left to the pins on
 the right edge). Their rows no longer touch: OUTN and OUTP lie 1.8 um apart with two empty rows
 between, 1.2 um from vbn, above the switches' rows; RLN's output is taken at its right head and

@@ -39,10 +39,11 @@ the input connectors to the met4 rows and the met1 stubs.
 
 `signoff run signoff/raplock_ring.toml` (whole): SIGNOFF PASS; ring_f_code32 on the extracted ring,
 benches/ring_alone.sp: 29.23 MHz at tt, 27.14 MHz at ss_cold, 26.07 MHz at ff_hot (band 25.6 to
-43.2). The margin at ff_hot is 0.47 MHz. On the way (`signoff sim ... ring_alone --corner tt`): 24.75 MHz at 19.5 fF
-a node (first compact draw: preset and injection gates on rows of the phase band, fourteen met4
-rows), 27.81 MHz at 14.4 fF (nine met4 rows; 24.94 MHz at ff_hot), before the short drains.
+43.2). The margin at ff_hot is 0.47 MHz. On the way (`signoff sim ... ring_alone --corner tt`):
+24.75 MHz at 19.5 fF a node (first compact draw: preset and injection gates on rows of the phase
+band, fourteen met4 rows), 27.81 MHz at 14.4 fF (nine met4 rows; 24.94 MHz at ff_hot), before the
+short drains.
 
 Left: the combiner's input wiring adds to each phase node in the whole IP (2.2 to 2.4 fF a phase
-input in its extraction, notes/layout-comb-output-load.md), which ring_alone does not see (it
+input in its extraction, see the note on the combiner's output wires), which ring_alone does not see (it
 simulates the combiner's schematic); the top bench will.
