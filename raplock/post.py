@@ -2,6 +2,7 @@
 
     python3 -m raplock.post wake [DIR]      reads DIR/wake.dat
     python3 -m raplock.post startup [DIR]   reads DIR/startup_*.dat
+    python3 -m raplock.post codestep [DIR]  reads DIR/codestep.dat
 
 DIR defaults to $SIGNOFF_DIR. Each figure is printed as "name = number"; a record that cannot
 give a figure raises MeasureError, prints the reason and exits non-zero (no figure, never a zero).
@@ -207,13 +208,165 @@ def startup(d: str) -> dict[str, float]:
     return fig
 
 
+# ------------------------------------------------------------------------------ codestep
+
+CODES = (31, 32, 0, 63)          # the codes of benches/codestep.sp, in order (PD falls at code 31)
+F_TARGET_MHZ = m.MULT * m.F_REF / 1e6
+SETTLE_TOL = 1e-3                # a period is settled within 0.1% of its final value
+FINAL_SPAN = 130e-9              # the final period: mean over the last 130 ns of a hold
+
+
+def ring_periods(rises: list[np.ndarray]) -> tuple[np.ndarray, np.ndarray]:
+    """Every full ring period of the seven P phases (P_i rising to P_i rising), as start times and
+    lengths sorted by start: seven samples a period, so the sub-period spread does not enter."""
+    starts = np.concatenate([r[:-1] for r in rises])
+    lengths = np.concatenate([np.diff(r) for r in rises])
+    order = np.argsort(starts, kind="stable")
+    return starts[order], lengths[order]
+
+
+def final_period(starts, lengths, a: float, b: float) -> float:
+    """Mean ring period over the periods lying wholly in the last FINAL_SPAN before b (after a)."""
+    t0 = max(a, b - FINAL_SPAN)
+    sel = (starts >= t0) & (starts + lengths <= b)
+    if np.sum(sel) < m.MULT:
+        raise m.MeasureError(f"{int(np.sum(sel))} ring periods in the last {FINAL_SPAN * 1e9:.0f} ns "
+                             f"before {b * 1e9:.1f} ns: the ring does not run")
+    return float(np.mean(lengths[sel]))
+
+
+def settle_time(starts, lengths, t_step: float, t_end: float, final: float) -> float:
+    """From the TRIM step to the start of the first ring period after which every period (of
+    any phase, starting after the step and ending in the hold) lies within SETTLE_TOL of final."""
+    sel = (starts >= t_step) & (starts + lengths <= t_end)
+    st, ln = starts[sel], lengths[sel]
+    if st.size < 2 * m.MULT:
+        raise m.MeasureError(f"{st.size} ring periods after the step at {t_step * 1e9:.1f} ns")
+    bad = np.nonzero(np.abs(ln - final) > SETTLE_TOL * final)[0]
+    first = 0 if bad.size == 0 else int(bad[-1]) + 1
+    if first >= st.size or st[first] > t_end - FINAL_SPAN:
+        raise m.MeasureError(f"the period at {t_step * 1e9:.1f} ns does not settle within "
+                             f"{SETTLE_TOL * 100:g}% before the last {FINAL_SPAN * 1e9:.0f} ns of the hold")
+    return float(st[first] - t_step)
+
+
+def cnt_figures(cr: np.ndarray, cf: np.ndarray, ring_period: float, a: float, b: float) -> tuple[float, float]:
+    """CNT's frequency and duty over whole ring periods (7 CNT cycles each) in the last FINAL_SPAN
+    of a hold [a, b]; raises unless CNT gives seven rising edges each ring period there."""
+    t0 = max(a, b - FINAL_SPAN)
+    e = cr[(cr >= t0) & (cr < b)]
+    n_ring = int((b - t0) / ring_period)
+    if e.size < m.MULT * n_ring - 1 or e.size > m.MULT * (n_ring + 1) + 1 or n_ring < 1:
+        raise m.MeasureError(f"{e.size} CNT rising edges in {(b - t0) * 1e9:.1f} ns "
+                             f"({n_ring} ring periods): no clock on CNT")
+    n = ((e.size - 1) // m.MULT) * m.MULT
+    if n < m.MULT:
+        raise m.MeasureError("less than one ring period of CNT edges")
+    r0, r1 = float(e[0]), float(e[n])
+    f = n / (r1 - r0)
+    if abs(f * ring_period - m.MULT) > 0.01 * m.MULT:
+        raise m.MeasureError(f"CNT at {f / 1e6:.2f} MHz is not seven times the ring's "
+                             f"{1e-6 / ring_period:.3f} MHz")
+    # high time: each rising edge in [r0, r1) to the next falling edge
+    rises = e[:n]
+    idx = np.searchsorted(cf, rises, side="right")
+    if np.any(idx >= cf.size):
+        raise m.MeasureError("a CNT rising edge without its falling edge")
+    falls = cf[idx]
+    nxt = e[1:n + 1]
+    if np.any(falls >= nxt):
+        raise m.MeasureError("CNT misses a falling edge between two rising edges")
+    duty = float(np.sum(falls - rises) / (r1 - r0))
+    return f, duty
+
+
+def codestep(d: str) -> dict[str, float]:
+    w = load(os.path.join(d, "codestep.dat"))
+    t = w["time"]
+    vdd = float(np.max(w["t0"]))
+    half = 0.5 * vdd
+    t_pd = m.crossings(t, w["pd"], half, "fall")
+    if t_pd.size != 1:
+        raise m.MeasureError(f"PD fell {t_pd.size} times, not once")
+    # the TRIM steps: every bit's crossings, gathered within 1 ns
+    ch = np.sort(np.concatenate([m.crossings(t, w[f"t{i}"], half, "both") for i in range(6)]))
+    steps = []
+    for x in ch:
+        if not steps or x - steps[-1] > 1e-9:
+            steps.append(float(x))
+    if len(steps) != len(CODES) - 1:
+        raise m.MeasureError(f"{len(steps)} TRIM steps, not {len(CODES) - 1}")
+    bounds = [float(t_pd[0])] + steps + [float(t[-1])]
+    bits = np.stack([w[f"t{i}"] > half for i in range(6)])
+    code = (bits * (1 << np.arange(6))[:, None]).sum(axis=0)
+    for k, c in enumerate(CODES):
+        mid = np.searchsorted(t, 0.5 * (bounds[k] + bounds[k + 1]))
+        if int(code[mid]) != c:
+            raise m.MeasureError(f"hold {k} runs code {int(code[mid])}, not {c}")
+
+    rises = [m.crossings(t, w[f"p{i}"], half, "rise") for i in range(7)]
+    starts, lengths = ring_periods(rises)
+    cr = m.crossings(t, w["cnt"], half, "rise")
+    cf = m.crossings(t, w["cnt"], half, "fall")
+    fig: dict[str, float] = {}
+    errors: list[str] = []
+    finals = {}
+    f_cnt = {}
+    for k, c in enumerate(CODES):
+        a, b = bounds[k], bounds[k + 1]
+        finals[c] = final_period(starts, lengths, a, b)
+        fig[f"fring{c}_x7_mhz"] = m.MULT / finals[c] / 1e6
+        sel = (t >= b - FINAL_SPAN) & (t <= b)
+        fig[f"idac{c}_ua"] = float(np.trapezoid(w["idac"][sel], t[sel]) / (t[sel][-1] - t[sel][0])) * 1e6
+        try:
+            f, duty = cnt_figures(cr, cf, finals[c], a, b)
+            f_cnt[c] = f / 1e6
+            fig[f"f{c}"] = f / 1e6
+            if c in (0, 63):
+                fig[f"cnt_duty{c}_pct"] = duty * 100.0
+        except m.MeasureError as e:
+            errors.append(f"code {c}: {e}")
+    worst = None
+    for k in range(1, len(CODES)):
+        name = f"settle_{CODES[k - 1]}_{CODES[k]}_ns"
+        try:
+            s = settle_time(starts, lengths, bounds[k], bounds[k + 1], finals[CODES[k]]) * 1e9
+        except m.MeasureError as e:
+            errors.append(f"step {CODES[k - 1]} -> {CODES[k]}: {e}")
+            worst = float("nan")
+            continue
+        fig[name] = s
+        if worst is None or s > worst:
+            worst = s
+    if worst is not None and np.isfinite(worst):
+        fig["settle_ns"] = worst
+    # span, LSB and the MSB carry from the ring (7 x its frequency), printed whatever CNT does
+    fr = {c: fig[f"fring{c}_x7_mhz"] for c in CODES}
+    lsb_r = (fr[63] - fr[0]) / 63.0
+    fig["lsb_ring_mhz"] = lsb_r
+    fig["dnl_carry_ring_lsb"] = (fr[32] - fr[31]) / lsb_r - 1.0
+    # the rows' figures from CNT, as the counters see it
+    if all(c in f_cnt for c in CODES):
+        lsb = (f_cnt[63] - f_cnt[0]) / 63.0
+        fig["lsb_mhz"] = lsb
+        fig["span_low_lsb"] = (F_TARGET_MHZ - f_cnt[0]) / lsb
+        fig["span_high_lsb"] = (f_cnt[63] - F_TARGET_MHZ) / lsb
+        dnl = (f_cnt[32] - f_cnt[31]) / lsb - 1.0
+        fig["dnl_carry_lsb"] = dnl
+        fig["dnl_carry_abs_lsb"] = abs(dnl)
+    # a missing figure fails its row; a printed "error:" would void the whole run's figures
+    for e in errors:
+        print(f"note: codestep: no figure: {e}")
+    return fig
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) < 2 or argv[1] not in ("wake", "startup"):
+    if len(argv) < 2 or argv[1] not in ("wake", "startup", "codestep"):
         print(__doc__)
         return 2
     d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        fig = {"wake": wake, "startup": startup}[argv[1]](d)
+        fig = {"wake": wake, "startup": startup, "codestep": codestep}[argv[1]](d)
     except (m.MeasureError, OSError, ValueError, KeyError) as e:
         print(f"error: {argv[1]}: {e}")
         return 1
