@@ -3,6 +3,7 @@
     python3 -m raplock.post wake [DIR]      reads DIR/wake.dat
     python3 -m raplock.post startup [DIR]   reads DIR/startup_*.dat
     python3 -m raplock.post codestep [DIR]  reads DIR/codestep.dat
+    python3 -m raplock.post injshift [DIR]  reads DIR/injshift_*.dat
 
 DIR defaults to $SIGNOFF_DIR. Each figure is printed as "name = number"; a record that cannot
 give a figure raises MeasureError, prints the reason and exits non-zero (no figure, never a zero).
@@ -360,13 +361,63 @@ def codestep(d: str) -> dict[str, float]:
     return fig
 
 
+# ------------------------------------------------------------------------------ injshift
+
+def injshift_one(path: str) -> float:
+    """Free-running ring period at the end of an injshift record: the mean over every full ring
+    period (each P phase) in its last 250 ns; raises unless the two halves of that span agree
+    within 0.02% (the ring still settling from PD)."""
+    w = load(path)
+    t = w["time"]
+    vdd = float(np.max(w["p0"]))
+    rises = [m.crossings(t, w[f"p{i}"], 0.5 * vdd, "rise") for i in range(7)]
+    starts, lengths = ring_periods(rises)
+    b = float(t[-1])
+    a = b - 250e-9
+    sel = (starts >= a) & (starts + lengths <= b)
+    if np.sum(sel) < 4 * m.MULT:
+        raise m.MeasureError(f"{path}: {int(np.sum(sel))} ring periods in the last 250 ns: the ring does not run")
+    st, ln = starts[sel], lengths[sel]
+    mid = 0.5 * (st[0] + st[-1])
+    p1, p2 = float(np.mean(ln[st < mid])), float(np.mean(ln[st >= mid]))
+    if abs(p1 - p2) > 2e-4 * p2:
+        raise m.MeasureError(f"{path}: the period still moves ({p1 * 1e9:.4f} then {p2 * 1e9:.4f} ns)")
+    return float(np.mean(ln))
+
+
+def injshift(d: str) -> dict[str, float]:
+    """Frequencies of the three runs and the shift of each INJ_EN-high run against INJ_EN low. A
+    run whose ring stops or still moves gives no figure (a note says why), and then inj_shift_pct,
+    the worse of the two shifts, is not printed either."""
+    fig = {}
+    per = {}
+    for name in ("off", "reflow", "refhigh"):
+        try:
+            per[name] = injshift_one(os.path.join(d, f"injshift_{name}.dat"))
+        except m.MeasureError as e:
+            print(f"note: injshift: no figure: {e}")
+            continue
+        fig[f"f_{name}_x7_mhz"] = m.MULT / per[name] / 1e6
+    if "off" not in per:
+        raise m.MeasureError("no free-running frequency with INJ_EN low")
+    shifts = []
+    for name in ("reflow", "refhigh"):
+        if name in per:
+            s = (per["off"] / per[name] - 1.0) * 100.0
+            fig[f"shift_{name}_pct"] = s
+            shifts.append(abs(s))
+    if len(shifts) == 2:
+        fig["inj_shift_pct"] = max(shifts)
+    return fig
+
 def main(argv: list[str]) -> int:
-    if len(argv) < 2 or argv[1] not in ("wake", "startup", "codestep"):
+    if len(argv) < 2 or argv[1] not in ("wake", "startup", "codestep", "injshift"):
         print(__doc__)
         return 2
     d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        fig = {"wake": wake, "startup": startup, "codestep": codestep}[argv[1]](d)
+        fig = {"wake": wake, "startup": startup, "codestep": codestep,
+               "injshift": injshift}[argv[1]](d)
     except (m.MeasureError, OSError, ValueError, KeyError) as e:
         print(f"error: {argv[1]}: {e}")
         return 1

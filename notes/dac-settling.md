@@ -1,15 +1,69 @@
-# dac: code steps settle in about 210 ns, not 60 ns (open)
+# dac: code steps settled in 200 to 254 ns, not within SETTLE = 62.5 ns (fixed)
 
-Seen: benches/blocks/dac.sp at tt: settle_ns = 213 (0 <-> 63 wrap), 96 to 98 ns for the MSB
-carry 31 <-> 32, against 60 ns; after PD falls 176 ns (code 0) and 217 ns (code 63), within
-the 250 ns start-up wait.
+Seen: `codestep` (benches/codestep.sp: dac, ring, comb, buf; TRIM 31 -> 32, 32 -> 0, 0 -> 63;
+settle = from the step until every ring period, each P phase rising to rising, stays within 0.1%
+of its final value), schematic, the dac of commit da9a4aa, one `signoff sim ... codestep --corner C`
+each:
 
-Cause: VBP is a diode of low gm (pfet w=2 l=2 at 10 uA, Vov about 0.5 V: about 40 uS)
-loading about 0.7 pF (fourteen w=4 l=2 gates plus the test mirror): tau about 17 ns; VBN
-follows through the 1:1 copy, a second pole. 0.1% of the gate drive from a 0 <-> 63 step is
-about 7 time constants. On the MSB carry the 32 newly switched units' drains start at 0 V
-and take their charge from VBP, a glitch of tens of mV that then settles the same way.
+| corner | 31 -> 32 | 32 -> 0 | 0 -> 63 | worst |
+|---|---|---|---|---|
+| tt | 200.5 ns | 227.5 ns | 201.8 ns | 227.5 ns |
+| ss_cold | 184.7 | 207.4 | 174.4 | 207.4 |
+| ff_hot | 211.8 | 250.6 | 220.9 | 250.6 |
+| ff_cold | 172.0 | 202.6 | 178.5 | 202.6 |
+| ss_hot | 228.9 | 253.7 | 214.8 | 253.7 |
 
-Fix: not yet. Candidates: steer each unit's current to a dummy node held near VBP instead of
-opening it (no drain glitch); feed VBN from its own pfet array (one pole, not two); the
-lowest-impedance fix is the contract's (a stronger VBP diode, see dac-headroom.md).
+On the MSB carry (one LSB, -0.7% in period at tt) the period first moved 1.4% the wrong way.
+
+Cause, shown in a scratch deck (the dac alone with the ring's fourteen starve pairs as loads,
+drains at mid-supply, tt; not committed): the binary units were opened at their drains, so an
+off unit's drain X fell to VSS and its mirror device went into triode. At each step the units
+that changed state changed their gate charge (triode holds more channel charge than saturation),
+and that charge came from or went to NB, the IBIAS diode's gate: NB moved by 12.3 mV (31 -> 32),
+4.7 mV (32 -> 0) and 20.8 mV (0 -> 63), and NB settles slowly (a 10 uA diode against the gates of
+279 long units, several pF). On the carry the 32 units' drains, at VSS, also took their charge
+from VBP: VBP fell 70 mV at once. The old notes' two poles (VBP, then VBN) were the smaller part.
+
+Fix (cells/raplock_dac.spice):
+- every binary unit steers its current, to VBP (bit 1) or to VDD (bit 0), through two switches;
+  the mirror device stays in saturation with its drain near 1 V. NB moved 0.3 mV at each step
+  (same scratch deck).
+- the diodes carry 4x the current at the same density: the VBP diode and its copy are two of the
+  ring's pfet starve devices each (pfet_01v8_lvt w=8 l=1), the VBN diode two of its nfet starve
+  devices (w=4 l=2), so each starve device carries I_dac/2 with no width-bin error (the old w=4
+  and w=2 diodes gave the ring's pfets 6% less and its nfets 8% more than these at tt). NB is 30
+  units' worth (0.33 uA a unit; 31, exactly 4x, gave 19.5 / 19.3 uA per N / P starve device at
+  code 32, tt, for the contract's 20 uA; 30 gives 20.1 / 19.9 uA). 2x was tried: 50 to 80 ns at tt
+  in the scratch deck.
+- in PD the base and every unit are steered to VDD (their drains stay up), so NB sees no change
+  of charge when PD falls either. With the 4x dac and the units opened in PD, `startup` at ff_hot
+  gave 225.8 ns (limit 200; the old dac 197.8 ns); with the PD steering, 78.7 ns.
+
+After the fix (same bench, schematic, one run per corner):
+
+| corner | 31 -> 32 | 32 -> 0 | 0 -> 63 | worst | f0 | f31 | f32 | f63 (CNT, MHz) | span below / above 224 MHz | DNL at the carry | CNT duty at 0 / 63 | dac VDD current at code 32 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.2 ns | 26.6 ns | 30.2 ns | 30.2 ns | 172.55 | 222.19 | 223.76 | 271.04 | 32.9 / 30.1 LSB | +0.006 LSB | 49.3 / 50.5% | 87.1 uA |
+| ss_cold | 7.7 | 24.1 | 35.7 | 35.7 | no CNT (ring x 7: 177.29) | (211.85) | (212.94) | (245.89) | (ring: 42.9 / 20.1) | (ring: +0.003) | no CNT | 80.4 |
+| ff_hot | 10.5 | 27.3 | 29.1 | 29.1 | 137.84 | 195.46 | 197.31 | 254.19 | 46.7 / 16.3 | +0.002 | 49.7 / 49.3 | 93.1 |
+| ff_cold | 7.6 | 20.0 | 32.7 | 32.7 | 128.31 | 184.51 | 186.31 | 241.22 | 53.4 / 9.6 | +0.002 | 49.1 / 49.0 | 91.2 |
+| ss_hot | 7.6 | 25.1 | 32.0 | 32.0 | 196.53 | 237.70 | 238.99 | 277.57 | 21.4 / 41.6 | +0.002 | 47.3 / 18.5 | 83.5 |
+
+ss_cold: the buffer gives no clock at 1.62 V, -40 C (notes/buf-sscold-amp-dead.md), so CNT has no
+edge and the CNT figures are missing (their rows fail there); the bracketed figures are the ring's
+P phases x 7 from the same run.
+
+Costs, each from a run named here:
+- the dac's own VDD current is 87 uA at code 32, tt (codestep; it was 19.3 uA), so the IP's
+  locked current rises by about 68 uA to about 0.52 mA of 0.75 mA (estimate from the two codestep
+  runs; the wake bench has not been rerun).
+- power-down: the array mirrors whatever enters IBIAS into VDD, 5.2 x I(IBIAS). `pd` at ff_hot
+  (bench bias off, its 10 Mohm still feeding about 0.15 uA into NB): 1.93 uA against 2 uA (it
+  was 1.09 uA). With IBIAS left on in PD the dac would draw about 52 uA: IBIAS must be off in
+  power-down, as the wake bench has it. Open for the lead: the 0.07 uA margin.
+- the dac's old block deck (benches/blocks/dac.sp) still loads the bias lines with the old starve
+  devices and opens units; it was not rerun.
+
+Not run: the five corners of `startup`, `pd` at other corners, `wake`, and mismatch samples of
+the carry (the units are one by one as before; their current density is 4x, which helps their
+matching).
