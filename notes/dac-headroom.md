@@ -18,3 +18,7 @@ Fix taken (lead, bias contract changed): the VBP diode and its copy are now pfet
 (operating point, one device at 12.5 uA: VSG 0.79 V at tt, 0.95 V at ss_cold), and the ring's pfet
 starve devices pfet_01v8_lvt w=8 l=1, so the mirror ratio stays 2 on both rails. The dac's block
 deck has not been rerun with it yet; the first wake window read 223.1 MHz at code 32 at tt.
+
+Later (notes/dac-settling.md): the diodes are now two ring starve devices each (pfet_01v8_lvt
+w=8 l=1, nfet w=4 l=2) at 4x the current, the same VSG and VGS as above; codestep at ss_cold
+(schematic) gives 7 x the ring frequency 245.9 MHz at code 63 and 177.3 MHz at code 0 (the old dac: 238.8 and 172.2).

@@ -37,7 +37,9 @@ Fix (cells/raplock_dac.spice):
   in the scratch deck.
 - in PD the base and every unit are steered to VDD (their drains stay up), so NB sees no change
   of charge when PD falls either. With the 4x dac and the units opened in PD, `startup` at ff_hot
-  gave 225.8 ns (limit 200; the old dac 197.8 ns); with the PD steering, 78.7 ns.
+  gave 225.8 ns (limit 200; the old dac 197.8 ns, README); with the PD steering, `startup`
+  (schematic, one run each) gives 68.6 ns at tt, 78.7 ns at ff_hot, 49.4 ns at ff_cold and 63.1 ns
+  at ss_hot (ss_cold not run).
 
 After the fix (same bench, schematic, one run per corner):
 
@@ -64,6 +66,6 @@ Costs, each from a run named here:
 - the dac's old block deck (benches/blocks/dac.sp) still loads the bias lines with the old starve
   devices and opens units; it was not rerun.
 
-Not run: the five corners of `startup`, `pd` at other corners, `wake`, and mismatch samples of
+Not run: `startup` at ss_cold, `pd` at other corners, `wake` at corners other than tt, and mismatch samples of
 the carry (the units are one by one as before; their current density is 4x, which helps their
 matching).
