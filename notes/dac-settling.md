@@ -66,6 +66,15 @@ Costs, each from a run named here:
 - the dac's old block deck (benches/blocks/dac.sp) still loads the bias lines with the old starve
   devices and opens units; it was not rerun.
 
+`wake` at tt (schematic, one `signoff sim ... wake --corner tt`) with the fixed dac: CAL_OK, trim
+code 32, free-running 223.765 MHz (0.105%), READY 5.768 us, locked current 0.522 mA (0.452 mA with
+the old dac, README), spur 40.2 dB (43.3), but the locked sub-period spread is 9.38% against 8%
+(6.42% with the old dac, README): a regression, open. The free-running CNT sub-period spread in
+codestep at tt is small with either dac (0.12% old, 0.03% new at code 32), so it comes with
+injection: a likely cause, not shown, is the P/N balance of the starve currents, which the old
+diodes tilted (N 8% over P) and the new ones make equal, and which sets how cell 0 takes the
+injected pulls. To try: codestep-style lock at tt with the old and new diodes alone changed.
+
 Not run: `startup` at ss_cold, `pd` at other corners, `wake` at corners other than tt, and mismatch samples of
 the carry (the units are one by one as before; their current density is 4x, which helps their
 matching).
