@@ -73,7 +73,11 @@ the old dac, README), spur 40.2 dB (43.3), but the locked sub-period spread is 9
 codestep at tt is small with either dac (0.12% old, 0.03% new at code 32), so it comes with
 injection: a likely cause, not shown, is the P/N balance of the starve currents, which the old
 diodes tilted (N 8% over P) and the new ones make equal, and which sets how cell 0 takes the
-injected pulls. To try: codestep-style lock at tt with the old and new diodes alone changed.
+injected pulls. One check, `wake` at tt with only the diodes changed back to the old widths at
+4x (four pfet_01v8_lvt w=4 l=1 for the VBP diode and for the copy, four nfet w=2 l=2 for VBN; not
+committed): sub-period spread 7.14%, spur 43.8 dB, code 33, free-running 223.435 MHz (0.25%),
+0.520 mA. So the balanced diodes cost the spread at tt; the tilted ones were not run in codestep
+or at other corners. For the lead: keep the balance and fix the injected cell, or take the tilt.
 
 Not run: `startup` at ss_cold, `pd` at other corners, `wake` at corners other than tt, and mismatch samples of
 the carry (the units are one by one as before; their current density is 4x, which helps their
