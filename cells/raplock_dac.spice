@@ -1,14 +1,13 @@
 * raplock_dac: 6-bit trim DAC that sets the ring's starving current (bias contract)
 *
-*   I_dac(code) = IBIAS * (92 + code) / 30        (IBIAS = 10 uA: 30.7 / 41.3 / 51.7 uA at 0 / 32 / 63)
-*   ring starve device current = I_dac / 2        (15.3 / 20.7 / 25.8 uA: the bias contract's
-*   2 * IBIAS * (92 + code) / 124 with 3% more gain, which the units' and diodes' drain voltages take
-*   back: 20.1 uA (N) and 19.9 uA (P) at code 32, tt, in a scratch deck with the fourteen starve pairs)
-*
-* IBIAS feeds a diode of 30 unit nfets (NB); each unit mirrors IBIAS/30 = 0.33 uA. 92 base units and
+*   I_dac(code) = IBIAS * (92 + code) / 22        (IBIAS = 10 uA: 41.8 / 56.4 / 70.5 uA at 0 / 32 / 63)
+*   ring starve device current = I_dac / 2        (20.9 / 28.2 / 35.2 uA), 1.36 x the first cut's
+*   2 * IBIAS * (92 + code) / 124, for the drawn ring's and combiner's wire load (see the reference
+*   diode below)
+* IBIAS feeds a diode of 22 unit nfets (NB); each unit mirrors IBIAS/22 = 0.45 uA. 92 base units and
 * 1+2+4+8+16+32 binary units sink their sum from the VBP diode (pfet_01v8_lvt w=16 l=1, source VDD);
 * a copy of it (w=16 l=1) feeds the VBN diode (nfet w=8 l=2). The ring's starve devices (pfet_01v8_lvt
-* w=8 l=1, nfet w=4 l=2) are half of each diode's W/L at the same length: 2*IBIAS*(92+code)/124 each.
+* w=8 l=1, nfet w=4 l=2) are half of each diode's W/L at the same length: I_dac/2 each.
 * Settling (notes/dac-settling.md): every binary unit steers its current, to VBP when its bit is 1
 * and to VDD when it is 0, so no unit's drain ever collapses and the NB diode sees no change of
 * channel charge at a code step (switching units off and on at the drain gave a 10 to 20 mV kick on
@@ -158,14 +157,18 @@ CSWM5 SWM5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), 
 CSWB5 SWB5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 CSWBM5 SWBM5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 
-* ---- reference: 31 units' worth as one diode on IBIAS (NB); switch always on ----
-* Lumped into one device of 31 unit widths (same l, same drain path): its mismatch to the units
+* ---- reference: 22 units' worth as one diode on IBIAS (NB); switch always on ----
+* Lumped into one device of 22 unit widths (same l, same drain path): its mismatch to the units
 * is a common gain on every code, which the search trims away with the rest of the ring's spread;
 * only the 63 binary units, below, must match one another (DNL), and they stay one by one.
-* 30 units for IBIAS: each unit mirrors IBIAS/30, about the 4 x IBIAS/124 that the 4x diodes need
-* (31 units, exactly 4x, gave 19.5 / 19.3 uA (N / P) per starve device at code 32, tt, for 20).
-XMRS IBIAS VDD NRX VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78   $ 30 unit switches in one, always on
-XMRU NRX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ 30 units (w=0.5 l=8) in one
+* 22 units for IBIAS: each unit mirrors IBIAS/22, 1.36 x the 30 units' IBIAS/30 that gave 20 uA per
+* starve device at code 32 on the ring's schematic with its estimated wire loads. The drawn ring
+* and combiner (extracted) run 27% slower at the same current (codestep, tt: 164.6 MHz at code 32;
+* 200.4 MHz at code 63 at ss_hot, the fastest corner). 20 units (1.5 x) overshot: codestep put
+* 224 MHz at code 18 at tt, 33 at ff_cold and 15 at ss_hot (f close to linear in I); 22 units
+* bring tt back near code 32.
+XMRS IBIAS VDD NRX VSS sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 ad=2.6796 as=2.6796 pd=19.06 ps=19.06   $ 22 unit switches in one, always on
+XMRU NRX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=8 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ 22 units (w=0.5 l=8) in one
 CNB IBIAS VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 
 * ---- base: 92 units' worth, to VBP unless PD, to VDD in PD ----

@@ -1,13 +1,14 @@
-* raplock_ring: seven-cell current-starved pseudo-differential ring, 32 MHz at I_dac = 10 uA (tt).
+* raplock_ring: seven-cell current-starved pseudo-differential ring, 32 MHz near code 32 at tt (as drawn and extracted, with raplock_dac at IBIAS = 10 uA).
 * P ring: P(i+1) = starved_inv(P(i)), P0 = starved_inv(P6); N ring the same; a cross-coupled latch in
 * every cell holds P(i) and N(i) complementary. Rising order P0, P2, P4, P6, P1, P3, P5, T/7 apart.
-* Bias contract: VBN / VBP are the gates of the dac's nfet/pfet w=2 l=2 diodes carrying I_dac;
-* every starve device here is w=4 l=2, so each starved inverter is limited to 2*I_dac.
+* Bias contract: VBN / VBP are the gates of the dac's nfet/pfet diodes carrying I_dac, each diode
+* two of this ring's starve devices in parallel, so each starved inverter is limited to I_dac/2
+* (28 uA at code 32, tt; raplock_dac).
 * Injection on cell 0 only (INJP pulls P0 down, INJN pulls N0 down, both behind INJ_EN's switch);
 * cells 1..6 carry identical dummy pairs, off, so all fourteen nodes see the same load.
 * PD or PRE presets the one-edge state P(i) = i mod 2, N(i) = complement. PD expects the dac off
 * (VBN = VSS, VBP = VDD): then nothing draws current. PRE keeps the bias on; its presets overpower
-* the starved inverters (2*I_dac) and the latch. PD, PRE and INJ_EN each enter through an input inverter.
+* the starved inverters (I_dac/2) and the latch. PD, PRE and INJ_EN each enter through an input inverter.
 
 * ---- one cell: two starved inverters, latch, two preset pairs, injection pair (or its dummy) ----
 * IP/IN: inputs P(i-1)/N(i-1); OP/ON: outputs P(i)/N(i)
@@ -15,8 +16,8 @@
 * GIP/GIN: injection gates on OP/ON; GEN: injection switch gate (cells 1..6: all tied off)
 .subckt raplock_ring_cell VDD VSS VBP VBN IP IN OP ON GSP GRP GSN GRN GIP GIN GEN
 * P-side starved inverter. Starve devices 8 um2 each (>= 4 um2, mismatch range of sub-periods),
-* the same kind and length as the dac diodes (nfet l=2 on VBN; pfet_01v8_lvt l=1 on VBP, whose
-* diode is w=4), so the mirror ratio is 2 on both rails at every corner. lvt on the pfet side: a
+* the same kind and size as the dac diodes' halves (nfet w=4 l=2 on VBN; pfet_01v8_lvt w=8 l=1 on
+* VBP), so the mirror ratio is 1/2 on both rails at every corner. lvt on the pfet side: a
 * regular pfet of l=2 needs VSG 1.66 V at 12.5 uA at ss_cold (notes/dac-headroom.md).
 XSPP vpp VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * switching pair: minimum length and 4x the minimum nfet, so it is fully on early in the input ramp and
