@@ -31,7 +31,7 @@ cosim: $(COSIM)
 layout:
 	$${PYTHON_EXE:-python3} layout/core.py build/layout doc
 
-wake: $(COSIM)
+wake: $(COSIM) layout
 	signoff sim signoff/raplock.toml wake --corner tt --samples 0
 
 pytest:
