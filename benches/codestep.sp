@@ -48,21 +48,8 @@ Xdac  vdda 0 pd ibias t0 t1 t2 t3 t4 t5 vbp vbn raplock_dac
 Xring vdd 0 pd pre vbp vbn injp injn inj_en p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 raplock_ring
 Xcomb vdd 0 pd p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 outp outn raplock_comb
 Xbuf  vdd 0 pd oe outp outn clk cnt oeq raplock_buf
-* estimated wire loads of cells/raplock.spice: 10 fF per phase wire, 2 fF per other net between blocks
-CwP0 p0 0 10f
-CwP1 p1 0 10f
-CwP2 p2 0 10f
-CwP3 p3 0 10f
-CwP4 p4 0 10f
-CwP5 p5 0 10f
-CwP6 p6 0 10f
-CwN0 n0 0 10f
-CwN1 n1 0 10f
-CwN2 n2 0 10f
-CwN3 n3 0 10f
-CwN4 n4 0 10f
-CwN5 n5 0 10f
-CwN6 n6 0 10f
+* estimated wire loads of cells/raplock.spice: 2 fF per net between blocks that is not drawn; the
+* fourteen phase wires are drawn inside raplock_ring and come with its extraction (DR-18)
 CwINJP injp 0 2f
 CwINJN injn 0 2f
 CwVBP vbp 0 2f

@@ -1,10 +1,10 @@
 * raplock_dac: 6-bit trim DAC that sets the ring's starving current (bias contract)
 *
-*   I_dac(code) = IBIAS * (92 + code) / 22        (IBIAS = 10 uA: 41.8 / 56.4 / 70.5 uA at 0 / 32 / 63)
-*   ring starve device current = I_dac / 2        (20.9 / 28.2 / 35.2 uA), 1.36 x the first cut's
+*   I_dac(code) = IBIAS * (92 + code) / 27        (IBIAS = 10 uA: 34.1 / 45.9 / 57.4 uA at 0 / 32 / 63)
+*   ring starve device current = I_dac / 2        (17.0 / 23.0 / 28.7 uA), 1.11 x the first cut's
 *   2 * IBIAS * (92 + code) / 124, for the drawn ring's and combiner's wire load (see the reference
 *   diode below)
-* IBIAS feeds a diode of 22 unit nfets (NB); each unit mirrors IBIAS/22 = 0.45 uA. 92 base units and
+* IBIAS feeds a diode of 27 unit nfets (NB); each unit mirrors IBIAS/27 = 0.37 uA. 92 base units and
 * 1+2+4+8+16+32 binary units sink their sum from the VBP diode (pfet_01v8_lvt w=16 l=1, source VDD);
 * a copy of it (w=16 l=1) feeds the VBN diode (nfet w=8 l=2). The ring's starve devices (pfet_01v8_lvt
 * w=8 l=1, nfet w=4 l=2) are half of each diode's W/L at the same length: I_dac/2 each.
@@ -157,18 +157,17 @@ CSWM5 SWM5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), 
 CSWB5 SWB5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 CSWBM5 SWBM5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 
-* ---- reference: 22 units' worth as one diode on IBIAS (NB); switch always on ----
-* Lumped into one device of 22 unit widths (same l, same drain path): its mismatch to the units
+* ---- reference: 27 units' worth as one diode on IBIAS (NB); switch always on ----
+* Lumped into one device of 27 unit widths (same l, same drain path): its mismatch to the units
 * is a common gain on every code, which the search trims away with the rest of the ring's spread;
 * only the 63 binary units, below, must match one another (DNL), and they stay one by one.
-* 22 units for IBIAS: each unit mirrors IBIAS/22, 1.36 x the 30 units' IBIAS/30 that gave 20 uA per
-* starve device at code 32 on the ring's schematic with its estimated wire loads. The drawn ring
-* and combiner (extracted) run 27% slower at the same current (codestep, tt: 164.6 MHz at code 32;
-* 200.4 MHz at code 63 at ss_hot, the fastest corner). 20 units (1.5 x) overshot: codestep put
-* 224 MHz at code 18 at tt, 33 at ff_cold and 15 at ss_hot (f close to linear in I); 22 units
-* bring tt back near code 32.
-XMRS IBIAS VDD NRX VSS sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 ad=2.6796 as=2.6796 pd=19.06 ps=19.06   $ 22 unit switches in one, always on
-XMRU NRX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=8 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ 22 units (w=0.5 l=8) in one
+* 27 units for IBIAS: each unit mirrors IBIAS/27, 1.11 x the 30 units' IBIAS/30 that gave 20 uA per
+* starve device at code 32 on the ring's schematic with its estimated wire loads, for the drawn
+* ring's and combiner's extracted load. With 22 units the wake bench (extracted, tt) counted
+* 272 MHz at code 32 and chose code 3 (ss_hot: below code 0); f is close to linear in I, so
+* 224/272 of that current, 27 units, puts 224 MHz near code 32 (notes/dac-recentre-extracted.md).
+XMRS IBIAS VDD NRX VSS sky130_fd_pr__nfet_01v8 w=11.34 l=0.15 ad=3.2886 as=3.2886 pd=23.26 ps=23.26   $ 27 unit switches in one, always on
+XMRU NRX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=8 ad=3.915 as=3.915 pd=27.58 ps=27.58   $ 27 units (w=0.5 l=8) in one
 CNB IBIAS VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 
 * ---- base: 92 units' worth, to VBP unless PD, to VDD in PD ----

@@ -3,7 +3,7 @@
 * every cell holds P(i) and N(i) complementary. Rising order P0, P2, P4, P6, P1, P3, P5, T/7 apart.
 * Bias contract: VBN / VBP are the gates of the dac's nfet/pfet diodes carrying I_dac, each diode
 * two of this ring's starve devices in parallel, so each starved inverter is limited to I_dac/2
-* (28 uA at code 32, tt; raplock_dac).
+* (23 uA at code 32, tt; raplock_dac).
 * Injection on cell 0 only (INJP pulls P0 down, INJN pulls N0 down, both behind INJ_EN's switch);
 * cells 1..6 carry identical dummy pairs, off, so all fourteen nodes see the same load.
 * PD or PRE presets the one-edge state P(i) = i mod 2, N(i) = complement. PD expects the dac off

@@ -6,7 +6,10 @@ Each finding of the design review of the plan (DR-1 to DR-19) and each case of t
 its state. *Shown* means the named test or sign-off row ran and holds, at the corners it names;
 *pending* names the issue that will show it; *miss* means the run was made and the figure does
 not meet its bound (it stands in ``signoff/pending``). Figures name their run; "schematic" means
-transistors from the hand-written netlists with estimated wire loads (nothing is drawn yet).
+transistors from the hand-written netlists with estimated wire loads, "extracted" the drawn ring
+and combiner (``layout/core.py``, capacitance only) with the other blocks' schematics, as every
+run of ``signoff/raplock.toml`` now simulates them. The README's results table gives the figures
+of the last CI run at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +30,11 @@ transistors from the hand-written netlists with estimated wire loads (nothing is
      - Sub-period spread: 7 max(a, 1-a) d plus mismatch; mismatch needs its own budget.
      - ``raplock:spec:subperiod_spread`` (every corner) and
        ``raplock:spec:subperiod_spread_mismatch`` (10 fixed-seed samples at tt), ``wake`` bench.
-     - met at tt (6.42%, schematic, after raplock_std holds INJP low while INJ_EN is low,
-       ``notes/wake-spread.md``); miss at ss_hot and in the mismatch run (7.4% to 20.0%): pending
-       (corners and mismatch issue)
+     - miss at several corners and in the mismatch run (README, last CI run): pending. Five
+       attempts with their figures in ``notes/wake-spread.md`` (INJP held low in the search,
+       taken; current-limited and push-pull injection, larger matched devices, resistor
+       averaging at 100 kohm: not taken). The largest term now is cell 0's injected edge: INJN
+       pulls N0 down hard while P0 rises on the starved current.
    * - DR-3
      - Both-edge counting inside one rising-edge window gives only even counts.
      - Logic bench (``tests/logic/tb_raplock_ctrl.sv``, run by ``tests/test_logic.py``): cases
@@ -39,17 +44,22 @@ transistors from the hand-written netlists with estimated wire loads (nothing is
    * - DR-4
      - A runt CLK pulse at enable.
      - Project row ``raplock:spec:first_pulse`` (``wake.first_pulse_pct`` >= 45, every corner).
-     - shown at tt (schematic); other corners pending (corners issue)
+     - shown at every corner (extracted core, README) after the buffer's fixed-tail amplifier
+       (``notes/buf-sscold-amp-dead.md``)
    * - DR-5
      - CNT must not clock the counters once locked.
-     - Project row ``raplock:spec:cnt_quiet`` (``wake.cnt_edges_after_ready`` = 0).
-     - shown at tt (schematic); other corners pending (corners issue)
+     - Project row ``raplock:spec:cnt_quiet`` (``wake.cnt_edges_after_ready`` = 0, counted up to
+       the end of the figures' window).
+     - shown wherever the IP wakes (README)
    * - DR-6
      - With REF stopped after lock, EN must still power the IP down.
      - Logic bench cases ``refstop_state*`` (REF stopped in each state, ring running or stopped,
-       then EN low). The transistor proof (the wake bench's tail: REF stopped, IBIAS off, EN low,
-       ``wake.sleep_current_ua``) is the corners issue's.
-     - logic shown; transistors pending (corners issue)
+       then EN low). On transistors, the wake bench's tail: REF stops high, IBIAS falls, then EN
+       falls with no clock; project row ``raplock:spec:sleep_current``
+       (``wake.sleep_current_ua`` <= 2 uA, 500 ns after EN falls, every corner).
+     - logic shown; transistors: the IP powers down with no clock at every corner (PD rises); the
+       current figure is in the README and, where over 2 uA, in ``signoff/pending`` (the dac
+       mirrors the bench's residual IBIAS current, ``notes/dac-recentre-extracted.md``)
    * - DR-7
      - A dead ring returned a stale count that passed CAL_OK.
      - Logic bench cases ``dead_stuck_low``, ``dead_stuck_high``, ``dead_stop_window_*`` and
@@ -62,13 +72,18 @@ transistors from the hand-written netlists with estimated wire loads (nothing is
      - shown at all five corners (schematic; worst 197.8 ns at ff_hot)
    * - DR-9
      - Three corners missed the ring's extremes.
-     - The lock's five corners; every transistor row runs at each.
-     - pending (corners issue)
+     - The lock's five corners; every transistor row runs at each; ``codestep`` prints the span
+       (rows ``trim_span_low`` and ``trim_span_high``: at least 3 LSB each side of 224 MHz).
+     - run at every corner (README); the IP wakes at all five since the buffer's fix
    * - DR-10
      - Calibration residual (LSB, half-cycle count, DNL, shift when injection turns on).
      - ``raplock:spec:free_run_error`` (``wake`` bench, the code the search selected);
        frequency against code at 0, 31, 32, 63 and the shift in the model's block benches.
-     - free-running error shown at tt (schematic); DNL and shift pending (model issue)
+       ``codestep``: rows ``trim_dnl_carry`` (DNL at the MSB carry) and the span rows;
+       ``injshift`` prints the ring's frequency with the injection pair held on by a static REF
+       (a DC pull, not the load change of DR-10: ``notes/inj-shift-static.md``).
+     - free-running error and the carry's DNL: README; the shift when injection turns on is not
+       yet measured as DR-10 means it (pending, model issue)
    * - DR-11
      - The Adler step was too short.
      - ``wake`` prints ``ready_us`` and ``lock_settle_ref``; ``model.wake_us`` from the worst
@@ -88,28 +103,38 @@ transistors from the hand-written netlists with estimated wire loads (nothing is
      - PRE in the logic; ``wake`` prints ``restart_phase_deg``, ``locked_phase_deg`` and
        ``lock_settle_ref`` (reference periods from PRE's release until every P0 period stays
        within 0.1% of the reference, up to OE); project row ``raplock:spec:lock_settle``
-       (``lock_settle_ref`` <= 32, the logic's INJ_WAIT) at every corner.
-     - fixed (logic); shown at tt (schematic); other corners pending (corners issue)
+       (``lock_settle_ref`` <= 16, the logic's INJ_WAIT, now 16) at every corner.
+     - fixed (logic); shown at every corner where the IP wakes (README: 1.5 to 3.5 periods)
    * - DR-15 / R2-2
      - Power-down hung when the ring stopped with the clock gate open.
      - The buffer's clock-free clear and PD's clear of the gate latches; ``gateoff`` bench
        (comb and buf, OE falling with the ungated clock running, stopped high, stopped low):
        project rows ``raplock:spec:gate_close`` (``oeq_fall_ns`` <= 40) and
        ``raplock:spec:gate_no_runt`` (``min_clk_high_pct`` >= 45) at every corner; logic bench
-       cases ``refstop_state*`` with the ring stopped.
-     - fixed; shown at tt (schematic); other corners: see ``signoff/pending``
+       cases ``refstop_state*`` with the ring stopped. The bench runs at each corner's temperature
+       (it ran at 27 C before: ``notes/gateoff-temperature.md``). Planted fault
+       ``buf_icg_latch_phase`` (the gate latch clocked in the wrong phase) is caught by
+       ``gate_no_runt``.
+     - shown at every corner (schematic buffer; ``notes/buf-clear-corners.md``)
    * - DR-16
      - PD and INJ_EN were decoded from a binary state register.
      - The flow's netlist, read for the drivers of PD, PRE, INJ_EN, OE and TRIM.
      - pending (model, logic and flow issue); the landed RTL still decodes PD and INJ_EN
    * - DR-17
      - The wake-up margin shrank to 4%, and SETTLE was assumed.
-     - ``codestep`` bench and a project row ``wake.ready_us`` <= 5.4 us.
-     - pending (corners issue); ``wake.ready_us`` is 5.77 us at tt (schematic)
+     - ``codestep`` bench (rows ``code_settle``: <= 62.5 ns, the logic's SETTLE) and project row
+       ``raplock:spec:ready_time`` (``wake.ready_us`` <= 5.4 us). Lever: INJ_WAIT from 32 to 16
+       reference periods, 4.5 times the worst measured settling (``lock_settle``), which buys
+       0.5 us; the timeline is restated in the README.
+     - shown: the dac's steered units settle in 30 to 42 ns (``notes/dac-settling.md``); READY
+       at 5.268 us at every corner where the IP wakes
    * - DR-18
      - The phase wires would lie in a cell that nothing checks.
-     - The ring's layout with the wires inside it; the layout fault.
-     - pending (corners and layout issue)
+     - ``layout/core.py`` draws the fourteen phase wires inside ``raplock_ring`` to pins that
+       meet the combiner by abutment; ``signoff/raplock_ring.toml`` (DRC, LVS, extraction, row
+       ``ring_f_code32``) with the planted layout fault ``ring_pins_p3_n3`` (P3 and N3 exchanged
+       at the pins), caught by LVS; ``signoff/raplock_comb.toml``.
+     - shown: both end SIGNOFF PASS; the IP's runs use both extractions
    * - DR-19
      - The edge counters never clear in Icarus when EN is low from time zero.
      - The Icarus reset test from EN low at time zero (``logic.reset_unknowns``).

@@ -30,8 +30,33 @@ IBIAS ->|  dac  |--------------------+                           +-----------+
 | ring | `cells/raplock_ring.spice` | seven current-starved inverter pairs with a latch each, injection on cell 0, PD/PRE preset |
 | comb | `cells/raplock_comb.spice` | 7-push combiner: seven switches a side into res_high_po loads, a cross-coupled pair that never holds |
 | buf | `cells/raplock_buf.spice` | rail-to-rail buffer, integrated clock gate on the ungated clock, clock-free clear |
-| top | `cells/raplock.spice` | the five blocks wired, with the estimated phase-wire loads |
+| top | `cells/raplock.spice` | the five blocks wired, with estimated 2 fF loads on the nets between blocks that are not drawn |
+| layout | `layout/core.py` | one klayout.db script drawing `raplock_ring` (phase wires inside it, to pins that meet the combiner by abutment) and `raplock_comb`; `make layout` writes the GDS under `build/layout/` and the PNGs below |
 | ctrl | `rtl/raplock_ctrl.sv` | wake-up sequencer, SAR and neighbour window, Gray edge counters; runs inside ngspice via d_cosim |
+
+## Wake-up timeline
+
+In REF cycles (31.25 ns), as `rtl/raplock_ctrl.sv` does it; READY is read 5.268 us after EN in
+the wake bench at every corner where the IP wakes (last CI run). The architecture's plan had a
+32-cycle injection wait and 5.78 us (4% margin to the 6 us row); the wait is now 16 cycles, 4.5
+times the worst settling measured on transistors (`lock_settle`, at most 3.5 REF periods from
+PRE's release), for a project row `ready_time` of at most 5.4 us (10% margin, DR-17).
+
+| step | REF cycles | time |
+|---|---|---|
+| EN synchronised, sequencer leaves OFF | 3 | 0.09 us |
+| start-up wait, less the first window's settling (ring start-up row: 200 ns) | 6 | 0.19 us |
+| six SAR windows, each 2 settle + 16 count + 2 synchroniser (the dac settles in 42 ns or less, `codestep`) | 120 | 3.75 us |
+| neighbour window | 20 | 0.63 us |
+| PRE: ring preset with injection on, released on a REF edge (DR-14) | 1 | 0.03 us |
+| injection wait INJ_WAIT | 16 | 0.50 us |
+| OE; gate opens on the 3rd ungated edge; OEQ synchronised; READY | 3 | 0.09 us |
+| total | 169 | 5.28 us |
+
+The layout of the core (`make layout`; `doc/raplock_ring.png`, `doc/raplock_comb.png`):
+
+![raplock_ring](doc/raplock_ring.png)
+![raplock_comb](doc/raplock_comb.png)
 
 ## Results
 

@@ -13,12 +13,22 @@ notes/layout-ring-wire-load.md), and each combiner input adds its own drawn wiri
 node, against the 12 fF estimated; with the drawn combiner alone (first layout) the search's code
 at tt had already moved from 38 to 50.
 
-Fix: more current for the same ring. The dac's reference diode went from 30 to 22 units, so every
-starve device carries 1.36 x its current (28 uA at code 32, tt). A first try with 20 units (1.5 x)
-overshot: 224 MHz fell at code 18 at tt, 33 at ff_cold, 15 at ss_hot (codestep, extracted), f rising
-close to linearly with I; 22 units bring tt back near code 32. The figures at every corner with 22
-units are those of the sign-off run named in the README.
+A second fault hid the size of it: benches/codestep.sp still carried the 10 fF estimated phase-wire
+capacitors of its own top-level wiring, on top of the ring's extraction, which now holds the drawn
+phase wires. So codestep ran the drawn ring slower than the IP does. Fixed: codestep carries only
+the 2 fF estimates of the nets between blocks that are not drawn, as cells/raplock.spice.
 
-Cost: the dac and ring draw about 36% more (the locked supply current row has 0.23 mA of margin at
-tt); in power-down the dac's array mirrors whatever enters IBIAS by about 185/22 = 8.4 (the
-bench's 10 Mohm feeds about 0.15 uA with the bias off), see the pd figure.
+Fix: re-centre the current. Tried, in order (the dac's reference diode, in unit widths):
+- 20 units (1.5 x the first cut's current): codestep (with the double phase-wire load) put 224 MHz
+  at code 18 at tt, 33 at ff_cold, 15 at ss_hot.
+- 22 units (1.36 x): the sign-off wake runs (extracted, no double load) chose code 3 at tt, 14 at
+  ss_cold, 15 at ff_hot, 22 at ff_cold, and found no code at ss_hot (224 MHz below code 0); the
+  wake counted 272 MHz at code 32 at tt.
+- 27 units (1.11 x): taken; f close to linear in I puts 224 MHz near code 32 at tt. Its figures
+  at every corner are those of the sign-off run named in the README.
+
+Cost: in power-down the dac's array mirrors whatever enters IBIAS by about 185/27 = 6.9 (the
+bench's 10 Mohm feeds about 0.15 uA with the bias off), see the pd figure; and after IBIAS falls
+the reference node (about 6 pF of unit gates) decays slowly, so 500 ns after EN falls the wake
+bench's sleep current at tt read 2.94 uA with 22 units (0.025 uA with the first dac, which opened
+its units in PD).
