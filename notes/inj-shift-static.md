@@ -16,3 +16,7 @@ Fix: none yet; the 0.3% figure of the budget is not measured. A bench for it wou
 ring's INJP/INJN low directly with INJ_EN high (ring, comb, buf and dac, without the std), or
 measure the shift locked, from REF running at a known detuning. The bench and its post are kept
 (no row).
+
+Not run by CI: signoff/raplock.toml no longer lists the bench (it had no row, and its three
+runs at five corners cost CI time for a figure that is not DR-10's). The shift stays open in
+signoff/pending (row inj_shift); the model issue measures it with the locked neutral frequency.
