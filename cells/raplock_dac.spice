@@ -1,10 +1,11 @@
 * raplock_dac: 6-bit trim DAC that sets the ring's starving current (bias contract)
 *
-*   I_dac(code) = IBIAS * (92 + code) / 27        (IBIAS = 10 uA: 34.1 / 45.9 / 57.4 uA at 0 / 32 / 63)
-*   ring starve device current = I_dac / 2        (17.0 / 23.0 / 28.7 uA), 1.11 x the first cut's
+*   I_dac(code) = IBIAS * (92 + code) / 29        (IBIAS = 10 uA: 31.7 / 42.8 / 53.4 uA at 0 / 32 / 63)
+*   ring starve device current: pfet I_dac / 2, nfet I_dac / 1.6 (the VBN diode is 1.6 starve
+*   devices' worth, see there), about 1.04 x and 1.30 x the first cut's
 *   2 * IBIAS * (92 + code) / 124, for the drawn ring's and combiner's wire load (see the reference
 *   diode below)
-* IBIAS feeds a diode of 27 unit nfets (NB); each unit mirrors IBIAS/27 = 0.37 uA. 92 base units and
+* IBIAS feeds a diode of 29 unit nfets (NB); each unit mirrors IBIAS/29 = 0.34 uA. 92 base units and
 * 1+2+4+8+16+32 binary units sink their sum from the VBP diode (pfet_01v8_lvt w=16 l=1, source VDD);
 * a copy of it (w=16 l=1) feeds the VBN diode (nfet w=8 l=2). The ring's starve devices (pfet_01v8_lvt
 * w=8 l=1, nfet w=4 l=2) are half of each diode's W/L at the same length: I_dac/2 each.
@@ -157,17 +158,19 @@ CSWM5 SWM5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), 
 CSWB5 SWB5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 CSWBM5 SWBM5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 
-* ---- reference: 27 units' worth as one diode on IBIAS (NB); switch always on ----
-* Lumped into one device of 27 unit widths (same l, same drain path): its mismatch to the units
+* ---- reference: 29 units' worth as one diode on IBIAS (NB); switch always on ----
+* Lumped into one device of 29 unit widths (same l, same drain path): its mismatch to the units
 * is a common gain on every code, which the search trims away with the rest of the ring's spread;
 * only the 63 binary units, below, must match one another (DNL), and they stay one by one.
 * 27 units for IBIAS: each unit mirrors IBIAS/27, 1.11 x the 30 units' IBIAS/30 that gave 20 uA per
 * starve device at code 32 on the ring's schematic with its estimated wire loads, for the drawn
 * ring's and combiner's extracted load. With 22 units the wake bench (extracted, tt) counted
 * 272 MHz at code 32 and chose code 3 (ss_hot: below code 0); f is close to linear in I, so
-* 224/272 of that current, 27 units, puts 224 MHz near code 32 (notes/dac-recentre-extracted.md).
-XMRS IBIAS VDD NRX VSS sky130_fd_pr__nfet_01v8 w=11.34 l=0.15 ad=3.2886 as=3.2886 pd=23.26 ps=23.26   $ 27 unit switches in one, always on
-XMRU NRX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=8 ad=3.915 as=3.915 pd=27.58 ps=27.58   $ 27 units (w=0.5 l=8) in one
+* 224/272 of that current, 27 units, put 224 MHz at code 32 (codestep and wake, tt); with the
+* VBN diode narrowed (more nfet current, notes/wake-spread.md attempt 6) the wake chose code 15 at
+* tt, and 29 units take about 7% off the frequency to move it back up (notes/dac-recentre-extracted.md).
+XMRS IBIAS VDD NRX VSS sky130_fd_pr__nfet_01v8 w=12.18 l=0.15 ad=3.5322 as=3.5322 pd=24.94 ps=24.94   $ 29 unit switches in one, always on
+XMRU NRX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=8 ad=4.205 as=4.205 pd=29.58 ps=29.58   $ 29 units (w=0.5 l=8) in one
 CNB IBIAS VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 
 * ---- base: 92 units' worth, to VBP unless PD, to VDD in PD ----
@@ -253,8 +256,8 @@ XMVBP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16
 XMVBP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ VBP diode: ring pfet starve w=8 l=1 is half of it; lvt: VSG 0.95 V at ss_cold (a regular pfet l=2 needs more than the supply)
 XMMIR1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMMIR2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1:1 copy of the sum into the VBN diode, the same device as the diode
-XMVBN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVBN2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ VBN diode: ring nfet starve w=4 l=2 is half of it
+XMVBN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMVBN2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98   $ VBN diode: 1.6 ring nfet starve devices' worth (two of w=3.2 l=2), so each ring nfet carries 1.25 x the pfet's current: the injected cell's spread at tt fell from 13.2% (equal) to 8.7% (wake, notes/wake-spread.md attempt 6)
 
 * ---- power-down clamps ----
 XMPU VBP PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ VBP to VDD in PD; hvt: off leakage stays out of I_dac

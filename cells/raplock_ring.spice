@@ -2,7 +2,7 @@
 * P ring: P(i+1) = starved_inv(P(i)), P0 = starved_inv(P6); N ring the same; a cross-coupled latch in
 * every cell holds P(i) and N(i) complementary. Rising order P0, P2, P4, P6, P1, P3, P5, T/7 apart.
 * Bias contract: VBN / VBP are the gates of the dac's nfet/pfet diodes carrying I_dac, each diode
-* two of this ring's starve devices in parallel, so each starved inverter is limited to I_dac/2
+* about two of this ring's starve devices, so each starved inverter is limited to about I_dac/2
 * (23 uA at code 32, tt; raplock_dac).
 * Injection on cell 0 only (INJP pulls P0 down, INJN pulls N0 down, both behind INJ_EN's switch);
 * cells 1..6 carry identical dummy pairs, off, so all fourteen nodes see the same load.
@@ -17,7 +17,7 @@
 .subckt raplock_ring_cell VDD VSS VBP VBN IP IN OP ON GSP GRP GSN GRN GIP GIN GEN
 * P-side starved inverter. Starve devices 8 um2 each (>= 4 um2, mismatch range of sub-periods),
 * the same kind and size as the dac diodes' halves (nfet w=4 l=2 on VBN; pfet_01v8_lvt w=8 l=1 on
-* VBP), so the mirror ratio is 1/2 on both rails at every corner. lvt on the pfet side: a
+* VBP), so the mirror ratio is 1/2 on the pfet rail and 1/1.6 on the nfet rail (raplock_dac) at every corner. lvt on the pfet side: a
 * regular pfet of l=2 needs VSG 1.66 V at 12.5 uA at ss_cold (notes/dac-headroom.md).
 XSPP vpp VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * switching pair: minimum length and 4x the minimum nfet, so it is fully on early in the input ramp and

@@ -97,3 +97,12 @@ the seven CLK sub-periods at tt are 4469 4451 4475 4462 4593 4348 4452 ps (5.49%
 4463 4438 4482 4463 4765 4210 4429 ps (12.4%): one CLK edge, cell 0's (P0 rises about 1.8 ns after
 REF falls), is late by about 130 ps at tt and 270 ps at ss_hot. INJN pulls N0 down hard at REF's
 fall while P0 rises on the starved current, and the combiner's crossing falls between them.
+
+Attempt 6 (taken: more nfet starve current than pfet). With the dac's new diodes (each two ring
+starve devices, equal P and N currents; notes/dac-settling.md) and the drawn ring and combiner
+extracted, the wake at tt chose code 32 and spread 13.2% (spur 27.9 dB below the carrier). The
+dac's VBN diode narrowed so that each ring nfet carries more than each pfet (wake bench at tt,
+scratch copies): VBN diodes w=3.6 (1.11 x the nfet current): 9.67% at code 23; w=3.2 (1.25 x):
+8.72% at code 15 (spur 26.6 dB). Taken with w=3.2, and the dac's reference moved from 27 to 29
+units to bring the code back up (not run before CI; its figures are the CI run's, README). The
+row is still missed at tt by these figures; the P/N ratio was not pushed further.
