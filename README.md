@@ -60,37 +60,47 @@ The layout of the core (`make layout`; `doc/raplock_ring.png`, `doc/raplock_comb
 
 ## Results
 
-All figures: transistors on the hand-written schematics with estimated wire loads (nothing is
-drawn yet: rows that the specification asks on the extracted core run on the schematic until
-then), from one `.ci/run` on a clean clone of commit 4c79503 (8 cores, 1620 s, `SIGNOFF OPEN`:
-every failing row stands in `signoff/pending`). The tt column is that run's tt run (its
-`spec/wake/tt/post.log`, `spec/startup/tt/post.log`, `spec/gateoff/tt/run.log`); `spec/table.md`
-gives a row's worst figure only where every corner of it gave one. Margin is to the limit, at tt.
+From one `.ci/run` on a clean clone of commit d59db0e with an empty HOME (8 cores; `signoff run
+signoff/raplock.toml` took 1673 s of it). Transistors: `raplock_ring` and `raplock_comb` drawn
+and extracted (capacitance only, `layout/core.py`), `raplock_std`, `raplock_dac` and
+`raplock_buf` from their hand-written netlists with 2 fF estimated wire loads; the logic in the
+loop through d_cosim. Every figure is the run's `build/signoff/raplock/spec/values.csv`; the
+limit is the specification's (or the project's own row, in `signoff/raplock.toml`). Rows that
+fail stand in `signoff/pending` with their cause; that run ended `SIGNOFF FAIL` only because
+`signoff/pending` still held rows that had come to pass, since removed.
 
-| row | limit | tt | margin at tt | the other corners (same run) | state |
-|---|---|---|---|---|---|
-| function_tt: CLK cycles in the last 16 REF periods | 112 | 112 | exact | - | met |
-| function | 112 | 112 | exact | 112 at ff_hot, ff_cold, ss_hot; no wake-up at ss_cold | pending |
-| period_error | <= 0.1 % | 0.00008 % | 0.0999 | <= 0.0003 % where locked | pending (ss_cold) |
-| free_run_error | <= 2 % | 0.39 % | 1.61 | 0.27 to 0.56 % where locked | pending (ss_cold) |
-| spur (+/-32 MHz) | >= 18 dBc | 43.3 dB | 25.3 dB | 38.8 to 43.2 dB; 22.9 dB at ss_hot | pending (ss_cold) |
-| subperiod_spread | <= 8 % | 6.42 % | 1.58 | 3.4 to 4.2 % at ff; 20.9 % at ss_hot | pending |
-| subperiod_spread_mismatch (10 samples, tt) | <= 8 % | 7.42 to 20.0 % | -12.0 | - | pending |
-| supply_current (locked) | <= 0.75 mA | 0.452 mA | 0.298 mA | - | met |
-| powerdown_current (ff_hot) | <= 2 uA | - | - | 1.078 uA at ff_hot (0.92 uA margin) | met |
-| ring_startup | <= 200 ns | 174.3 ns | 25.7 ns | 140.6 to 197.8 ns (ff_hot: 2.2 ns margin) | met |
-| spur_stretch (tt) | >= 25 dBc | 43.3 dB | 18.3 dB | - | stretch, met |
-| wake_time, detune_range, model_agreement, detune_range_stretch | model | - | - | - | pending: no model yet |
-| logic_bench, logic_reset, flow_* | logic | - | - | - | pending: not built yet |
-| first_pulse (own, DR-4) | >= 45 % | 48.7 % | 3.7 | 48.6, 48.8 % at ff; 39.0 % at ss_hot | pending |
-| cnt_quiet (own, DR-5) | 0 edges | 0 | - | 0 where locked | pending (ss_cold) |
-| lock_settle (own, DR-14, review case 1) | <= 32 REF periods | 2.54 | 29.5 | 1.5 to 3.5 where locked | pending (ss_cold) |
-| gate_close (own, DR-15, review case 2) | <= 40 ns | 32.1 ns | 7.9 ns | 24.2 ns at ff; no clock at ss_cold, ss_hot | pending |
-| gate_no_runt (own, DR-15) | >= 45 % | 48.7 % | 3.7 | 48.3 % at ff; no clock at ss | pending |
+| row | limit | figure at each corner (or mismatch sample) |
+|---|---|---|
+| function_tt | >= 112 <= 112 cycles | tt: 112 |
+| function | >= 112 <= 112 cycles | tt: 112; ss_cold: 112; ff_hot: 112; ff_cold: 112; ss_hot: 112 |
+| period_error | <= 0.1 % | tt: 0.0007607; ss_cold: 0.000123; ff_hot: 8.662e-05; ff_cold: 0.0001219; ss_hot: 0.0001552 |
+| free_run_error | <= 2 % | tt: 0.04399; ss_cold: 0.08346; ff_hot: 0.3209; ff_cold: 0.1506; ss_hot: 0.2549 |
+| spur | >= 18 dB below carrier | tt: 26.71; ss_cold: 24.11; ff_hot: 27.16; ff_cold: 23.47; ss_hot: 30.61 |
+| subperiod_spread | <= 8 % of period | tt: 8.782; ss_cold: 11.65; ff_hot: 8.351; ff_cold: 6.935; ss_hot: 13.45 |
+| subperiod_spread_mismatch | <= 8 % of period | tt sample 1: 11.82; tt sample 2: 8.839; tt sample 3: 4.315; tt sample 4: 7.999; tt sample 5: 15.23; tt sample 6: 5.557; tt sample 7: 10.83; tt sample 8: 7.848; tt sample 9: 5.01; tt sample 10: 11.99 |
+| supply_current | <= 0.75 mA | tt: 0.547 |
+| powerdown_current | <= 2 uA | ff_hot: 2.106 |
+| spur_stretch | >= 25 dB below carrier | tt: 26.71 |
+| ring_startup | <= 200 ns | tt: 67.51; ss_cold: 70.98; ff_hot: 73.66; ff_cold: 78.84; ss_hot: 63.8 |
+| first_pulse | >= 45 % of period | tt: 49.94; ss_cold: 45; ff_hot: 51.97; ff_cold: 50.25; ss_hot: 49.78 |
+| cnt_quiet | <= 0 edges | tt: 0; ss_cold: 0; ff_hot: 0; ff_cold: 0; ss_hot: 0 |
+| gate_close | <= 40 ns | tt: 24.96; ss_cold: 30.88; ff_hot: 22.48; ff_cold: 30.14; ss_hot: 20.61 |
+| gate_no_runt | >= 45 % of period | tt: 50.98; ss_cold: 47.85; ff_hot: 52.62; ff_cold: 51.02; ss_hot: 51.27 |
+| buf_start | <= 100 ns | tt: 17.06; ss_cold: 21.96; ff_hot: 16.89; ff_cold: 16.95; ss_hot: 17.33 |
+| lock_settle | <= 16 reference periods | tt: 2.544; ss_cold: 3.548; ff_hot: 2.538; ff_cold: 1.537; ss_hot: 4.548 |
+| ready_time | <= 5.4 us | tt: 5.268; ss_cold: 5.268; ff_hot: 5.268; ff_cold: 5.268; ss_hot: 5.268 |
+| sleep_current | <= 2 uA | tt: 2.175; ss_cold: 1.679; ff_hot: 3.908; ff_cold: 2.16; ss_hot: 2.236 |
+| code_settle | <= 62.5 ns | tt: 28.93; ss_cold: 35.99; ff_hot: 29.51; ff_cold: 30.43; ss_hot: 35.67 |
+| trim_span_low | >= 3 LSB | tt: 27.01; ss_cold: 48.4; ff_hot: 37.11; ff_cold: 46.52; ss_hot: 18.56 |
+| trim_span_high | >= 3 LSB | tt: 35.99; ss_cold: 14.6; ff_hot: 25.89; ff_cold: 16.48; ss_hot: 44.44 |
+| trim_dnl_carry | <= 0.25 LSB | tt: 0.006809; ss_cold: 0.001138; ff_hot: 0.01895; ff_cold: 0.004841; ss_hot: 0.008737 |
 
-Also printed at tt (same run): READY 5.768 us after EN, trim code 38 (223.1 MHz free-running),
-+/-64 MHz spur 29.6 dB below the carrier, restart phase 193 degrees and locked phase 200
-degrees of the reference period after PRE.
+Not met (in `signoff/pending`): subperiod_spread at tt, ss_cold, ff_hot, ss_hot;
+subperiod_spread_mismatch (5 of 10 samples over 8%); first_pulse at ss_cold (44.998%);
+powerdown_current (2.106 uA at ff_hot); sleep_current (4 of 5 corners). Not built yet (model
+issue): the model rows, the logic's bench and reset rows, the flow rows. The drawn blocks'
+own sign-off (`signoff/raplock_ring.toml`, `signoff/raplock_comb.toml`: DRC, LVS, extraction,
+one row each, the ring's LVS fault) ended `SIGNOFF PASS` in the same run.
 
 ## On a fresh machine
 
