@@ -44,8 +44,9 @@ of the last CI run at every corner.
    * - DR-4
      - A runt CLK pulse at enable.
      - Project row ``raplock:spec:first_pulse`` (``wake.first_pulse_pct`` >= 45, every corner).
-     - shown at every corner (extracted core, README) after the buffer's fixed-tail amplifier
-       (``notes/buf-sscold-amp-dead.md``)
+     - shown at tt, ff_hot, ff_cold and ss_hot (extracted core, README) after the buffer's
+       fixed-tail amplifier (``notes/buf-sscold-amp-dead.md``); miss at ss_cold by 0.002 points
+       (44.998%): pending
    * - DR-5
      - CNT must not clock the counters once locked.
      - Project row ``raplock:spec:cnt_quiet`` (``wake.cnt_edges_after_ready`` = 0, counted up to
@@ -57,9 +58,9 @@ of the last CI run at every corner.
        then EN low). On transistors, the wake bench's tail: REF stops high, IBIAS falls, then EN
        falls with no clock; project row ``raplock:spec:sleep_current``
        (``wake.sleep_current_ua`` <= 2 uA, 500 ns after EN falls, every corner).
-     - logic shown; transistors: the IP powers down with no clock at every corner (PD rises); the
-       current figure is in the README and, where over 2 uA, in ``signoff/pending`` (the dac
-       mirrors the bench's residual IBIAS current, ``notes/dac-recentre-extracted.md``)
+     - logic shown; transistors: the IP powers down with no clock at every corner; the sleep
+       current is 1.68 to 3.91 uA (README), over 2 uA at four corners: pending (the dac mirrors
+       the bench's residual IBIAS current, ``notes/dac-recentre-extracted.md``)
    * - DR-7
      - A dead ring returned a stale count that passed CAL_OK.
      - Logic bench cases ``dead_stuck_low``, ``dead_stuck_high``, ``dead_stop_window_*`` and
@@ -104,7 +105,7 @@ of the last CI run at every corner.
        ``lock_settle_ref`` (reference periods from PRE's release until every P0 period stays
        within 0.1% of the reference, up to OE); project row ``raplock:spec:lock_settle``
        (``lock_settle_ref`` <= 16, the logic's INJ_WAIT, now 16) at every corner.
-     - fixed (logic); shown at every corner where the IP wakes (README: 1.5 to 3.5 periods)
+     - fixed (logic); shown at every corner (README: 1.5 to 4.5 periods)
    * - DR-15 / R2-2
      - Power-down hung when the ring stopped with the clock gate open.
      - The buffer's clock-free clear and PD's clear of the gate latches; ``gateoff`` bench
@@ -126,8 +127,8 @@ of the last CI run at every corner.
        ``raplock:spec:ready_time`` (``wake.ready_us`` <= 5.4 us). Lever: INJ_WAIT from 32 to 16
        reference periods, 4.5 times the worst measured settling (``lock_settle``), which buys
        0.5 us; the timeline is restated in the README.
-     - shown: the dac's steered units settle in 30 to 42 ns (``notes/dac-settling.md``); READY
-       at 5.268 us at every corner where the IP wakes
+     - shown: code steps settle in 28.9 to 36.0 ns at the five corners (``codestep``, CI run of
+       d59db0e; ``notes/dac-settling.md``); READY at 5.268 us at every corner
    * - DR-18
      - The phase wires would lie in a cell that nothing checks.
      - ``layout/core.py`` draws the fourteen phase wires inside ``raplock_ring`` to pins that
