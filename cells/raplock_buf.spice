@@ -64,7 +64,7 @@ XMA9 ao pdi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMU1N u1 ao VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ restores ao to the rails; n 0.42 against p 0.84: threshold near the middle of ao's swing, u duty 49-51.5 %
 XMU1P u1 ao VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMU2N u u1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ u, ungated clock
-XMU2P u u1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU2P u u1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98   $ hvt: off in PD with the supply across it (pfet_01v8 leaks about 40 nA/um at ff, 85 C; hvt 0.07), 1.35 x wider for the same drive (hvt gives 0.73 to 0.77 of it at 1.8 V)
 XMU3N ub u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ub
 XMU3P ub u VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
@@ -116,7 +116,7 @@ XMGCNB ck1 q3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMC1N ck2 ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ taper x4
 XMC1P ck2 ck1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMC2N CLK ck2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ CLK driver, 100 fF (the clock tree's root): about 0.15 ns edges
-XMC2P CLK ck2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC2P CLK ck2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ hvt: off in PD with the supply across it (pfet_01v8 leaks about 40 nA/um at ff, 85 C; hvt 0.07); w=10 (1.7 x the old 6 um): hvt gives 0.73 to 0.77 of the drive at 1.8 V, and the shortest CLK pulse in gateoff rose from 47.8 to 48.1 % at ss_cold
 
 XMGIN OEQ q3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ OEQ = g, 5 fF load
 XMGIP OEQ q3n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -125,7 +125,7 @@ XMGNPB cn1 q3n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMGNNA cn1 u mgnx VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMGNNB mgnx q3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN1N CNT cn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ CNT driver, 40 fF load
-XMN1P CNT cn1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1P CNT cn1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98   $ hvt: off in PD with the supply across it (pfet_01v8 leaks about 40 nA/um at ff, 85 C; hvt 0.07), 1.35 x wider for the same drive (hvt gives 0.73 to 0.77 of it at 1.8 V)
 *
 * clock-free close: x charges at once while OE is high and discharges through a poly resistor once OE
 * is low. Delay = R C ln(VDD/Vth(XMD4)), with Vth a near-fixed share of VDD: set by R and C alone.
