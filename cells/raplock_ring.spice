@@ -4,8 +4,12 @@
 * Bias contract: VBN / VBP are the gates of the dac's nfet/pfet diodes carrying I_dac, each diode
 * about two of this ring's starve devices, so each starved inverter is limited to about I_dac/2
 * (23 uA at code 32, tt; raplock_dac).
-* Injection on cell 0 only (INJP pulls P0 down, INJN pulls N0 down, both behind INJ_EN's switch);
-* cells 1..6 carry identical dummy pairs, off, so all fourteen nodes see the same load.
+* Injection on cell 0 only, push-pull, behind INJ_EN's switches: while REF is high INJP pulls P0
+* down and INJN (low) lets a pfet pull N0 up; while REF is low INJN pulls N0 down and INJP (low) lets
+* a pfet pull P0 up. Both nodes of cell 0 are moved together at each REF edge, so the combiner sees
+* P0 and N0 cross near mid-supply, as in the other cells (pull-downs alone moved one node hard and
+* left the other to rise on the starved current: one late CLK edge, notes/wake-spread.md attempt 7).
+* Cells 1..6 carry identical dummy devices, off, so all fourteen nodes see the same load.
 * PD or PRE presets the one-edge state P(i) = i mod 2, N(i) = complement. PD expects the dac off
 * (VBN = VSS, VBP = VDD): then nothing draws current. PRE keeps the bias on; its presets overpower
 * the starved inverters (I_dac/2) and the latch. PD, PRE and INJ_EN each enter through an input inverter.
@@ -13,8 +17,9 @@
 * ---- one cell: two starved inverters, latch, two preset pairs, injection pair (or its dummy) ----
 * IP/IN: inputs P(i-1)/N(i-1); OP/ON: outputs P(i)/N(i)
 * GSP/GRP: gates of OP's preset pull-down (nfet) / pull-up (pfet); GSN/GRN the same for ON
-* GIP/GIN: injection gates on OP/ON; GEN: injection switch gate (cells 1..6: all tied off)
-.subckt raplock_ring_cell VDD VSS VBP VBN IP IN OP ON GSP GRP GSN GRN GIP GIN GEN
+* GIP/GIN: injection pull-down gates on OP/ON; GEN: their switch gate; GJP/GJN: injection pull-up
+* gates on OP/ON; GENB: their switch gate (cells 1..6: all tied off)
+.subckt raplock_ring_cell VDD VSS VBP VBN IP IN OP ON GSP GRP GSN GRN GIP GIN GEN GJP GJN GENB
 * P-side starved inverter. Starve devices 8 um2 each (>= 4 um2, mismatch range of sub-periods),
 * the same kind and size as the dac diodes' halves (nfet w=4 l=2 on VBN; pfet_01v8_lvt w=8 l=1 on
 * VBP), so the mirror ratio is 1/2 on the pfet rail and 1/1.6 on the nfet rail (raplock_dac) at every corner. lvt on the pfet side: a
@@ -51,6 +56,14 @@ XIP OP GIP xip VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 XEP xip GEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN ON GIN xin VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN xin GEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* injection pull-ups (push-pull): pfet on the node, the INJ_EN switch (gate enb) at VDD below it, as
+* the pull-downs. w=2 l=0.5: about the pull-down's strength in the wake bench's spread (w=1 and w=2
+* tried: 8.3% and 6.9% at tt, schematic, notes/wake-spread.md attempt 7); switch W/L 11, above the
+* pull-up's 4, so the pull-up sets the current
+XJP OP GJP xjp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFP xjp GENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XJN ON GJN xjn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFN xjn GENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * no estimated wire loads: the drawn layout (layout/core.py) replaces them
 .ends raplock_ring_cell
 
@@ -76,12 +89,12 @@ XEEP en enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * no estimated wire loads: the drawn layout replaces them, with the phase wires (P0..P6, N0..N6)
 * drawn inside this cell out to its pins on the top edge, which meet the combiner's inputs
 * seven cells, one by one (matched units). Preset: even cells P low / N high, odd cells P high / N low.
-*                                             IP IN OP ON GSP GRP GSN GRN GIP  GIN  GEN
-X0 VDD VSS VBP VBN P6 N6 P0 N0 s   VDD VSS sb  INJP INJN en  raplock_ring_cell
-X1 VDD VSS VBP VBN P0 N0 P1 N1 VSS sb  s   VDD VSS  VSS  VSS raplock_ring_cell
-X2 VDD VSS VBP VBN P1 N1 P2 N2 s   VDD VSS sb  VSS  VSS  VSS raplock_ring_cell
-X3 VDD VSS VBP VBN P2 N2 P3 N3 VSS sb  s   VDD VSS  VSS  VSS raplock_ring_cell
-X4 VDD VSS VBP VBN P3 N3 P4 N4 s   VDD VSS sb  VSS  VSS  VSS raplock_ring_cell
-X5 VDD VSS VBP VBN P4 N4 P5 N5 VSS sb  s   VDD VSS  VSS  VSS raplock_ring_cell
-X6 VDD VSS VBP VBN P5 N5 P6 N6 s   VDD VSS sb  VSS  VSS  VSS raplock_ring_cell
+*                                             IP IN OP ON GSP GRP GSN GRN GIP  GIN  GEN GJP  GJN  GENB
+X0 VDD VSS VBP VBN P6 N6 P0 N0 s   VDD VSS sb  INJP INJN en  INJP INJN enb  raplock_ring_cell
+X1 VDD VSS VBP VBN P0 N0 P1 N1 VSS sb  s   VDD VSS  VSS  VSS VDD  VDD  VDD  raplock_ring_cell
+X2 VDD VSS VBP VBN P1 N1 P2 N2 s   VDD VSS sb  VSS  VSS  VSS VDD  VDD  VDD  raplock_ring_cell
+X3 VDD VSS VBP VBN P2 N2 P3 N3 VSS sb  s   VDD VSS  VSS  VSS VDD  VDD  VDD  raplock_ring_cell
+X4 VDD VSS VBP VBN P3 N3 P4 N4 s   VDD VSS sb  VSS  VSS  VSS VDD  VDD  VDD  raplock_ring_cell
+X5 VDD VSS VBP VBN P4 N4 P5 N5 VSS sb  s   VDD VSS  VSS  VSS VDD  VDD  VDD  raplock_ring_cell
+X6 VDD VSS VBP VBN P5 N5 P6 N6 s   VDD VSS sb  VSS  VSS  VSS VDD  VDD  VDD  raplock_ring_cell
 .ends raplock_ring
