@@ -6,8 +6,9 @@ outdir/raplock_core.gds (both cells placed; nothing is drawn in it). With pngdir
 
 Floor plan. raplock_ring, bottom to top: VSS strip, N row 1 (the bias devices), band T1, N row 2 (the
 nfets on the phase nodes), band T2 (four met2 rows, the phase nodes' own), P row 2, band T3, P row 1
-(the starve pfets), VDD strip; its seven cells sit in the folded order 0 6 1 5 2 4 3 at a 15.6 um
-pitch, each drawn by one function, its P half and N half mirror images about the cell's zone. The
+(the injection pull-ups and their switches around the zone, the starve pfets outside), VDD strip; its
+seven cells sit in the folded order 0 6 1 5 2 4 3 at a 15.6 um pitch, each drawn by one function, its
+P half and N half mirror images about the cell's zone. The
 phase wires P0..P6 and N0..N6 are the met3 connectors of the cell outputs, straight up to pins on the
 ring's top edge; the ring wires run on met4 rows over the cells. raplock_comb keeps one NMOS row, met2
 rows above it and a PMOS row, with its poly resistors above: its slice for phase i stands right above
@@ -24,10 +25,11 @@ import klayout.db as db
 # Device sizes (um): the one table to edit for a resize. (kind, w, l); kind n, p, plvt, phvt.
 # Ring cell devices carry their cell-subcircuit names; the comb's cross pair is drawn as two
 # fingers each (w/2), ABBA, and the loads come with two dummy resistors.
-RING_CELL = {   # one entry a mirrored pair: SP = XSPP and XSPN, ...
+RING_CELL = {   # one entry a mirrored pair: SP = XSPP and XSPN, ..., J = XJP and XJN, F = XFP and XFN
     'SP': ('plvt', 8, 1), 'MP': ('p', 1.68, 0.15), 'MN': ('n', 0.84, 0.15), 'SN': ('n', 4, 2),
     'LN': ('n', 0.55, 3.9), 'LP': ('p', 0.55, 1.3), 'RN': ('n', 0.42, 0.15), 'RP': ('p', 0.84, 0.15),
     'I': ('n', 0.42, 0.5), 'E': ('n', 0.84, 0.15),
+    'J': ('p', 2, 0.5), 'F': ('p', 1.68, 0.15),               # injection pull-up (w 1 to 3 fits), its switch
 }
 RING_TOP = {
     'PDN': ('n', 0.42, 0.15), 'PDP': ('p', 0.84, 0.15), 'PRN': ('n', 0.42, 0.15), 'PRP': ('p', 0.84, 0.15),
@@ -190,17 +192,22 @@ class Block:
 # schematic's 12 fF estimate (notes/layout-ring-wire-load.md). A cell, bottom to top:
 #   VSS strip | N row 1: the bias devices SN, E (sources on the strip) | band T1 (their nets)
 #   | N row 2: MN, RN, I, the nfets on the phase node, gates contacted above | band T2
-#   | P row 2: MP, LP, RP, gates contacted below | band T3 | P row 1: SP, two fingers | VDD strip
+#   | P row 2: MP, LP, RP, gates contacted below | band T3
+#   | P row 1: the injection stack J, F in the middle, SP (two fingers, one drain) outside | VDD strip
 # The latch nfet LN (l=3.9) stands upright between N row 2 and the zone. A phase node's drains and
 # gates reach one short met2 row of T2 from both sides (N row 2 from below, P row 2 from above), so
 # the node holds a few um of met2, one met3 connector in the zone (the phase wire, straight up to its
-# pin on the top edge) and one met4 ring wire. Rows of a cell's own nets hold the P net left of the
-# zone and its N twin right of it; the global rows between (s, VSS3, sb, VDD3) shield them.
+# pin on the top edge) and one met4 ring wire. The injection pull-up J, its switch F and their mirror
+# images are one diffusion across the zone in P row 1 (OP | J | xjp | F | VDD | F | xjn | J | ON), with
+# no contact on xjp/xjn and VDD at the zone centre; J's drain reaches the phase wire above it by a
+# met2 jog of 0.7 um, so the pull-ups add no row and no connector to a phase node. Rows of a cell's
+# own nets hold the P net left of the zone and its N twin right of it; the global rows between (s,
+# VSS3, sb, VDD3) shield them.
 FOLD = [0, 6, 1, 5, 2, 4, 3]                 # cells left to right
 POS = {cell: p for p, cell in enumerate(FOLD)}
 T1 = ['VBN', 'VSS1', 'en', 'vnp', 'xip', 'INJN', 'INJP', 's', 'VSS2']
 T2 = ['L0', 'L1', 'L2', 'L3']
-T3 = ['VDD2', 'sb', 'vpp', 'VBP']
+T3 = ['VDD2', 'sb', 'vpp', 'VBP', 'EB', 'JP', 'JN']   # EB, JP, JN: enb, INJP, INJN up to cell 0's stack
 ROW = {'OP': 'L0', 'ON': 'L0', 'IP': 'L1', 'IN': 'L1', 'OPX': 'L2', 'ONX': 'L3', 'vnp': 'vnp', 'vnn': 'vnp',
        'xip': 'xip', 'xin': 'xip', 'vpp': 'vpp', 'vpn': 'vpp'}
 Z = 1.2        # half width of the zone: phase connectors (met3), rail stubs at its centre, LN's gate contacts
@@ -220,7 +227,9 @@ RING_ROWS = [['N2', 'P1'], ['N0'], ['N4', 'P6'], ['N5', 'P3'], [], ['N1'], ['N3'
 ROW_N2 = [('MN', 'vnp', 'IP', 'OP', 0, 0), ('RN', 'VSS', 'GSP', 'OP', 0, 1), ('I', 'xip', 'GIP', 'OP', 0, 1)]
 ROW_N1 = [('SN', 'VSS', 'VBN', 'vnp', 0, 0), ('E', 'VSS', 'GEN', 'xip', 0, 0)]
 ROW_P2 = [('MP', 'vpp', 'IP', 'OP', 0, 0), ('LP', 'VDD', 'ONX', 'OP', 0, 0), ('RP', 'VDD', 'GRP', 'OP', 1, 1)]
-ROW_P1 = [('SP', 'VDD', 'VBP', 'vpp', 0, 0), ('SP', 'VDD', 'VBP', 'vpp', 0, 0)]   # two fingers of w/2
+JS = 0.45      # half width of the stack's VDD source at the zone centre (F's gate stub 0.265 from the rail stub)
+JX = 0.6       # xjp between F and J, no contact; a wider J or F steps back 0.3 from its gate
+JU = JS + RING_CELL['F'][2] + JX + RING_CELL['J'][2] + 0.3    # the stack's half width (J's drain 0.3 past its gate)
 MIRROR = {'IP': 'IN', 'OP': 'ON', 'OPX': 'ONX', 'vnp': 'vnn', 'vpp': 'vpn', 'xip': 'xin', 'GSP': 'GSN', 'GRP': 'GRN', 'GIP': 'GIN'}
 MIRROR.update({v: k for k, v in MIRROR.items()})
 # heights (um)
@@ -230,7 +239,7 @@ Y_T2 = Y_T2N + 0.55                            # L0 level with the gate contacts
 Y_P2 = Y_T2 + (len(T2) - 1) * TRK + 0.55     # bottom of P row 2
 Y_T3 = Y_P2 + max(RING_CELL[p][1] for p in ('MP', 'LP', 'RP')) + 0.9
 Y_P1 = Y_T3 + (len(T3) - 1) * TRK + 1.0      # bottom of P row 1
-Y_PT = Y_P1 + RING_CELL['SP'][1] / 2         # its top: the VDD strip
+Y_PT = Y_P1 + max(RING_CELL['SP'][1] / 2, RING_CELL['J'][1], RING_CELL['F'][1])   # its top: the VDD strip
 
 
 def cell_nets(i):
@@ -242,6 +251,8 @@ def cell_nets(i):
         g.update(GSP='s', GRP='VDD', GSN='VSS', GRN='sb')
     else:
         g.update(GSP='VSS', GRP='sb', GSN='s', GRN='VDD')
+    g.update({'GJP': ('JP', 'g'), 'GJN': ('JN', 'g'), 'GENB': ('EB', 'g')} if i == 0 else
+             {'GJP': ('VDD2', 'g'), 'GJN': ('VDD2', 'g'), 'GENB': ('VDD2', 'g')})
     return g
 
 
@@ -332,6 +343,45 @@ class Ring(Block):
             self.stub(xa + w / 2, yy, net)
         self.dev.append((xa, xa + w, Y_NB, ytop, True))           # its implant joins N row 1's
 
+    def injstack(self, xz, g):
+        """P row 1 around the zone centre xz: OP | J | xjp | F | VDD | F | xjn | J | ON on one diffusion
+        from Y_P1; where J and F differ in width the diffusion steps 0.3 from each gate. The gates are
+        contacted below (g: GJP, GJN, GENB to their rows); J's drain reaches the phase wire (met3 at
+        xz -+ DX_O, drawn with the ring wires) through a met2 jog"""
+        c = self.c
+        _, wj, lj = RING_CELL['J']
+        _, wf, lf = RING_CELL['F']
+        y1 = Y_P1
+        ustep = JS + lf + JX / 2
+        box(c, 'diff', xz - ustep, y1, xz + ustep, y1 + wf)
+        for sgn in (-1, 1):
+            box(c, 'diff', xz + sgn * ustep, y1, xz + sgn * JU, y1 + wj)
+        n = max(1, int((wf - 0.29) / 0.34 + 1e-6) + 1)       # VDD source at the centre, on li to the strip
+        yl = y1 + wf / 2 - (n - 1) * 0.17
+        for k in range(n):
+            sq(c, 'licon', xz, yl + k * 0.34, 0.17)
+        box(c, 'li', xz - 0.085, yl - 0.165, xz + 0.085, self.ypt + 1.1)
+        for sgn, gj, ge in ((-1, 'GJP', 'GENB'), (1, 'GJN', 'GENB')):
+            for u, w, l, gn in ((JS + lf / 2, wf, lf, ge), (JS + lf + JX + lj / 2, wj, lj, gj)):
+                xg = xz + sgn * u
+                box(c, 'poly', xg - l / 2, y1 - 0.68, xg + l / 2, y1 + w + 0.13)
+                self.gate(xg, y1 - 0.515, g[gn], l < 0.33)
+            xd = xz + sgn * (JU - 0.15)                        # J's drain: contacts 0.15 in from the edge
+            n = max(1, int((wj - 0.29) / 0.34 + 1e-6) + 1)
+            yl = y1 + wj / 2 - (n - 1) * 0.17
+            for k in range(n):
+                sq(c, 'licon', xd, yl + k * 0.34, 0.17)
+            yt = yl + (n - 1) * 0.34
+            yv = yt - 0.34 if n > 1 else yt
+            box(c, 'li', xd - 0.085, yl - 0.165, xd + 0.085, yt + 0.165)
+            sq(c, 'mcon', xd, yt, 0.17)
+            box(c, 'met1', xd - 0.13, yv - 0.16, xd + 0.13, yt + 0.145)
+            sq(c, 'via', xd, yv, 0.15)
+            xo = xz + sgn * DX_O
+            box(c, 'met2', min(xd, xo) - 0.2, yv - 0.17, max(xd, xo) + 0.2, yv + 0.17)
+            sq(c, 'via2', xo, yv, 0.2)
+        self.dev.append((xz - JU, xz + JU, y1, y1 + max(wj, wf), False))   # one implant over the stack
+
     def railstubs(self, x, seg='g'):
         """at a zone centre: VSS strip up to VSS2 (vias on VSS1, VSS2), VDD2 up to the VDD strip"""
         c = self.c
@@ -359,12 +409,10 @@ def ring_cell(b, i, xz):
 
     m = lambda n: MIRROR.get(n, n)
     for devs, where, start, y1top in ((ROW_N2, 'n2', 0.85, None), (ROW_N1, 'n1', 0.85, Y_NB),
-                                      (ROW_P2, 'p2', 0.0, Y_P2), (ROW_P1, 'p1', 0.0, Y_P1)):
+                                      (ROW_P2, 'p2', 0.0, Y_P2)):
         off = start
         for dp, s, gg, d, fl, gf in devs:
             kind, w, l = RING_CELL[dp]
-            if devs is ROW_P1:
-                w = w / 2
             pad = 0.4 if kind == 'plvt' else 0
             wd = 2 * EXT + l
             x2 = xz - Z - off - pad
@@ -376,6 +424,15 @@ def ring_cell(b, i, xz):
     kind, w, l = RING_CELL['LN']                 # the latch nfets, upright beside the zone, drains under MP's
     b.upright(xz - Z - 0.3 - w / 2, w, l, Y_T2N, net('VSS', 'ln'), net('ONX', 'n2g'), net('OP', 'n2'), +1)
     b.upright(xz + Z + 0.3 - w / 2, w, l, Y_T2N, net('VSS', 'ln'), net('OPX', 'n2g'), net('ON', 'n2'), -1)
+    # P row 1: the injection stack across the zone, then SP outside it on each side: two fingers of
+    # w/2 on one diffusion, their drain (vpp) shared, 0.7 from the stack (lvtn 0.45 from its diffusion)
+    b.injstack(xz, g)
+    kind, w, l = RING_CELL['SP']
+    wd = 2 * EXT + l
+    xa = xz - JU - 0.7 - (2 * wd - 0.6)             # the P half's outer finger (source outside)
+    for x, fl, (s, d) in ((xa, False, ('VDD', 'vpp')), (xa + wd - 0.6, True, ('VDD', 'vpp'))):
+        b.fet2(x, kind, w / 2, l, net(s, 'p1'), net('VBP', 'p1g'), net(d, 'p1'), Y_P1, flip=fl)
+        b.fet2(2 * xz - x - wd, kind, w / 2, l, net(m(s), 'p1'), net('VBP', 'p1g'), net(m(d), 'p1'), Y_P1, flip=not fl)
     b.railstubs(xz)
 
 
@@ -406,6 +463,11 @@ def draw_ring():
     xz = {i: x0 + POS[i] * CW + CW / 2 for i in range(7)}
     for i in range(7):
         ring_cell(b, i, xz[i])
+    # INJP, INJN (band T1, from their pins) and enb (its 'top' row) up to their band T3 rows for
+    # cell 0's injection stack: met3 jumpers in the gap before cell 0
+    for k, (lo, hi) in enumerate(((('INJP', 'g'), ('JP', 'g')), (('INJN', 'g'), ('JN', 'g')), (tn('enb', 1), ('EB', 'g')))):
+        xj = x0 - 0.5 - 0.8 * k
+        b.conn(xj, b.y[lo[0]] - 0.2, b.y[hi[0]] + 0.2, [lo, hi])
     # phase wires: OP/ON straight up (met3) to pins P_i/N_i on the top edge. Ring wires on met4, every
     # one as long as the longest (two pitches), on the rows of RING_ROWS spread over the band above T2
     height = Y_PT + 1.6
