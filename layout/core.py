@@ -366,13 +366,13 @@ class Ring(Block):
                 xg = xz + sgn * u
                 box(c, 'poly', xg - l / 2, y1 - 0.68, xg + l / 2, y1 + w + 0.13)
                 self.gate(xg, y1 - 0.515, g[gn], l < 0.33)
-            xd = xz + sgn * (JU - 0.15)                        # J's drain: contacts 0.15 in from the edge
-            n = max(1, int((wj - 0.29) / 0.34 + 1e-6) + 1)
-            yl = y1 + wj / 2 - (n - 1) * 0.17
-            for k in range(n):
+            # J's drain, 0.15 in from the edge: two contacts at its top, not a column (the pull-up's
+            # current needs no more, and each contact's li is wiring on the phase node: 0.14 fF less)
+            xd = xz + sgn * (JU - 0.15)
+            yl = y1 + wj - 0.3 - 0.34
+            for k in range(2):
                 sq(c, 'licon', xd, yl + k * 0.34, 0.17)
-            yt = yl + (n - 1) * 0.34
-            yv = yt - 0.34 if n > 1 else yt
+            yt, yv = yl + 0.34, yl
             box(c, 'li', xd - 0.085, yl - 0.165, xd + 0.085, yt + 0.165)
             sq(c, 'mcon', xd, yt, 0.17)
             box(c, 'met1', xd - 0.13, yv - 0.16, xd + 0.13, yt + 0.145)
