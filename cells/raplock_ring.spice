@@ -5,8 +5,8 @@
 * about two of this ring's starve devices, so each starved inverter is limited to about I_dac/2
 * (23 uA at code 32, tt; raplock_dac).
 * Injection on cell 0 only, push-pull, behind INJ_EN's switches: while REF is high INJP pulls P0
-* down and INJN (low) lets a pfet pull N0 up; while REF is low INJN pulls N0 down and INJP (low) lets
-* a pfet pull P0 up. Both nodes of cell 0 are moved together at each REF edge, so the combiner sees
+* down and a pfet (gate injpb = not INJP) pulls N0 up; while REF is low INJN pulls N0 down and a pfet
+* (gate injnb = not INJN) pulls P0 up. Both nodes of cell 0 are moved together at each REF edge, so the combiner sees
 * P0 and N0 cross near mid-supply, as in the other cells (pull-downs alone moved one node hard and
 * left the other to rise on the starved current: one late CLK edge, notes/wake-spread.md attempt 7).
 * Cells 1..6 carry identical dummy devices, off, so all fourteen nodes see the same load.
@@ -86,11 +86,20 @@ XSBP sb s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * en = not enb: the injection switches (cell 0 only)
 XEEN en enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEEP en enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* injpb = not INJP, injnb = not INJN: the pull-ups' gates (cell 0 only). INJP and INJN are held low
+* while INJ_EN is low (raplock_std), so taken straight they turned the pull-ups on and hung their inner
+* node on P0 and N0 during the search (cell 0 0.9% slower than the others then, a shift when injection
+* turns on); inverted, the pull-ups are off whenever injection is off, as the dummies in cells 1..6.
+* Minimum inverters: one pull-up gate each, about 30 ps behind the pull-downs
+XIPN injpb INJP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPP injpb INJP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINN injnb INJN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINP injnb INJN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * no estimated wire loads: the drawn layout replaces them, with the phase wires (P0..P6, N0..N6)
 * drawn inside this cell out to its pins on the top edge, which meet the combiner's inputs
 * seven cells, one by one (matched units). Preset: even cells P low / N high, odd cells P high / N low.
 *                                             IP IN OP ON GSP GRP GSN GRN GIP  GIN  GEN GJP  GJN  GENB
-X0 VDD VSS VBP VBN P6 N6 P0 N0 s   VDD VSS sb  INJP INJN en  INJP INJN enb  raplock_ring_cell
+X0 VDD VSS VBP VBN P6 N6 P0 N0 s   VDD VSS sb  INJP INJN en  injnb injpb enb raplock_ring_cell
 X1 VDD VSS VBP VBN P0 N0 P1 N1 VSS sb  s   VDD VSS  VSS  VSS VDD  VDD  VDD  raplock_ring_cell
 X2 VDD VSS VBP VBN P1 N1 P2 N2 s   VDD VSS sb  VSS  VSS  VSS VDD  VDD  VDD  raplock_ring_cell
 X3 VDD VSS VBP VBN P2 N2 P3 N3 VSS sb  s   VDD VSS  VSS  VSS VDD  VDD  VDD  raplock_ring_cell
