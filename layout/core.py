@@ -35,7 +35,8 @@ RING_TOP = {
     'PDN': ('n', 0.42, 0.15), 'PDP': ('p', 0.84, 0.15), 'PRN': ('n', 0.42, 0.15), 'PRP': ('p', 0.84, 0.15),
     'ENN': ('n', 0.42, 0.15), 'ENP': ('p', 0.84, 0.15), 'SN1': ('n', 0.84, 0.15), 'SN2': ('n', 0.84, 0.15),
     'SP1': ('p', 0.84, 0.15), 'SP2': ('p', 0.84, 0.15), 'SBN': ('n', 0.42, 0.15), 'SBP': ('p', 0.84, 0.15),
-    'EEN': ('n', 0.42, 0.15), 'EEP': ('p', 0.84, 0.15),
+    'EEN': ('n', 0.42, 0.15), 'EEP': ('p', 0.84, 0.15), 'IPN': ('n', 0.42, 0.15), 'IPP': ('p', 0.84, 0.15),
+    'INN': ('n', 0.42, 0.15), 'INP': ('p', 0.84, 0.15),
 }
 COMB = {
     'MI1N': ('n', 0.42, 0.15), 'MI1P': ('p', 0.84, 0.15), 'MI2N': ('n', 0.42, 0.15), 'MI2P': ('p', 0.84, 0.15),
@@ -207,7 +208,7 @@ FOLD = [0, 6, 1, 5, 2, 4, 3]                 # cells left to right
 POS = {cell: p for p, cell in enumerate(FOLD)}
 T1 = ['VBN', 'VSS1', 'en', 'vnp', 'xip', 'INJN', 'INJP', 's', 'VSS2']
 T2 = ['L0', 'L1', 'L2', 'L3']
-T3 = ['VDD2', 'sb', 'vpp', 'VBP', 'EB', 'JP', 'JN']   # EB, JP, JN: enb, INJP, INJN up to cell 0's stack
+T3 = ['VDD2', 'sb', 'vpp', 'VBP', 'EB', 'JP', 'JN']   # EB, JP, JN: enb, injnb, injpb to cell 0's stack
 ROW = {'OP': 'L0', 'ON': 'L0', 'IP': 'L1', 'IN': 'L1', 'OPX': 'L2', 'ONX': 'L3', 'vnp': 'vnp', 'vnn': 'vnp',
        'xip': 'xip', 'xin': 'xip', 'vpp': 'vpp', 'vpn': 'vpp'}
 Z = 1.2        # half width of the zone: phase connectors (met3), rail stubs at its centre, LN's gate contacts
@@ -449,25 +450,41 @@ def draw_ring():
         return (TOP_ROWS[n], 'top') if n in TOP_ROWS else (n, 'g')
 
     x = 0.8
+    xt = {}
     for name, d, gg, s in (('PDN', 'pdb', 'PD', 'VSS'), ('PRN', 'preb', 'PRE', 'VSS'), ('ENN', 'enb', 'INJ_EN', 'VSS'),
                            ('SN1', 's', 'pdb', 'xs'), ('SN2', 'xs', 'preb', 'VSS'), ('SBN', 'sb', 's', 'VSS'),
                            ('EEN', 'en', 'enb', 'VSS')):
         k, w, l = RING_TOP[name]
+        xt[name] = x
         x = b.fet2(x, k, w, l, tn(s, 1), tn(gg, 1), tn(d, 1), Y_NB) + GAP
+    xn = x
     for name, d, gg, s in (('PDP', 'pdb', 'PD', 'VDD'), ('PRP', 'preb', 'PRE', 'VDD'), ('ENP', 'enb', 'INJ_EN', 'VDD'),
                            ('SP1', 's', 'pdb', 'VDD'), ('SP2', 's', 'preb', 'VDD'), ('SBP', 'sb', 's', 'VDD'),
                            ('EEP', 'en', 'enb', 'VDD')):
         k, w, l = RING_TOP[name]
+        xt[name] = x
         x = b.fet2(x, k, w, l, tn(s, 1), tn(gg, 1), tn(d, 1), Y_PT - w) + GAP
+    # injpb = not INJP (to JN: N0's pull-up gate), injnb = not INJN (to JP: P0's), in the rows' free
+    # halves, so that cell 0's place (and raplock_comb) stays where it was: the nfets in N row 1 under
+    # PDP and PRP, each stub 0.45 from theirs (between a pfet's drain stub and the next one's gate stub);
+    # the pfets in P row 1 over SN2 and SBN, their gate stubs down to T1 0.5 um or more from the nfet
+    # stubs that rise past it (SN1's drain, SBN's gate). The drains reach JN and JP, which run on to cell 0.
+    pitch = 2 * EXT + 0.15 + GAP
+    for k, (name, d, gg) in enumerate((('IPN', 'JN', 'INJP'), ('INN', 'JP', 'INJN'))):
+        kk, w, l = RING_TOP[name]
+        assert xt['PDP'] + 0.875 >= xn                       # GAP past EEN
+        b.fet2(xt['PDP'] + 0.875 + k * pitch, kk, w, l, tn('VSS', 1), (gg, 'g'), (d, 'g'), Y_NB)
+    for k, (name, d, gg) in enumerate((('IPP', 'JN', 'INJP'), ('INP', 'JP', 'INJN'))):
+        kk, w, l = RING_TOP[name]
+        b.fet2(xt['SN2'] - 0.8 + k * pitch, kk, w, l, tn('VDD', 1), (gg, 'g'), (d, 'g'), Y_PT - w)
     x0 = max(x + 0.6, comb_extras_width())                                     # cell 0's place starts here
     xz = {i: x0 + POS[i] * CW + CW / 2 for i in range(7)}
     for i in range(7):
         ring_cell(b, i, xz[i])
-    # INJP, INJN (band T1, from their pins) and enb (its 'top' row) up to their band T3 rows for
-    # cell 0's injection stack: met3 jumpers in the gap before cell 0
-    for k, (lo, hi) in enumerate(((('INJP', 'g'), ('JP', 'g')), (('INJN', 'g'), ('JN', 'g')), (tn('enb', 1), ('EB', 'g')))):
-        xj = x0 - 0.5 - 0.8 * k
-        b.conn(xj, b.y[lo[0]] - 0.2, b.y[hi[0]] + 0.2, [lo, hi])
+    # enb (its 'top' row, band T1) up to its band T3 row for cell 0's injection stack: a met3 jumper
+    # in the gap before cell 0 (where INJP's and INJN's were, before their inverters)
+    xj = x0 - 0.5 - 0.8 * 2
+    b.conn(xj, b.y['xip'] - 0.2, b.y['EB'] + 0.2, [tn('enb', 1), ('EB', 'g')])
     # phase wires: OP/ON straight up (met3) to pins P_i/N_i on the top edge. Ring wires on met4, every
     # one as long as the longest (two pitches), on the rows of RING_ROWS spread over the band above T2
     height = Y_PT + 1.6
