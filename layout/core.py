@@ -444,6 +444,7 @@ def draw_ring():
     b = Ring()
     # input inverters, nand and inverters (raplock_ring's own devices), left of cell 0's place: the
     # nfets, then the pfets, so that their stubs never meet and a net's N and P terminals share a row
+    # (the pull-up gates' inverters after them, in the free halves of the two rows)
     def tn(n, strip):
         if n in ('VSS', 'VDD'):
             return (n, 'strip')
@@ -467,7 +468,7 @@ def draw_ring():
     # injpb = not INJP (to JN: N0's pull-up gate), injnb = not INJN (to JP: P0's), in the rows' free
     # halves, so that cell 0's place (and raplock_comb) stays where it was: the nfets in N row 1 under
     # PDP and PRP, each stub 0.45 from theirs (between a pfet's drain stub and the next one's gate stub);
-    # the pfets in P row 1 over SN2 and SBN, their gate stubs down to T1 0.5 um or more from the nfet
+    # the pfets in P row 1 over SN1 to SBN, their gate stubs down to T1 0.5 um or more from the nfet
     # stubs that rise past it (SN1's drain, SBN's gate). The drains reach JN and JP, which run on to cell 0.
     pitch = 2 * EXT + 0.15 + GAP
     for k, (name, d, gg) in enumerate((('IPN', 'JN', 'INJP'), ('INN', 'JP', 'INJN'))):
