@@ -42,3 +42,26 @@ edge to the zone centre, right to left. The implant box, grown by GAP/2 at each 
 shrank instead, and psdm stopped short of the N half's drain contacts. Fix: one implant entry over
 the whole stack, left to right. DRC is clean and LVS matches (196 extracted devices: the schematic's
 182 with SP drawn as two fingers a half).
+
+## The pull-ups' gates from their own inverters (injnb, injpb)
+
+The schematic now drives cell 0's pull-up gates from two more top-level inverters, XINN/XINP (injnb =
+not INJN, to P0's pull-up) and XIPN/XIPP (injpb = not INJP, to N0's), so that the pull-ups are off
+while injection is off. Drawn (layout/core.py, RING_TOP 'IPN' .. 'INP'): the two nfets in N row 1 under
+the top pfets PDP and PRP, the two pfets in P row 1 over SN1 to SBN, in the halves of the two rows that
+were empty, each new stub 0.45 um or more from the stubs it passes. Their gates tap the INJP and INJN
+rows of band T1; their drains reach the T3 rows JP (now injnb) and JN (now injpb), which run on to cell
+0's stack. The INJP and INJN jumpers before cell 0 are gone; enb's stays. Cell 0's place, the cell
+pitch and the ring's size (135.5 x 28.8 um) are unchanged, so raplock_comb is the same GDS, shape for
+shape (klayout's LayoutDiff against the previous build).
+
+`signoff run signoff/raplock_ring.toml` (whole): SIGNOFF PASS; DRC clean; LVS 186 devices and 23 ports
+match; the fault ring_pins_p3_n3 caught by LVS (its hunk applies at an offset of 20 lines, left unchanged).
+Extracted (its pex netlist): raplock_ring.wiring_fF 596.0 fF (583.5 before; injpb and injnb, whose met2
+rows JP and JN now run from the inverters to cell 0, carry 9.63 and 9.49 fF); the phase nodes as before,
+mean 14.26 fF, 13.01 to 15.42 fF a node, P_i to N_i 2.22 to 2.82 fF; P0 and N0 couple 0.22 and 0.15 fF
+to injpb and injnb. Ring row ring_f_code32 (benches/ring_alone.sp on the extracted ring, INJ_EN, INJP and
+INJN low): 33.07 MHz at tt, 29.89 MHz at ss_cold, 30.71 MHz at ff_hot (32.68, 29.66, 30.27 MHz in the
+previous run, whose pull-ups took INJP and INJN, held low, on their gates: on). `signoff run
+signoff/raplock_comb.toml` (whole): SIGNOFF PASS, comb_toggles 28 at tt, ss_cold and ff_hot,
+raplock_comb.wiring_fF 208.7 fF.
