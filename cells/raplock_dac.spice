@@ -3,23 +3,28 @@
 *   I_dac(code) = IBIAS * (92 + code) / 29        (IBIAS = 10 uA: 31.7 / 42.8 / 53.4 uA at 0 / 32 / 63)
 *   ring starve device current: pfet I_dac / 2, nfet I_dac / 1.6 (the VBN diode is 1.6 starve
 *   devices' worth, see there), about 1.04 x and 1.30 x the first cut's
-*   2 * IBIAS * (92 + code) / 124, for the drawn ring's and combiner's wire load (see the reference
-*   diode below)
-* IBIAS feeds a diode of 29 unit nfets (NB); each unit mirrors IBIAS/29 = 0.34 uA. 92 base units and
-* 1+2+4+8+16+32 binary units sink their sum from the VBP diode (pfet_01v8_lvt w=16 l=1, source VDD);
-* a copy of it (w=16 l=1) feeds the VBN diode (nfet w=8 l=2). The ring's starve devices (pfet_01v8_lvt
-* w=8 l=1, nfet w=4 l=2) are half of each diode's W/L at the same length: I_dac/2 each.
+*   2 * IBIAS * (92 + code) / 124, for the drawn ring's and combiner's wire load (see the NB diode
+*   below)
+* Two-stage bias (notes/pd-current.md, attempt 3): IBIAS feeds a small nfet diode (the IBIAS pin);
+* it is mirrored x2 into a pfet diode (PB) and x4 from there, 80 uA, into the NB diode, 253 units'
+* worth at l=2, whose gate line NB drives the 92-unit base and the 63 binary units: each unit
+* mirrors 80 uA / 253 = 0.32 uA, the same I_dac(code) as the old 29-unit diode on IBIAS at tt
+* (within 0.22% at every code, benches/blocks/dac_start.sp). The mirrors' errors and the NB diode's shorter length are a common gain on every
+* code, which the search trims away. NB's several pF are charged by 80 uA and held by a diode of
+* about 8x the old one's gm, so NB can be clamped to VSS in power-down and still comes back within 1 mV
+* in about 60 ns (the old diode on IBIAS alone took 340 to 400 ns from VSS).
+* The units (mirror nfet w=0.5 l=8) and the base sink their sum from the VBP diode
+* (pfet_01v8_lvt w=16 l=1, source VDD); a copy of it (w=16 l=1) feeds the VBN diode (nfet w=8 l=2).
+* The ring's starve devices (pfet_01v8_lvt w=8 l=1, nfet w=4 l=2) are half of each diode's W/L at
+* the same length: I_dac/2 each.
 * Settling (notes/dac-settling.md): every binary unit steers its current, to VBP when its bit is 1
 * and to VDD when it is 0, so no unit's drain ever collapses and the NB diode sees no change of
 * channel charge at a code step (switching units off and on at the drain gave a 10 to 20 mV kick on
 * NB that took 200 ns to settle); the diodes carry 4x the old current at the same current density,
 * so VBP and VBN settle four times faster (tau about 3 ns each on 14 ring gates).
-* PD high: every unit and the base steered to VDD (the VBP side open), VBP pulled to VDD, VBN to VSS.
-* The units keep their drains up in PD too, so NB sees no change of channel charge when PD falls
-* (with the units opened in PD, the start from PD took about 200 ns to come within 1% at ff_hot).
-* The cost: in PD the array mirrors whatever enters IBIAS into VDD, 5.2 x I(IBIAS): nothing with the
-* bias off but the bench's 10 Mohm (about 0.15 uA in, 0.8 uA from VDD at ff_hot), 52 uA if IBIAS
-* stayed on. IBIAS must be off in power-down (as the wake bench does before EN falls).
+* PD high: NB and the IBIAS pin clamped to VSS, PB to VDD, so no unit, mirror or diode carries
+* current (whatever still enters IBIAS, the bench's 10 Mohm, goes to VSS through the clamp); every
+* unit and the base are also steered to VDD, VBP pulled to VDD, VBN to VSS.
 * Logic inputs PD, T0..T5 each enter through the block's own inverter; logic pfets
 * are hvt (pfet_01v8 leaks about 57 nA/um at ff, 85 C; hvt 0.1 nA/um).
 * Ports: VDD VSS PD IBIAS T0 T1 T2 T3 T4 T5 VBP VBN
@@ -158,95 +163,103 @@ CSWM5 SWM5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), 
 CSWB5 SWB5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 CSWBM5 SWBM5 VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 
-* ---- reference: 29 units' worth as one diode on IBIAS (NB); switch always on ----
-* Lumped into one device of 29 unit widths (same l, same drain path): its mismatch to the units
-* is a common gain on every code, which the search trims away with the rest of the ring's spread;
-* only the 63 binary units, below, must match one another (DNL), and they stay one by one.
-* 27 units for IBIAS: each unit mirrors IBIAS/27, 1.11 x the 30 units' IBIAS/30 that gave 20 uA per
-* starve device at code 32 on the ring's schematic with its estimated wire loads, for the drawn
-* ring's and combiner's extracted load. With 22 units the wake bench (extracted, tt) counted
-* 272 MHz at code 32 and chose code 3 (ss_hot: below code 0); f is close to linear in I, so
-* 224/272 of that current, 27 units, put 224 MHz at code 32 (codestep and wake, tt); with the
-* VBN diode narrowed (more nfet current, notes/wake-spread.md attempt 6) the wake chose code 15 at
-* tt, and 29 units take about 7% off the frequency to move it back up (notes/dac-recentre-extracted.md).
-XMRS IBIAS VDD NRX VSS sky130_fd_pr__nfet_01v8 w=12.18 l=0.15 ad=3.5322 as=3.5322 pd=24.94 ps=24.94   $ 29 unit switches in one, always on
-XMRU NRX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=8 ad=4.205 as=4.205 pd=29.58 ps=29.58   $ 29 units (w=0.5 l=8) in one
-CNB IBIAS VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
+* ---- bias: IBIAS into a small diode, x2 into the PB diode, x4 into the NB diode ----
+* Small devices on IBIAS and PB (a few tens of fF each), so both come up in a few ns from their
+* clamps; the 80 uA into NB sets how fast the units' gate line slews and settles.
+XM1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ IBIAS diode: 10 uA at W/L 2, small: the pin comes up from its clamp in a few ns
+XM2 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ x2: 20 uA into the PB diode
+XP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ PB diode, 20 uA; regular vt: headroom for P2 at ss_cold (NB 0.78 V), l=1 keeps its leakage off in PD small
+XP2 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ x4: 80 uA into the NB diode; slews NB (several pF) by 0.65 V in about 30 ns
+* NB diode: 253 units' worth of W/L (253 x 0.5/8) at l=2, under a switch replica (253 unit switches'
+* width, gate at VDD) like the units' drain path. 8 x 29 = 232 units would mirror IBIAS/29 to each
+* unit if l=2 and l=8 matched; at tt the l=2 diode gave 8% more unit current than the old l=8 one
+* (benches/blocks/dac_start.sp), so 253 puts I_dac back on the old transfer. l=2, not l=8: the
+* diode's own gate adds 63 um2 to NB instead of 1012 um2. The ratio drifts over the corners (the
+* l=2 diode against the l=8 units, and the l=1 mirrors' drain voltages): a common gain, trimmed.
+XMRS NB VDD NRX VSS sky130_fd_pr__nfet_01v8 w=106.26 l=0.15 ad=30.82 as=30.82 pd=213.1 ps=213.1   $ 253 unit switches' width in one, always on
+XMRU NRX NB VSS VSS sky130_fd_pr__nfet_01v8 w=31.625 l=2 ad=9.171 as=9.171 pd=63.83 ps=63.83   $ 253 units' W/L (0.5/8 each) at l=2
+CNB NB VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
+CPB PB VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
+* power-down clamps of the bias: no device carries current in PD. NB's clamp is the only path that
+* empties the gate line quickly when PD rises (the sleep current 500 ns later).
+XMCI IBIAS PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ IBIAS pin to VSS in PD: whatever the bench still feeds goes to VSS, not mirrored
+XMCN NB PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NB to VSS in PD: empties its several pF in a few ns
+XMCP PB PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ PB to VDD in PD: P2 off; hvt, off leakage stays out of the mirror
 
 * ---- base: 92 units' worth, to VBP unless PD, to VDD in PD ----
 * Lumped like the reference: its mismatch is a common offset on every code, trimmed by the search.
 XMBS VBP PDB NBX VSS sky130_fd_pr__nfet_01v8 w=38.64 l=0.15 ad=11.21 as=11.21 pd=77.86 ps=77.86   $ 92 unit switches in one
 XMBD VDD PDI NBX VSS sky130_fd_pr__nfet_01v8 w=38.64 l=0.15 ad=11.21 as=11.21 pd=77.86 ps=77.86   $ 92 dump switches in one: the base's drain held up in PD
-XMBU NBX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=46 l=8 ad=13.34 as=13.34 pd=92.58 ps=92.58   $ 92 units (w=0.5 l=8) in one
+XMBU NBX NB VSS VSS sky130_fd_pr__nfet_01v8 w=46 l=8 ad=13.34 as=13.34 pd=92.58 ps=92.58   $ 92 units (w=0.5 l=8) in one
 * ---- bit 0: 1 unit, steered by SW0 / SWB0 ----
-XT0_00 VBP VDD IBIAS VSS SW0 SWB0 VSS raplock_dac_unit
+XT0_00 VBP VDD NB VSS SW0 SWB0 VSS raplock_dac_unit
 * ---- bit 1: 2 units, steered by SW1 / SWB1 ----
-XT1_00 VBP VDD IBIAS VSS SW1 SWB1 VSS raplock_dac_unit
-XT1_01 VBP VDD IBIAS VSS SW1 SWB1 VSS raplock_dac_unit
+XT1_00 VBP VDD NB VSS SW1 SWB1 VSS raplock_dac_unit
+XT1_01 VBP VDD NB VSS SW1 SWB1 VSS raplock_dac_unit
 * ---- bit 2: 4 units, steered by SW2 / SWB2 ----
-XT2_00 VBP VDD IBIAS VSS SW2 SWB2 VSS raplock_dac_unit
-XT2_01 VBP VDD IBIAS VSS SW2 SWB2 VSS raplock_dac_unit
-XT2_02 VBP VDD IBIAS VSS SW2 SWB2 VSS raplock_dac_unit
-XT2_03 VBP VDD IBIAS VSS SW2 SWB2 VSS raplock_dac_unit
+XT2_00 VBP VDD NB VSS SW2 SWB2 VSS raplock_dac_unit
+XT2_01 VBP VDD NB VSS SW2 SWB2 VSS raplock_dac_unit
+XT2_02 VBP VDD NB VSS SW2 SWB2 VSS raplock_dac_unit
+XT2_03 VBP VDD NB VSS SW2 SWB2 VSS raplock_dac_unit
 * ---- bit 3: 8 units, steered by SW3 / SWB3 ----
-XT3_00 VBP VDD IBIAS VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_01 VBP VDD IBIAS VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_02 VBP VDD IBIAS VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_03 VBP VDD IBIAS VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_04 VBP VDD IBIAS VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_05 VBP VDD IBIAS VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_06 VBP VDD IBIAS VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_07 VBP VDD IBIAS VSS SW3 SWB3 VSS raplock_dac_unit
+XT3_00 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
+XT3_01 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
+XT3_02 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
+XT3_03 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
+XT3_04 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
+XT3_05 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
+XT3_06 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
+XT3_07 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
 * ---- bit 4: 16 units, steered by SW4 / SWB4 ----
-XT4_00 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_01 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_02 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_03 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_04 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_05 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_06 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_07 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_08 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_09 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_10 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_11 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_12 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_13 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_14 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_15 VBP VDD IBIAS VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_00 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_01 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_02 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_03 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_04 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_05 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_06 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_07 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_08 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_09 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_10 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_11 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_12 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_13 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_14 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
+XT4_15 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
 * ---- bit 5: 32 units, steered by SW5 / SWB5 ----
-XT5_00 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_01 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_02 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_03 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_04 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_05 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_06 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_07 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_08 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_09 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_10 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_11 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_12 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_13 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_14 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_15 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_16 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_17 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_18 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_19 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_20 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_21 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_22 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_23 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_24 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_25 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_26 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_27 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_28 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_29 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_30 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_31 VBP VDD IBIAS VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_00 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_01 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_02 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_03 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_04 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_05 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_06 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_07 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_08 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_09 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_10 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_11 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_12 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_13 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_14 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_15 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_16 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_17 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_18 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_19 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_20 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_21 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_22 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_23 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_24 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_25 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_26 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_27 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_28 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_29 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_30 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+XT5_31 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
 
 * ---- output diodes (bias contract) ----
 * The array's drains meet on VBP, the pfet diode's drain: the sum flows through it.
