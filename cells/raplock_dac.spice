@@ -9,10 +9,11 @@
 * it is mirrored x2 into a pfet diode (PB) and x4 from there, 80 uA, into the NB diode, 253 units'
 * worth at l=2, whose gate line NB drives the 92-unit base and the 63 binary units: each unit
 * mirrors 80 uA / 253 = 0.32 uA, the same I_dac(code) as the old 29-unit diode on IBIAS at tt
-* (within 0.22% at every code, benches/blocks/dac_start.sp). The mirrors' errors and the NB diode's shorter length are a common gain on every
-* code, which the search trims away. NB's several pF are charged by 80 uA and held by a diode of
-* about 8x the old one's gm, so NB can be clamped to VSS in power-down and still comes back within 1 mV
-* in about 60 ns (the old diode on IBIAS alone took 340 to 400 ns from VSS).
+* (within 0.22% at every code, benches/blocks/dac_start.sp). The mirrors' errors and the NB
+* diode's shorter length are a common gain on every code, which the search trims away. NB's
+* several pF are charged by 80 uA and held by a diode of about 8x the old one's gm, so NB can be
+* clamped to VSS in power-down and still comes back within 1 mV in about 60 ns (the old diode on
+* IBIAS alone took 340 to 400 ns from VSS).
 * The units (mirror nfet w=0.5 l=8) and the base sink their sum from the VBP diode
 * (pfet_01v8_lvt w=16 l=1, source VDD); a copy of it (w=16 l=1) feeds the VBN diode (nfet w=8 l=2).
 * The ring's starve devices (pfet_01v8_lvt w=8 l=1, nfet w=4 l=2) are half of each diode's W/L at
