@@ -1,4 +1,4 @@
-# Power-down current 2.106 uA at ff_hot (limit 2): fixed in the buffer; sleep current still open
+# Power-down current 2.106 uA at ff_hot (limit 2): fixed in the buffer; sleep current: the dac clamped in PD with a two-stage bias
 
 Seen: `pd` at ff_hot in the CI run of d59db0e (the dac that steers its units to VDD in PD):
 2.106 uA. Split by block in a scratch copy of benches/pd.sp at ff, 1.98 V, 85 C, each block on its
@@ -31,3 +31,40 @@ CI run of d59db0e). After IBIAS falls, NB holds the gates of every unit and disc
 its own diode, slowly, and the steered units keep mirroring it into VDD. The clamp of attempt 1
 fixes it (0.03 uA) but costs the ring's start-up. What would keep both: a start-up path that brings
 NB back within about 1 mV in under 100 ns after PD falls (IBIAS alone gives 10 uA into several pF).
+
+Attempt 3, the dac (taken): NB clamped in PD, and a two-stage bias that charges it fast. IBIAS
+(10 uA) feeds a small nfet diode (w=2 l=1) on the pin; an nfet x2 (w=4 l=1) feeds a pfet diode PB
+(pfet_01v8 w=4 l=1, 20 uA); a pfet x4 (w=16 l=1) drives 80 uA into the NB diode (253 units' W/L at
+l=2 under a switch replica), whose gate line NB is the base's and the 63 units'. In PD the IBIAS
+pin and NB are clamped to VSS (nfets, gate PDI) and PB to VDD (hvt pfet, gate PDB): no unit, mirror
+or diode carries current, and the bench's 10 Mohm current goes to VSS. NB's several pF slew on
+80 uA and settle on a diode of about 8x the old one's gm. 253 units, not 8 x 29 = 232: at tt the
+l=2 diode with 232 gave 8% more current per starve device (22.26 against 20.60 uA at code 32) than
+the old dac; 253 puts it back.
+
+Block deck benches/blocks/dac_start.sp (the dac alone, the ring's fourteen starve devices of each
+kind as its load, IBIAS on from t = 0, PD falling at 50 ns; schematic), times from PD falling:
+
+| corner | NB within 1 mV (code 32) | starve currents within 1% (0 / 32 / 63) | within 0.1% (worst) | starve pfet current at code 32, new / old | dac supply at code 32 (old) | dac sleep current, 500 ns after PD (old) |
+|---|---|---|---|---|---|---|
+| tt | 58.3 ns | 79.7 / 76.4 / 74.3 ns | 88.2 ns | 20.65 / 20.60 uA (+0.2%) | 183.5 uA (89.9) | 0.008 uA (2.22) |
+| ss_cold | 57.9 | 80.8 / 78.0 / 76.1 | 87.9 | 19.45 / 19.17 (+1.5%) | 172.8 (83.1) | 0.007 (1.72) |
+| ff_hot | 60.1 | 80.6 / 76.8 / 74.5 | 90.4 | 21.27 / 21.91 (-2.9%) | 187.2 (96.1) | 0.029 (2.75) |
+| ff_cold | 53.8 | 73.1 / 69.5 / 67.2 | 80.0 | 22.32 / 21.41 (+4.2%) | 190.3 (94.2) | 0.006 (2.20) |
+| ss_hot | 63.3 | 86.8 / 83.9 / 82.0 | 96.5 | 19.16 / 19.90 (-3.7%) | 175.3 (86.2) | 0.011 (2.27) |
+
+The old dac, with NB held up through PD, had its starve currents within 1% 33 ns after PD falling
+at tt (same deck). The transfer at tt (same deck, 64 codes): every code's starve currents within
++0.21 to +0.22% of the old dac's; DNL at the carry -0.0001 LSB (old -0.0003). The gain drifts over
+the corners by -3.7% to +4.2% against the old dac (the l=2 diode against the l=8 units, the l=1
+mirrors' drain voltages follow the supply): a common gain, which the search trims. The cost is the
+bias's 100 uA (20 uA in PB, 80 uA in NB), about 94 uA more supply at tt.
+
+Variants run in the same deck before it (not taken; code 32, NB within 1 mV / starve current at
+code 32 against the old dac):
+- NB diode of 232 units at l=2 (the rest as taken): 58 to 61 ns at tt, ss_cold and ff_hot;
+  +8.0%, +9.4%, +4.6%.
+- the same at l=4 (232 um2 of gate on NB instead of 58): 65.7 to 69.6 ns; -2.6%, -6.6%, -2.8%. Slower,
+  and the drift no smaller.
+- the IBIAS and PB mirrors at l=2 (w=4 and w=8), the NB diode at l=2: 72.8 to 74.6 ns; +19.9%,
+  +18.3%, +15.8%. Slower (larger gates on IBIAS and PB) for a drift 0.7 points smaller.
