@@ -68,3 +68,21 @@ code 32 against the old dac):
   and the drift no smaller.
 - the IBIAS and PB mirrors at l=2 (w=4 and w=8), the NB diode at l=2: 72.8 to 74.6 ns; +19.9%,
   +18.3%, +15.8%. Slower (larger gates on IBIAS and PB) for a drift 0.7 points smaller.
+
+Attempt 3 in the IP (schematic dac, buf and std; extracted ring and comb; one `signoff sim
+signoff/raplock.toml BENCH --corner C --samples 0` each). The CI run of d59db0e (old dac, README)
+in brackets:
+
+| corner | startup start_ns | codestep settle_ns | span low / high (LSB) | DNL at the carry (LSB) | dac supply at code 32 (codestep) |
+|---|---|---|---|---|---|
+| tt | 109.9 (67.5) | 23.1 (28.9) | 26.67 / 36.34 (27.01 / 35.99) | 0.0078 (0.0068) | 183.5 uA |
+| ss_cold | 113.4 (71.0) | 20.5 (36.0) | 45.25 / 17.75 (48.4 / 14.6) | 0.0048 (0.0011) | 173.0 uA |
+| ff_hot | 118.7 (73.7) | 30.0 (29.5) | 41.65 / 21.35 (37.11 / 25.89) | 0.0160 (0.0190) | 187.0 uA |
+| ff_cold | 115.6 (78.8) | 19.3 (30.4) | 40.21 / 22.79 (46.52 / 16.48) | 0.0081 (0.0048) | 190.1 uA |
+| ss_hot | 110.9 (63.8) | 26.7 (35.7) | 24.64 / 38.36 (18.56 / 44.44) | 0.0035 (0.0087) | 175.5 uA |
+
+CNT at code 32 (codestep): 233.10 MHz tt, 211.60 ss_cold, 208.16 ff_hot, 210.50 ff_cold,
+233.73 ss_hot. The spans moved by the gain drift of the block deck (ss_cold and ff_cold up,
+ff_hot and ss_hot down); every one keeps at least 17 LSB. Start-up is 40 to 47 ns longer than
+with NB held up through PD, within the 200 ns row and the logic's 250 ns start-up wait.
+`pd` at ff_hot: 0.808 uA (1.676 before; limit 2).
