@@ -86,3 +86,27 @@ CNT at code 32 (codestep): 233.10 MHz tt, 211.60 ss_cold, 208.16 ff_hot, 210.50 
 ff_hot and ss_hot down); every one keeps at least 17 LSB. Start-up is 40 to 47 ns longer than
 with NB held up through PD, within the 200 ns row and the logic's 250 ns start-up wait.
 `pd` at ff_hot: 0.808 uA (1.676 before; limit 2).
+
+`wake` with attempt 3 (one `signoff sim signoff/raplock.toml wake --corner C --samples 0` each;
+schematic dac, buf and std, extracted ring and comb):
+
+| figure | tt | ff_hot |
+|---|---|---|
+| sleep_current_ua (at most 2) | 0.026 | 0.830 |
+| locked_current_ma (row at tt: at most 0.75) | 0.644 (0.547 in the CI run of d59db0e) | 0.785 (no row at ff_hot) |
+| trim_code | 26 | 41 |
+| free_run_mhz / free_run_error_pct | 224.35 / 0.158 | 223.67 / 0.148 |
+| subperiod_spread_pct (at most 8) | 9.17 (8.78 in the CI run; still open) | 6.57 |
+| spur_dbc / spur64_dbc | 26.94 / 27.26 | 27.11 / 28.60 |
+| period_error_pct | 0.000096 | 0.00029 |
+| ready_us | 5.268 | 5.268 |
+| first_pulse_pct | 50.42 | 52.39 |
+| lock_settle_ref | 2.544 | 2.539 |
+| out_cycles, cnt_edges_after_ready, cal_ok | 112, 0, 1 | 112, 0, 1 |
+
+Open: the bias's 100 uA takes the locked supply at tt from 0.547 to 0.644 mA (limit 0.75). Two
+cheaper bias variants in the block deck at ss_hot (the slowest corner there; code 32; not taken,
+not run in the IP, NB diode not re-centred): PB diode at 10 uA (nfet x1) with 80 uA into NB, the
+dac at 155.5 uA against the taken 175.3 uA: NB within 1 mV 74.9 ns after PD (taken: 63.3 ns),
+starve currents within 1% 96.2 ns (83.9); PB at 10 uA with 60 uA into NB (189.75 units' W/L),
+139.1 uA: 86.7 ns and 102.6 ns.
