@@ -37,8 +37,14 @@ wake: $(COSIM) layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once (the drawn blocks' short runs beside the long raplock run), each
+# into its own log, printed whole in order when all have ended; any failing run fails the target.
 signoff: $(COSIM) layout
-	@rc=0; for c in $(SIGNED); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	@mkdir -p build/logs; pids=""; \
+	for c in $(SIGNED); do n=$$(basename $$c .toml); \
+	  signoff run $$c > build/logs/signoff_$$n.log 2>&1 & pids="$$pids $$!:$$c"; done; \
+	rc=0; for p in $$pids; do wait $${p%%:*} || rc=1; done; \
+	for c in $(SIGNED); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/logs/signoff_$$n.log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
 test: cosim pytest signoff

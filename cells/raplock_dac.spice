@@ -1,23 +1,28 @@
 * raplock_dac: 6-bit trim DAC that sets the ring's starving current (bias contract)
 *
-*   I_dac(code) = IBIAS * (92 + code) / 29        (IBIAS = 10 uA: 31.7 / 42.8 / 53.4 uA at 0 / 32 / 63)
-*   ring starve device current: pfet I_dac / 2, nfet I_dac / 1.6 (the VBN diode is 1.6 starve
-*   devices' worth, see there), about 1.04 x and 1.30 x the first cut's
-*   2 * IBIAS * (92 + code) / 124, for the drawn ring's and combiner's wire load (see the NB diode
-*   below)
+*   I_dac(code) = 10 uA * (92 + code) / 28 at IBIAS = 10 uA   (32.9 / 44.3 / 55.4 uA at 0 / 32 / 63)
+*   ring starve device current: pfet I_dac / 1.5 (the VBP diode is 1.5 pfet starve devices' worth),
+*   nfet I_dac / 2.16 (the copy into VBN is 0.74 of the VBP diode, the VBN diode 1.6 nfet starve
+*   devices), so a ring pfet carries 1.44 x the nfet's current: the pfet stack (starve, switching
+*   pair, latch) is the slower one, and at this ratio each cell rises and falls in nearly the same time
+*   at tt (1537 / 1653 ps, N-to-P skew 57 ps; with the pfet at 0.8 x the nfet it was 2837 / 1580 ps and
+*   630 ps), which the push-pull injection of cell 0 needs (notes/wake-spread.md attempt 7). The ring
+*   then runs faster at the same pfet current, and the NB diode is 244 units' worth (was 253, the old
+*   29-unit reference's gain) to put 224 MHz near code 27 at tt on the extracted ring (codestep at the
+*   five corners: at least 14.7 LSB of span each side of 224 MHz with the equivalent 28-unit reference)
 * Two-stage bias (notes/pd-current.md, attempt 3): IBIAS feeds a small nfet diode (the IBIAS pin);
-* it is mirrored x2 into a pfet diode (PB) and x4 from there, 80 uA, into the NB diode, 253 units'
-* worth at l=2, whose gate line NB drives the 92-unit base and the 63 binary units: each unit
-* mirrors 80 uA / 253 = 0.32 uA, the same I_dac(code) as the old 29-unit diode on IBIAS at tt
-* (within 0.22% at every code, benches/blocks/dac_start.sp). The mirrors' errors and the NB
+* it is mirrored x2 into a pfet diode (PB) and x4 from there, 80 uA, into the NB diode, 244 units'
+* worth at l=2, whose gate line NB drives the 92-unit base and the 63 binary units (253 units
+* gave each unit 80 uA / 253 = 0.32 uA, the old 29-unit diode's I_dac(code) at tt within 0.22% at every
+* code, benches/blocks/dac_start.sp; now 244 units' worth, 3.6% more, as a 28-unit diode). The mirrors' errors and the NB
 * diode's shorter length are a common gain on every code, which the search trims away. NB's
 * several pF are charged by 80 uA and held by a diode of about 8x the old one's gm, so NB can be
 * clamped to VSS in power-down and still comes back within 1 mV in about 60 ns (the old diode on
 * IBIAS alone took 340 to 400 ns from VSS).
-* The units (mirror nfet w=0.5 l=8) and the base sink their sum from the VBP diode
-* (pfet_01v8_lvt w=16 l=1, source VDD); a copy of it (w=16 l=1) feeds the VBN diode (nfet w=8 l=2).
-* The ring's starve devices (pfet_01v8_lvt w=8 l=1, nfet w=4 l=2) are half of each diode's W/L at
-* the same length: I_dac/2 each.
+* The units (mirror nfet w=0.5 l=8) and the base sink their sum from the VBP diode (pfet_01v8_lvt,
+* two of w=6 l=1, source VDD); a copy of it (two of w=4.45 l=1) feeds the VBN diode (nfet, two of
+* w=3.2 l=2). The ring's starve devices are pfet_01v8_lvt w=8 l=1 and nfet w=4 l=2, at the diodes'
+* lengths.
 * Settling (notes/dac-settling.md): every binary unit steers its current, to VBP when its bit is 1
 * and to VDD when it is 0, so no unit's drain ever collapses and the NB diode sees no change of
 * channel charge at a code step (switching units off and on at the drain gave a 10 to 20 mV kick on
@@ -171,14 +176,15 @@ XM1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XM2 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ x2: 20 uA into the PB diode
 XP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ PB diode, 20 uA; regular vt: headroom for P2 at ss_cold (NB 0.78 V), l=1 keeps its leakage off in PD small
 XP2 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ x4: 80 uA into the NB diode; slews NB (several pF) by 0.65 V in about 30 ns
-* NB diode: 253 units' worth of W/L (253 x 0.5/8) at l=2, under a switch replica (253 unit switches'
+* NB diode: 244 units' worth of W/L (244 x 0.5/8) at l=2, under a switch replica (244 unit switches'
 * width, gate at VDD) like the units' drain path. 8 x 29 = 232 units would mirror IBIAS/29 to each
 * unit if l=2 and l=8 matched; at tt the l=2 diode gave 8% more unit current than the old l=8 one
-* (benches/blocks/dac_start.sp), so 253 puts I_dac back on the old transfer. l=2, not l=8: the
+* (benches/blocks/dac_start.sp), so 253 put I_dac back on the old transfer; 244 gives 3.6% more,
+* the gain of a 28-unit diode, for the ring of attempt 7 (see the header). l=2, not l=8: the
 * diode's own gate adds 63 um2 to NB instead of 1012 um2. The ratio drifts over the corners (the
 * l=2 diode against the l=8 units, and the l=1 mirrors' drain voltages): a common gain, trimmed.
-XMRS NB VDD NRX VSS sky130_fd_pr__nfet_01v8 w=106.26 l=0.15 ad=30.82 as=30.82 pd=213.1 ps=213.1   $ 253 unit switches' width in one, always on
-XMRU NRX NB VSS VSS sky130_fd_pr__nfet_01v8 w=31.625 l=2 ad=9.171 as=9.171 pd=63.83 ps=63.83   $ 253 units' W/L (0.5/8 each) at l=2
+XMRS NB VDD NRX VSS sky130_fd_pr__nfet_01v8 w=102.48 l=0.15 ad=29.72 as=29.72 pd=205.54 ps=205.54   $ 244 unit switches' width in one, always on
+XMRU NRX NB VSS VSS sky130_fd_pr__nfet_01v8 w=30.5 l=2 ad=8.845 as=8.845 pd=62.58 ps=62.58   $ 244 units' W/L (0.5/8 each) at l=2: 80 uA gives each unit 0.33 uA (a 28-unit reference's gain)
 CNB NB VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 CPB PB VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 * power-down clamps of the bias: no device carries current in PD. NB's clamp is the only path that
@@ -264,14 +270,17 @@ XT5_31 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
 
 * ---- output diodes (bias contract) ----
 * The array's drains meet on VBP, the pfet diode's drain: the sum flows through it.
-* 4x the old diodes (w=4 l=1, w=2 l=2) at 4x the current: the same VSG and VGS, four times the gm on
-* nearly the same gate load (the ring's fourteen starve gates), so each pole is about four times faster.
-XMVBP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVBP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ VBP diode: ring pfet starve w=8 l=1 is half of it; lvt: VSG 0.95 V at ss_cold (a regular pfet l=2 needs more than the supply)
-XMMIR1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMMIR2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1:1 copy of the sum into the VBN diode, the same device as the diode
+* The VBP diode is 1.5 ring pfet starve devices' worth (two of w=6 l=1 against the ring's w=8 l=1), so
+* each ring pfet carries I_dac / 1.5; the copy into VBN is 0.74 of it (two of w=4.45), and the VBN diode
+* 1.6 nfet starve devices (I_dac / 2.16 each). The ring's P/N ratio, 2 x 6.4 / 8.9 = 1.44, depends only
+* on the copy and the VBN diode; the VBP diode's own size sets its gm against the ring's fourteen starve
+* gates, the slowest bias pole (code_settle, benches/codestep.sp).
+XMVBP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=13.58 ps=13.58
+XMVBP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=13.58 ps=13.58   $ VBP diode, 1.5 ring pfet starve devices; lvt: VSG about 0.95 V at ss_cold
+XMMIR1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.45 l=1 ad=1.2905 as=1.2905 pd=10.48 ps=10.48
+XMMIR2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.45 l=1 ad=1.2905 as=1.2905 pd=10.48 ps=10.48   $ 0.74 copy of the sum into the VBN diode: with the VBN diode it sets the ring's P/N current ratio, 1.44 (notes/wake-spread.md attempt 7)
 XMVBN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMVBN2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98   $ VBN diode: 1.6 ring nfet starve devices' worth (two of w=3.2 l=2), so each ring nfet carries 1.25 x the pfet's current: the injected cell's spread at tt fell from 13.2% (equal) to 8.7% (wake, notes/wake-spread.md attempt 6)
+XMVBN2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98   $ VBN diode: 1.6 ring nfet starve devices' worth (two of w=3.2 l=2), each ring nfet carries I_dac/2.16 (notes/wake-spread.md attempts 6 and 7)
 
 * ---- power-down clamps ----
 XMPU VBP PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ VBP to VDD in PD; hvt: off leakage stays out of I_dac

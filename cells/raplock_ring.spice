@@ -1,9 +1,10 @@
-* raplock_ring: seven-cell current-starved pseudo-differential ring, 32 MHz near code 32 at tt (as drawn and extracted, with raplock_dac at IBIAS = 10 uA).
+* raplock_ring: seven-cell current-starved pseudo-differential ring, 32 MHz near code 27 at tt (as drawn and extracted, with raplock_dac at IBIAS = 10 uA).
 * P ring: P(i+1) = starved_inv(P(i)), P0 = starved_inv(P6); N ring the same; a cross-coupled latch in
 * every cell holds P(i) and N(i) complementary. Rising order P0, P2, P4, P6, P1, P3, P5, T/7 apart.
 * Bias contract: VBN / VBP are the gates of the dac's nfet/pfet diodes carrying I_dac, each diode
-* about two of this ring's starve devices, so each starved inverter is limited to about I_dac/2
-* (23 uA at code 32, tt; raplock_dac).
+* 1.5 (pfet) and 1.6 (nfet, fed 0.74 of the sum) of this ring's starve devices, so each pfet is limited
+* to I_dac / 1.5 and each nfet to I_dac / 2.16
+* (30 and 21 uA at code 32; raplock_dac).
 * Injection on cell 0 only, push-pull, behind INJ_EN's switches: while REF is high INJP pulls P0
 * down and a pfet (gate injpb = not INJP) pulls N0 up; while REF is low INJN pulls N0 down and a pfet
 * (gate injnb = not INJN) pulls P0 up. Both nodes of cell 0 are moved together at each REF edge, so the combiner sees
@@ -12,7 +13,7 @@
 * Cells 1..6 carry identical dummy devices, off, so all fourteen nodes see the same load.
 * PD or PRE presets the one-edge state P(i) = i mod 2, N(i) = complement. PD expects the dac off
 * (VBN = VSS, VBP = VDD): then nothing draws current. PRE keeps the bias on; its presets overpower
-* the starved inverters (I_dac/2) and the latch. PD, PRE and INJ_EN each enter through an input inverter.
+* the starved inverters (up to I_dac / 1.5) and the latch. PD, PRE and INJ_EN each enter through an input inverter.
 
 * ---- one cell: two starved inverters, latch, two preset pairs, injection pair (or its dummy) ----
 * IP/IN: inputs P(i-1)/N(i-1); OP/ON: outputs P(i)/N(i)
@@ -21,8 +22,8 @@
 * gates on OP/ON; GENB: their switch gate (cells 1..6: all tied off)
 .subckt raplock_ring_cell VDD VSS VBP VBN IP IN OP ON GSP GRP GSN GRN GIP GIN GEN GJP GJN GENB
 * P-side starved inverter. Starve devices 8 um2 each (>= 4 um2, mismatch range of sub-periods),
-* the same kind and size as the dac diodes' halves (nfet w=4 l=2 on VBN; pfet_01v8_lvt w=8 l=1 on
-* VBP), so the mirror ratio is 1/2 on the pfet rail and 1/1.6 on the nfet rail (raplock_dac) at every corner. lvt on the pfet side: a
+* the same kind and length as the dac's diodes (nfet w=4 l=2 on VBN; pfet_01v8_lvt w=8 l=1 on
+* VBP), so the mirror ratio is 1/1.5 on the pfet rail and 0.74/1.6 on the nfet rail (raplock_dac) at every corner. lvt on the pfet side: a
 * regular pfet of l=2 needs VSG 1.66 V at 12.5 uA at ss_cold (notes/dac-headroom.md).
 XSPP vpp VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * switching pair: minimum length and 4x the minimum nfet, so it is fully on early in the input ramp and
@@ -88,8 +89,8 @@ XEEN en enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XEEP en enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * injpb = not INJP, injnb = not INJN: the pull-ups' gates (cell 0 only). INJP and INJN are held low
 * while INJ_EN is low (raplock_std), so taken straight they turned the pull-ups on and hung their inner
-* node on P0 and N0 during the search (cell 0 0.9% slower than the others then, a shift when injection
-* turns on); inverted, the pull-ups are off whenever injection is off, as the dummies in cells 1..6.
+* node on P0 and N0 during the search (cell 0 slower than the others by 1.2% of the period then, a shift when
+* injection turns on); inverted, the pull-ups are off whenever injection is off, as the dummies in cells 1..6.
 * Minimum inverters: one pull-up gate each, about 30 ps behind the pull-downs
 XIPN injpb INJP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIPP injpb INJP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -110,3 +110,11 @@ not run in the IP, NB diode not re-centred): PB diode at 10 uA (nfet x1) with 80
 dac at 155.5 uA against the taken 175.3 uA: NB within 1 mV 74.9 ns after PD (taken: 63.3 ns),
 starve currents within 1% 96.2 ns (83.9); PB at 10 uA with 60 uA into NB (189.75 units' W/L),
 139.1 uA: 86.7 ns and 102.6 ns.
+
+Integration: the two-stage bias is taken together with the ring's P/N current ratio of
+notes/wake-spread.md attempt 7 (VBP diode two of w=6, copy into VBN two of w=4.45), which needs
+3.6% more I_dac: the NB diode is 244 units' worth instead of 253. Scratch copy of the tree,
+extracted ring and comb, one `signoff sim` each: pd at ff_hot 0.805 uA; startup at ff_hot
+118.9 ns; codestep settle 23.6 ns ss_cold, 25.8 ff_cold, 31.3 ss_hot, spans at least 17.1 LSB,
+DNL at the carry at most 0.015 LSB; wake sleep current 0.027 uA tt, 0.828 ff_hot, 0.013 ss_cold;
+locked supply 0.654 mA at tt (limit 0.75). The CI run's figures are in the README.

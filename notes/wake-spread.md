@@ -106,3 +106,45 @@ scratch copies): VBN diodes w=3.6 (1.11 x the nfet current): 9.67% at code 23; w
 8.72% at code 15 (spur 26.6 dB). Taken with w=3.2, and the dac's reference moved from 27 to 29
 units to bring the code back up (not run before CI; its figures are the CI run's, README). The
 row is still missed at tt by these figures; the P/N ratio was not pushed further.
+
+Attempt 7 (push-pull injection, then the ring's P and N delays balanced; taken). Wake bench,
+`signoff sim signoff/raplock.toml wake --corner C --samples 0` on scratch copies with the ring and
+combiner as schematics and the drawn ring's 13.7 fF on each phase node as capacitors (so the same
+set-up gives 8.75% at tt with the committed circuit, against 8.72% with the extraction):
+- pull-up pfets on cell 0 (on N0 while INJP pulls P0 down, on P0 while INJN pulls N0 down), each
+  behind an INJ_EN switch, dummies on cells 1..6, gates straight on INJP/INJN: w=1: 8.32% at tt,
+  7.99% at ss_hot; w=2: 6.91% tt, 6.25% ss_hot, 8.11% ss_cold; w=3: 6.99% tt, 8.93% ss_hot; with the
+  nfet starve current 1.5 x the pfet's as well (w=1): 8.76% tt, 7.77% ss_hot, no lock of CLK at
+  ss_cold (111 edges in 16 reference periods).
+- Cause of what remained, from a block deck of the whole top at code 24, tt (INJ_EN rising at
+  2 us, all fourteen phases saved; scratch, not committed). Free-running, cell 0 was slower than the
+  others (1858 / 2948 ps fall / rise against 1580 / 2837): INJP and INJN are held low while INJ_EN is
+  low, so the pull-ups were on and hung their inner node on P0 and N0. That is 1.2% of the period,
+  the search trims it away, and it comes back as a shift when injection turns on. Second, every cell
+  falls in 1580 ps and rises in 2837 ps, so each cell's N rises 630 ps after its P falls; the
+  push-pull cell 0 switches both nodes together (skew 21 ps when locked), so its CLK edge sits
+  about half of that skew away from the others'.
+- Fix, part 1: the pull-ups' gates come from their own inverters (not INJN on P0's, not INJP on
+  N0's), so they are off whenever injection is off: in the block deck cell 0 then runs as the
+  others when free (1580 / 2837 ps).
+- Fix, part 2: the dac gives the ring's pfets more current: the VBP diode and its copy into VBN
+  are w=4.45 (1.1 ring pfet starve devices' worth) instead of 2 x w=8, so each ring pfet carries
+  0.9 x I_dac and each nfet 0.625 x I_dac. Block deck, tt: fall 1653 ps, rise 1537 ps, skew -57 ps in
+  every cell. The ring then runs 38% faster at the same I_dac: the dac's reference is 40 units.
+- Both parts, pull-up w=2 (wake, same scratch set-up): spread 1.80% tt (code 24, free-running error
+  0.17%, spur 51.1 dB below the carrier), 2.65% ff_hot, 4.43% ff_cold, 4.09% ss_hot, 11.06% ss_cold;
+  locked supply 0.535 mA at tt, 0.677 mA at ff_hot. At ss_cold the cells are unbalanced again (block
+  deck at ss, 1.62 V, -40 C, code 32: fall 1765 ps, rise 2692 ps, skew 463 ps), and cell 0's P0 rise
+  after REF falls is one CLK edge 285 ps late.
+- Integrated (scratch copies of the tree, `signoff sim ... --corner C --samples 0`, ring and
+  combiner drawn with the pull-ups and their gate inverters and extracted): with the VBP diode at
+  two of w=6 (1.5 starve devices, for the bias pole; the P/N ratio, 1.44, depends only on the copy
+  into VBN and the VBN diode) and a 28-unit reference: 2.57% tt, 1.27% ff_hot, 3.95% ff_cold,
+  5.03% ss_hot, 12.87% ss_cold; mismatch samples 1 and 2 at tt 5.50% and 7.24% (11.82% and 8.84%
+  in the CI run of d59db0e). With the dac's two-stage bias of notes/pd-current.md attempt 3 on top
+  (NB diode at 244 units' worth, the same gain): 2.47% tt, 3.58% ff_hot, 12.02% ss_cold.
+- Still missed at ss_cold: there the pfet stack is slow again (block deck at ss, 1.62 V, -40 C:
+  rise 2692 ps against fall 1765 ps, skew 463 ps, where tt has 57 ps), so the balance of tt does not
+  hold; a switching pfet of 2.5 um instead of 1.68 took the skew only to 436 ps (block deck), and
+  more pfet current (VBP diode two of w=4) to 352 ps at ss_cold but to -167 ps at tt. The corner
+  dependence is the pfet stack's headroom at 1.62 V and -40 C; not resolved here.
