@@ -1,5 +1,5 @@
 * codestep: how fast the ring's frequency follows a TRIM step (DR-17: SETTLE = 2 REF cycles, 62.5 ns).
-* dac, ring, comb and buf wired as in cells/raplock.spice (with its estimated phase-wire loads); OE
+* dac, ring, comb and buf wired as in cells/raplock.spice (its 2 fF estimates on the nets between blocks; the phase wires come with the ring's extraction); OE
 * low so CNT runs; INJ_EN, PRE low and INJP/INJN held low (injection off, as raplock_std gives them
 * with INJ_EN low). PD falls at 20 ns with code 31; TRIM then steps 31 -> 32 (the MSB carry),
 * 32 -> 0 and 0 -> 63, each code held 400 ns. Figures: raplock/post.py (codestep): settle_ns per

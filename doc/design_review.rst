@@ -30,11 +30,12 @@ of the last CI run at every corner.
      - Sub-period spread: 7 max(a, 1-a) d plus mismatch; mismatch needs its own budget.
      - ``raplock:spec:subperiod_spread`` (every corner) and
        ``raplock:spec:subperiod_spread_mismatch`` (10 fixed-seed samples at tt), ``wake`` bench.
-     - miss at several corners and in the mismatch run (README, last CI run): pending. Five
-       attempts with their figures in ``notes/wake-spread.md`` (INJP held low in the search,
-       taken; current-limited and push-pull injection, larger matched devices, resistor
-       averaging at 100 kohm: not taken). The largest term now is cell 0's injected edge: INJN
-       pulls N0 down hard while P0 rises on the starved current.
+     - met at tt (2.47%), ff_hot, ff_cold and ss_hot (CI run of 4c1cb80, extracted core); miss
+       at ss_cold (12.02%) and in 3 of 10 mismatch samples (8.34 to 9.71%): pending. Seven
+       attempts in ``notes/wake-spread.md``; taken: INJP held low in the search, nfet current
+       1.25 x, then push-pull injection on cell 0 with its pull-ups off whenever injection is off
+       and the ring's P/N currents balanced by the dac (attempt 7). What remains at ss_cold: the
+       pfet stack is slow again at 1.62 V, -40 C.
    * - DR-3
      - Both-edge counting inside one rising-edge window gives only even counts.
      - Logic bench (``tests/logic/tb_raplock_ctrl.sv``, run by ``tests/test_logic.py``): cases
@@ -44,9 +45,8 @@ of the last CI run at every corner.
    * - DR-4
      - A runt CLK pulse at enable.
      - Project row ``raplock:spec:first_pulse`` (``wake.first_pulse_pct`` >= 45, every corner).
-     - shown at tt, ff_hot, ff_cold and ss_hot (extracted core, README) after the buffer's
-       fixed-tail amplifier (``notes/buf-sscold-amp-dead.md``); miss at ss_cold by 0.002 points
-       (44.998%): pending
+     - shown at every corner: 47.06% at ss_cold, 50.57 to 53.13% at the others (CI run of
+       4c1cb80, extracted core)
    * - DR-5
      - CNT must not clock the counters once locked.
      - Project row ``raplock:spec:cnt_quiet`` (``wake.cnt_edges_after_ready`` = 0, counted up to
@@ -58,9 +58,9 @@ of the last CI run at every corner.
        then EN low). On transistors, the wake bench's tail: REF stops high, IBIAS falls, then EN
        falls with no clock; project row ``raplock:spec:sleep_current``
        (``wake.sleep_current_ua`` <= 2 uA, 500 ns after EN falls, every corner).
-     - logic shown; transistors: the IP powers down with no clock at every corner; the sleep
-       current is 1.68 to 3.91 uA (README), over 2 uA at four corners: pending (the dac mirrors
-       the bench's residual IBIAS current, ``notes/dac-recentre-extracted.md``)
+     - logic shown; transistors: the IP powers down with no clock at every corner, sleep current
+       0.013 to 0.83 uA (CI run of 4c1cb80) since the dac clamps its bias in power-down and
+       restarts it through a two-stage bias (``notes/pd-current.md``, attempt 3)
    * - DR-7
      - A dead ring returned a stale count that passed CAL_OK.
      - Logic bench cases ``dead_stuck_low``, ``dead_stuck_high``, ``dead_stop_window_*`` and
@@ -70,7 +70,7 @@ of the last CI run at every corner.
      - The start-up row could not tell the ring's mode.
      - ``raplock:spec:ring_startup`` (``startup`` bench: codes 0 and 63 from the PD preset, and
        all-equal nodes; only the fundamental mode counts).
-     - shown at all five corners (schematic; worst 197.8 ns at ff_hot)
+     - shown at all five corners (CI run of 4c1cb80, extracted ring; worst 118.8 ns at ff_hot)
    * - DR-9
      - Three corners missed the ring's extremes.
      - The lock's five corners; every transistor row runs at each; ``codestep`` prints the span
@@ -83,8 +83,10 @@ of the last CI run at every corner.
        ``codestep``: rows ``trim_dnl_carry`` (DNL at the MSB carry) and the span rows;
        ``injshift`` prints the ring's frequency with the injection pair held on by a static REF
        (a DC pull, not the load change of DR-10: ``notes/inj-shift-static.md``).
-     - free-running error and the carry's DNL: README; the shift when injection turns on is not
-       yet measured as DR-10 means it (pending, model issue)
+     - free-running error and the carry's DNL: README. One cause of a shift when injection turns on
+       was found and removed in a block deck (the push-pull pull-ups hung on cell 0 while
+       injection was off: 1.2% of the period; ``notes/wake-spread.md`` attempt 7); the shift as
+       DR-10 means it is not yet a bench (pending, model issue)
    * - DR-11
      - The Adler step was too short.
      - ``wake`` prints ``ready_us`` and ``lock_settle_ref``; ``model.wake_us`` from the worst
@@ -105,7 +107,7 @@ of the last CI run at every corner.
        ``lock_settle_ref`` (reference periods from PRE's release until every P0 period stays
        within 0.1% of the reference, up to OE); project row ``raplock:spec:lock_settle``
        (``lock_settle_ref`` <= 16, the logic's INJ_WAIT, now 16) at every corner.
-     - fixed (logic); shown at every corner (README: 1.5 to 4.5 periods)
+     - fixed (logic); shown at every corner (CI run of 4c1cb80: 0.51 to 0.53 periods)
    * - DR-15 / R2-2
      - Power-down hung when the ring stopped with the clock gate open.
      - The buffer's clock-free clear and PD's clear of the gate latches; ``gateoff`` bench
@@ -127,8 +129,8 @@ of the last CI run at every corner.
        ``raplock:spec:ready_time`` (``wake.ready_us`` <= 5.4 us). Lever: INJ_WAIT from 32 to 16
        reference periods, 4.5 times the worst measured settling (``lock_settle``), which buys
        0.5 us; the timeline is restated in the README.
-     - shown: code steps settle in 28.9 to 36.0 ns at the five corners (``codestep``, CI run of
-       d59db0e; ``notes/dac-settling.md``); READY at 5.268 us at every corner
+     - shown: code steps settle in 23.6 to 31.3 ns at the five corners (``codestep``, CI run of
+       4c1cb80; ``notes/dac-settling.md``); READY at 5.268 us at every corner
    * - DR-18
      - The phase wires would lie in a cell that nothing checks.
      - ``layout/core.py`` draws the fourteen phase wires inside ``raplock_ring`` to pins that

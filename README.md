@@ -26,8 +26,8 @@ IBIAS ->|  dac  |--------------------+                           +-----------+
 | block | file | what it is |
 |---|---|---|
 | std | `cells/raplock_std.spice` | REF to INJP/INJN: one gated input inverter, then an inverter and a matched transmission gate |
-| dac | `cells/raplock_dac.spice` | 6-bit binary current-mirror trim DAC that starves the ring (units one by one) |
-| ring | `cells/raplock_ring.spice` | seven current-starved inverter pairs with a latch each, injection on cell 0, PD/PRE preset |
+| dac | `cells/raplock_dac.spice` | 6-bit binary current-mirror trim DAC that starves the ring (units one by one), two-stage bias with nothing biased in power-down, ring pfets at 1.44 x the nfets' current |
+| ring | `cells/raplock_ring.spice` | seven current-starved inverter pairs with a latch each, push-pull injection on cell 0 (dummies on the others), PD/PRE preset |
 | comb | `cells/raplock_comb.spice` | 7-push combiner: seven switches a side into res_high_po loads, a cross-coupled pair that never holds |
 | buf | `cells/raplock_buf.spice` | rail-to-rail buffer, integrated clock gate on the ungated clock, clock-free clear |
 | top | `cells/raplock.spice` | the five blocks wired, with estimated 2 fF loads on the nets between blocks that are not drawn |
@@ -60,47 +60,48 @@ The layout of the core (`make layout`; `doc/raplock_ring.png`, `doc/raplock_comb
 
 ## Results
 
-From one `.ci/run` on a clean clone of commit d59db0e with an empty HOME (8 cores; `signoff run
-signoff/raplock.toml` took 1673 s of it). Transistors: `raplock_ring` and `raplock_comb` drawn
-and extracted (capacitance only, `layout/core.py`), `raplock_std`, `raplock_dac` and
-`raplock_buf` from their hand-written netlists with 2 fF estimated wire loads; the logic in the
-loop through d_cosim. Every figure is the run's `build/signoff/raplock/spec/values.csv`; the
-limit is the specification's (or the project's own row, in `signoff/raplock.toml`). Rows that
-fail stand in `signoff/pending` with their cause; that run ended `SIGNOFF FAIL` only because
-`signoff/pending` still held rows that had come to pass, since removed.
+From one `.ci/run` on a clean clone of commit 4c1cb80 with an empty HOME (8 cores, 2041 s;
+`signoff run signoff/raplock.toml` took 1985 s of it, its spec rows 20 of 30 met, SIGNOFF OPEN with
+every failing row in `signoff/pending`). Transistors: `raplock_ring` and `raplock_comb` drawn and
+extracted (capacitance only, `layout/core.py`); `raplock_std`, `raplock_dac` and `raplock_buf` from
+their hand-written netlists with 2 fF estimated wire loads; the logic in the loop through d_cosim.
+signoff's values.csv labels every figure "schematic"; the ring and combiner in these runs are the
+extracted ones (signoff's [[cell]] layout keys in `signoff/raplock.toml`). The table is printed by
+`python3 -m raplock.results` from that run's `build/signoff/raplock/spec/values.csv`; each limit is
+the specification's or the project's own row in `signoff/raplock.toml`.
 
 | row | limit | figure at each corner (or mismatch sample) |
 |---|---|---|
 | function_tt | >= 112 <= 112 cycles | tt: 112 |
 | function | >= 112 <= 112 cycles | tt: 112; ss_cold: 112; ff_hot: 112; ff_cold: 112; ss_hot: 112 |
-| period_error | <= 0.1 % | tt: 0.0007607; ss_cold: 0.000123; ff_hot: 8.662e-05; ff_cold: 0.0001219; ss_hot: 0.0001552 |
-| free_run_error | <= 2 % | tt: 0.04399; ss_cold: 0.08346; ff_hot: 0.3209; ff_cold: 0.1506; ss_hot: 0.2549 |
-| spur | >= 18 dB below carrier | tt: 26.71; ss_cold: 24.11; ff_hot: 27.16; ff_cold: 23.47; ss_hot: 30.61 |
-| subperiod_spread | <= 8 % of period | tt: 8.782; ss_cold: 11.65; ff_hot: 8.351; ff_cold: 6.935; ss_hot: 13.45 |
-| subperiod_spread_mismatch | <= 8 % of period | tt sample 1: 11.82; tt sample 2: 8.839; tt sample 3: 4.315; tt sample 4: 7.999; tt sample 5: 15.23; tt sample 6: 5.557; tt sample 7: 10.83; tt sample 8: 7.848; tt sample 9: 5.01; tt sample 10: 11.99 |
-| supply_current | <= 0.75 mA | tt: 0.547 |
-| powerdown_current | <= 2 uA | ff_hot: 2.106 |
-| spur_stretch | >= 25 dB below carrier | tt: 26.71 |
-| ring_startup | <= 200 ns | tt: 67.51; ss_cold: 70.98; ff_hot: 73.66; ff_cold: 78.84; ss_hot: 63.8 |
-| first_pulse | >= 45 % of period | tt: 49.94; ss_cold: 45; ff_hot: 51.97; ff_cold: 50.25; ss_hot: 49.78 |
+| period_error | <= 0.1 % | tt: 0.0001412; ss_cold: 0.0001435; ff_hot: 0.0004473; ff_cold: 5.942e-06; ss_hot: 1.098e-05 |
+| free_run_error | <= 2 % | tt: 0.1318; ss_cold: 0.07218; ff_hot: 0.6682; ff_cold: 0.4742; ss_hot: 0.3116 |
+| spur | >= 18 dB below carrier | tt: 40.69; ss_cold: 29.84; ff_hot: 39.51; ff_cold: 29.8; ss_hot: 36.95 |
+| subperiod_spread | <= 8 % of period | tt: 2.468; ss_cold: 12.02; ff_hot: 3.584; ff_cold: 4.738; ss_hot: 4.176 |
+| subperiod_spread_mismatch | <= 8 % of period | tt sample 1: 3.556; tt sample 2: 2.415; tt sample 3: 9.71; tt sample 4: 3.393; tt sample 5: 7.127; tt sample 6: 6.782; tt sample 7: 9.672; tt sample 8: 4.459; tt sample 9: 1.963; tt sample 10: 8.341 |
+| supply_current | <= 0.75 mA | tt: 0.654 |
+| powerdown_current | <= 2 uA | ff_hot: 0.8053 |
+| spur_stretch | >= 25 dB below carrier | tt: 40.69 |
+| ring_startup | <= 200 ns | tt: 111.4; ss_cold: 115.2; ff_hot: 118.8; ff_cold: 117.3; ss_hot: 113.4 |
+| first_pulse | >= 45 % of period | tt: 50.72; ss_cold: 47.06; ff_hot: 53.13; ff_cold: 50.83; ss_hot: 50.57 |
 | cnt_quiet | <= 0 edges | tt: 0; ss_cold: 0; ff_hot: 0; ff_cold: 0; ss_hot: 0 |
 | gate_close | <= 40 ns | tt: 24.96; ss_cold: 30.88; ff_hot: 22.48; ff_cold: 30.14; ss_hot: 20.61 |
-| gate_no_runt | >= 45 % of period | tt: 50.98; ss_cold: 47.85; ff_hot: 52.62; ff_cold: 51.02; ss_hot: 51.27 |
-| buf_start | <= 100 ns | tt: 17.06; ss_cold: 21.96; ff_hot: 16.89; ff_cold: 16.95; ss_hot: 17.33 |
-| lock_settle | <= 16 reference periods | tt: 2.544; ss_cold: 3.548; ff_hot: 2.538; ff_cold: 1.537; ss_hot: 4.548 |
+| gate_no_runt | >= 45 % of period | tt: 51.47; ss_cold: 48.06; ff_hot: 52.86; ff_cold: 51.3; ss_hot: 51.55 |
+| buf_start | <= 100 ns | tt: 17.08; ss_cold: 22.01; ff_hot: 16.92; ff_cold: 16.97; ss_hot: 17.38 |
+| lock_settle | <= 16 reference periods | tt: 0.5181; ss_cold: 0.5287; ff_hot: 0.5114; ff_cold: 0.5125; ss_hot: 0.5224 |
 | ready_time | <= 5.4 us | tt: 5.268; ss_cold: 5.268; ff_hot: 5.268; ff_cold: 5.268; ss_hot: 5.268 |
-| sleep_current | <= 2 uA | tt: 2.175; ss_cold: 1.679; ff_hot: 3.908; ff_cold: 2.16; ss_hot: 2.236 |
-| code_settle | <= 62.5 ns | tt: 28.93; ss_cold: 35.99; ff_hot: 29.51; ff_cold: 30.43; ss_hot: 35.67 |
-| trim_span_low | >= 3 LSB | tt: 27.01; ss_cold: 48.4; ff_hot: 37.11; ff_cold: 46.52; ss_hot: 18.56 |
-| trim_span_high | >= 3 LSB | tt: 35.99; ss_cold: 14.6; ff_hot: 25.89; ff_cold: 16.48; ss_hot: 44.44 |
-| trim_dnl_carry | <= 0.25 LSB | tt: 0.006809; ss_cold: 0.001138; ff_hot: 0.01895; ff_cold: 0.004841; ss_hot: 0.008737 |
+| sleep_current | <= 2 uA | tt: 0.02749; ss_cold: 0.01317; ff_hot: 0.8283; ff_cold: 0.02071; ss_hot: 0.03752 |
+| code_settle | <= 62.5 ns | tt: 27.09; ss_cold: 23.64; ff_hot: 29.37; ff_cold: 25.85; ss_hot: 31.3 |
+| trim_span_low | >= 3 LSB | tt: 27.24; ss_cold: 45.93; ff_hot: 40.52; ff_cold: 38.41; ss_hot: 27.93 |
+| trim_span_high | >= 3 LSB | tt: 35.76; ss_cold: 17.07; ff_hot: 22.48; ff_cold: 24.59; ss_hot: 35.07 |
+| trim_dnl_carry | <= 0.25 LSB | tt: 0.01265; ss_cold: 0.0148; ff_hot: 0.008182; ff_cold: 0.007025; ss_hot: 0.001877 |
 
-Not met (in `signoff/pending`): subperiod_spread at tt, ss_cold, ff_hot, ss_hot;
-subperiod_spread_mismatch (5 of 10 samples over 8%); first_pulse at ss_cold (44.998%);
-powerdown_current (2.106 uA at ff_hot); sleep_current (4 of 5 corners). Not built yet (model
-issue): the model rows, the logic's bench and reset rows, the flow rows. The drawn blocks'
-own sign-off (`signoff/raplock_ring.toml`, `signoff/raplock_comb.toml`: DRC, LVS, extraction,
-one row each, the ring's LVS fault) ended `SIGNOFF PASS` in the same run.
+Not met (in `signoff/pending`): subperiod_spread at ss_cold (12.02%; seven attempts in
+`notes/wake-spread.md`); subperiod_spread_mismatch (3 of 10 samples over 8%: 8.34, 9.67, 9.71%).
+Not built yet (model issue): the model rows, the logic's bench and reset rows, the flow rows. The
+drawn blocks' own sign-off (`signoff/raplock_ring.toml`, `signoff/raplock_comb.toml`: DRC, LVS,
+extraction, one row each, the ring's LVS fault) ended `SIGNOFF PASS` in the same run. CI took
+2041 s, over its 30-minute aim (row `ci_time` in `signoff/pending`).
 
 ## On a fresh machine
 
