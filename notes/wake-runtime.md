@@ -46,3 +46,13 @@ code 40 read 224.67 MHz in the third window of the first run (after a step down 
 the counts are quantised to half-cycles (0.45%), and a window that follows a large code step
 still carries the dac's settling (notes/dac-settling.md, DR-17). The same code reads within
 about 0.1% in the two runs.
+
+## CI time (open)
+
+The CI run of 4c1cb80 took 2041 s on 8 cores, over the 30-minute aim (row ci_time in
+signoff/pending). Its spec phase took 1985 s: the fifteen wake runs 710 to 910 s each (two rounds
+on 8 cores, to 1649 s), then codestep's five runs (246 to 319 s) started only at 1649 s; the drawn
+blocks' configurations, which took about 190 s after the long run before, now run beside it
+(Makefile). The spec phase's work is about 14,800 core-seconds (247 core-minutes), so even packed
+perfectly on 8 cores it needs about 1850 s: the wake run itself must become shorter (time points,
+or the tail), which was not tried in this issue.
