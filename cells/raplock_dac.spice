@@ -5,11 +5,12 @@
 *   nfet I_dac / 2.16 (the copy into VBN is 0.74 of the VBP diode, the VBN diode 1.6 nfet starve
 *   devices), so a ring pfet carries 1.44 x the nfet's current: the pfet stack (starve, switching
 *   pair, latch) is the slower one, and at this ratio each cell rises and falls in nearly the same time
-*   at tt (1537 / 1653 ps, N-to-P skew 57 ps; with the pfet at 0.8 x the nfet it was 2837 / 1580 ps and
-*   630 ps), which the push-pull injection of cell 0 needs (notes/wake-spread.md attempt 7). The ring
-*   then runs faster at the same pfet current, and the NB diode is 244 units' worth (was 253, the old
-*   29-unit reference's gain) to put 224 MHz near code 27 at tt on the extracted ring (codestep at the
-*   five corners: at least 14.7 LSB of span each side of 224 MHz with the equivalent 28-unit reference)
+*   at tt (1537 / 1653 ps, N-to-P skew 57 ps, in a scratch block deck of the whole top at the same
+*   ratio with smaller diodes, free-running at 44.8 MHz; with the pfet at 0.8 x the nfet it was
+*   2837 / 1580 ps and 630 ps), which the push-pull injection of cell 0 needs (notes/wake-spread.md
+*   attempt 7). The ring then runs faster at the same pfet current, and the NB diode is 244 units'
+*   worth (was 253, the old 29-unit reference's gain): the search chose code 26 at tt and the spans
+*   keep at least 17.07 LSB each side of 224 MHz at the five corners (CI run of 4c1cb80, extracted ring)
 * Two-stage bias (notes/pd-current.md, attempt 3): IBIAS feeds a small nfet diode (the IBIAS pin);
 * it is mirrored x2 into a pfet diode (PB) and x4 from there, 80 uA, into the NB diode, 244 units'
 * worth at l=2, whose gate line NB drives the 92-unit base and the 63 binary units (253 units
@@ -26,8 +27,8 @@
 * Settling (notes/dac-settling.md): every binary unit steers its current, to VBP when its bit is 1
 * and to VDD when it is 0, so no unit's drain ever collapses and the NB diode sees no change of
 * channel charge at a code step (switching units off and on at the drain gave a 10 to 20 mV kick on
-* NB that took 200 ns to settle); the diodes carry 4x the old current at the same current density,
-* so VBP and VBN settle four times faster (tau about 3 ns each on 14 ring gates).
+* NB that took 200 ns to settle); the VBP and VBN diodes' gm against the ring's starve gates then
+* set the settling: code steps settle in 23.6 to 31.3 ns (codestep, CI run of 4c1cb80).
 * PD high: NB and the IBIAS pin clamped to VSS, PB to VDD, so no unit, mirror or diode carries
 * current (whatever still enters IBIAS, the bench's 10 Mohm, goes to VSS through the clamp); every
 * unit and the base are also steered to VDD, VBP pulled to VDD, VBN to VSS.
@@ -275,11 +276,11 @@ XT5_31 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
 * 1.6 nfet starve devices (I_dac / 2.16 each). The ring's P/N ratio, 2 x 6.4 / 8.9 = 1.44, depends only
 * on the copy and the VBN diode; the VBP diode's own size sets its gm against the ring's fourteen starve
 * gates, the slowest bias pole (code_settle, benches/codestep.sp).
-XMVBP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=13.58 ps=13.58
+XMVBP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=13.58 ps=13.58   $ VBP diode, first half (two halves so each matches the ring's starve device in kind and length)
 XMVBP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=13.58 ps=13.58   $ VBP diode, 1.5 ring pfet starve devices; lvt: VSG about 0.95 V at ss_cold
-XMMIR1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.45 l=1 ad=1.2905 as=1.2905 pd=10.48 ps=10.48
+XMMIR1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.45 l=1 ad=1.2905 as=1.2905 pd=10.48 ps=10.48   $ copy into VBN, first half: 0.74 of the VBP diode
 XMMIR2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.45 l=1 ad=1.2905 as=1.2905 pd=10.48 ps=10.48   $ 0.74 copy of the sum into the VBN diode: with the VBN diode it sets the ring's P/N current ratio, 1.44 (notes/wake-spread.md attempt 7)
-XMVBN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMVBN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98   $ VBN diode, first half
 XMVBN2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98   $ VBN diode: 1.6 ring nfet starve devices' worth (two of w=3.2 l=2), each ring nfet carries I_dac/2.16 (notes/wake-spread.md attempts 6 and 7)
 
 * ---- power-down clamps ----

@@ -4,7 +4,7 @@
 * Bias contract: VBN / VBP are the gates of the dac's nfet/pfet diodes carrying I_dac, each diode
 * 1.5 (pfet) and 1.6 (nfet, fed 0.74 of the sum) of this ring's starve devices, so each pfet is limited
 * to I_dac / 1.5 and each nfet to I_dac / 2.16
-* (30 and 21 uA at code 32; raplock_dac).
+* (nominally 30 and 21 uA at code 32 with IBIAS = 10 uA; raplock_dac).
 * Injection on cell 0 only, push-pull, behind INJ_EN's switches: while REF is high INJP pulls P0
 * down and a pfet (gate injpb = not INJP) pulls N0 up; while REF is low INJN pulls N0 down and a pfet
 * (gate injnb = not INJN) pulls P0 up. Both nodes of cell 0 are moved together at each REF edge, so the combiner sees
@@ -58,9 +58,10 @@ XEP xip GEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XIN ON GIN xin VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN xin GEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * injection pull-ups (push-pull): pfet on the node, the INJ_EN switch (gate enb) at VDD below it, as
-* the pull-downs. w=2 l=0.5: about the pull-down's strength in the wake bench's spread (w=1 and w=2
-* tried: 8.3% and 6.9% at tt, schematic, notes/wake-spread.md attempt 7); switch W/L 11, above the
-* pull-up's 4, so the pull-up sets the current
+* the pull-downs. w=2 l=0.5: the best of w=1, 2 and 3 in the wake bench's spread (8.3%, 6.9% and 7.0%
+* at tt; 8.0%, 6.2% and 8.9% at ss_hot; scratch runs with the pull-ups' gates still on INJP/INJN and
+* schematic ring and combiner, notes/wake-spread.md attempt 7); switch W/L 11, above the pull-up's 4,
+* so the pull-up sets the current
 XJP OP GJP xjp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFP xjp GENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XJN ON GJN xjn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -91,7 +92,7 @@ XEEP en enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * while INJ_EN is low (raplock_std), so taken straight they turned the pull-ups on and hung their inner
 * node on P0 and N0 during the search (cell 0 slower than the others by 1.2% of the period then, a shift when
 * injection turns on); inverted, the pull-ups are off whenever injection is off, as the dummies in cells 1..6.
-* Minimum inverters: one pull-up gate each, about 30 ps behind the pull-downs
+* Minimum inverters: one pull-up gate each (their delay behind the pull-downs was not measured alone)
 XIPN injpb INJP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIPP injpb INJP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XINN injnb INJN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -101,7 +101,8 @@ Not met (in `signoff/pending`): subperiod_spread at ss_cold (12.02%; seven attem
 Not built yet (model issue): the model rows, the logic's bench and reset rows, the flow rows. The
 drawn blocks' own sign-off (`signoff/raplock_ring.toml`, `signoff/raplock_comb.toml`: DRC, LVS,
 extraction, one row each, the ring's LVS fault) ended `SIGNOFF PASS` in the same run. CI took
-2041 s, over its 30-minute aim (row `ci_time` in `signoff/pending`).
+2041 s, over its 30-minute aim (row `ci_time` in `signoff/pending`); a second `.ci/run` on a clean
+clone of 168dda0 (docs and notes changed since) gave the same figures in 2507 s.
 
 ## On a fresh machine
 

@@ -128,14 +128,21 @@ set-up gives 8.75% at tt with the committed circuit, against 8.72% with the extr
   N0's), so they are off whenever injection is off: in the block deck cell 0 then runs as the
   others when free (1580 / 2837 ps).
 - Fix, part 2: the dac gives the ring's pfets more current: the VBP diode and its copy into VBN
-  are w=4.45 (1.1 ring pfet starve devices' worth) instead of 2 x w=8, so each ring pfet carries
-  0.9 x I_dac and each nfet 0.625 x I_dac. Block deck, tt: fall 1653 ps, rise 1537 ps, skew -57 ps in
+  are two of w=4.45 each (1.1 ring pfet starve devices' worth) instead of two of w=8, so each ring
+  pfet carries 0.9 x I_dac and each nfet 0.625 x I_dac. Block deck, tt, code 24, still with the 29-unit
+  reference (free-running at 44.8 MHz, not locked): fall 1653 ps, rise 1537 ps, skew -57 ps in
   every cell. The ring then runs 38% faster at the same I_dac: the dac's reference is 40 units.
 - Both parts, pull-up w=2 (wake, same scratch set-up): spread 1.80% tt (code 24, free-running error
   0.17%, spur 51.1 dB below the carrier), 2.65% ff_hot, 4.43% ff_cold, 4.09% ss_hot, 11.06% ss_cold;
   locked supply 0.535 mA at tt, 0.677 mA at ff_hot. At ss_cold the cells are unbalanced again (block
   deck at ss, 1.62 V, -40 C, code 32: fall 1765 ps, rise 2692 ps, skew 463 ps), and cell 0's P0 rise
   after REF falls is one CLK edge 285 ps late.
+- A failure on the way (scratch copy, extracted ring and combiner, VBP diode and copy two of
+  w=4.45, 40-unit reference): codestep at ss_cold put 224 MHz exactly at code 63 (trim_span_high
+  0.0016 LSB, limit 3) and settled in 55.7 ns at tt (limit 62.5): the extracted ring ran about 7%
+  slower than the scratch schematic with 13.7 fF a node, and the smaller VBP diode slowed the bias
+  pole. Fixed by the VBP diode at two of w=6 and a 28-unit reference (below: settle 47 to 50 ns,
+  spans at least 14.7 LSB in codestep at the five corners).
 - Integrated (scratch copies of the tree, `signoff sim ... --corner C --samples 0`, ring and
   combiner drawn with the pull-ups and their gate inverters and extracted): with the VBP diode at
   two of w=6 (1.5 starve devices, for the bias pole; the P/N ratio, 1.44, depends only on the copy
