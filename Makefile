@@ -4,6 +4,7 @@
 #   make wake     one wake-up at typical, with the logic in the loop; prints its figures
 #   make test     the logic model from source, the Python and logic tests, then `signoff run`
 #                 on each configuration in signoff/, whole; prints signoff/pending
+#   Both install the Python packages of requirements.txt first and build what they use.
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -12,9 +13,13 @@ COSIM   := build/cosim/raplock_ctrl_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout wake pytest signoff test clean
+.PHONY: all deps cosim layout wake pytest signoff test clean
 
 all: cosim
+
+# the Python packages the project imports, into the python3 that runs the benches' scripts
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # The logic as a shared library for ngspice's d_cosim, compiled by Verilator through ngspice's
 # own vlnggen script (which names its output after a .v file, hence the rename).
@@ -31,15 +36,15 @@ cosim: $(COSIM)
 layout:
 	$${PYTHON_EXE:-python3} layout/core.py build/layout doc
 
-wake: $(COSIM) layout
+wake: deps $(COSIM) layout
 	signoff sim signoff/raplock.toml wake --corner tt --samples 0
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run at once (the drawn blocks' short runs beside the long raplock run), each
 # into its own log, printed whole in order when all have ended; any failing run fails the target.
-signoff: $(COSIM) layout
+signoff: deps $(COSIM) layout
 	@mkdir -p build/logs; pids=""; \
 	for c in $(SIGNED); do n=$$(basename $$c .toml); \
 	  signoff run $$c > build/logs/signoff_$$n.log 2>&1 & pids="$$pids $$!:$$c"; done; \
@@ -47,7 +52,7 @@ signoff: $(COSIM) layout
 	for c in $(SIGNED); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/logs/signoff_$$n.log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
-test: cosim pytest signoff
+test: deps cosim pytest signoff
 
 clean:
 	rm -rf build

@@ -1,47 +1,97 @@
 """The README's table of results from one sign-off run.
 
-    python3 -m raplock.results [build/signoff/raplock/spec/values.csv]
+    python3 -m raplock.results [RUN]      RUN defaults to build/signoff/raplock
 
-Reads the run's values.csv (row, where, value, unit, netlist) and the limits of the rows in
+Reads the run's spec/values.csv (row, where, value, unit, netlist) and the limits of the rows in
 signoff/raplock.toml and the files it includes, and prints one markdown row per specification row:
-its limit and its figure at each corner or mismatch sample, with the netlist the run names.
+its limit, its figure at each corner or mismatch sample, and the netlists that the run simulated.
+
+values.csv names every figure of a kind-models run "schematic", also where a [[cell]] layout key
+made the run simulate Magic's extraction; the netlist column here is read instead from the cells
+file of each run folder (spec/BENCH/WHERE/cells.spice), where an extracted cell is headed
+"* NAME, extracted by Magic".
 """
 import csv
+import glob
 import os
+import re
 import sys
 import tomllib
 
+CONFIG = "signoff/raplock.toml"
 
-def limits(config: str) -> dict[str, str]:
-    """row name -> limit text, from a configuration and its includes"""
+
+def load_config(config: str) -> tuple[dict[str, str], dict[str, str]]:
+    """row name -> limit text, and row name -> bench, from a configuration and its includes"""
     with open(config, "rb") as f:
         cfg = tomllib.load(f)
-    out = {}
+    limits, benches = {}, {}
     inc = cfg.get("include", [])
     for path in [inc] if isinstance(inc, str) else inc:
-        out.update(limits(path))
+        lim, ben = load_config(path)
+        limits.update(lim)
+        benches.update(ben)
     for row in cfg.get("spec", []):
         parts = []
         if "min" in row:
             parts.append(f">= {row['min']:g}")
         if "max" in row:
             parts.append(f"<= {row['max']:g}")
-        out[row["name"]] = " ".join(parts) + (f" {row['unit']}" if "unit" in row else "")
-    return out
+        limits[row["name"]] = " ".join(parts) + (f" {row['unit']}" if "unit" in row else "")
+        benches[row["name"]] = row["figure"].split(".", 1)[0]
+    return limits, benches
 
 
-def main(path: str, config: str = "signoff/raplock.toml") -> None:
-    lim = limits(config)
+def run_folder(run: str, bench: str, where: str) -> str:
+    """The run folder of one bench at one corner or sample; raises if there is none or several."""
+    exact = os.path.join(run, "spec", bench, where)
+    if os.path.isdir(exact):
+        return exact
+    found = [d for d in glob.glob(os.path.join(run, "spec", bench, "**", ""), recursive=True)
+             if os.path.basename(os.path.dirname(d)) == where]
+    if len(found) != 1:
+        raise FileNotFoundError(f"{len(found)} run folders of bench {bench} at {where} under {run}/spec")
+    return found[0]
+
+
+def netlists(folder: str) -> str:
+    """'extracted A, B; schematic C' from a run folder's cells file"""
+    path = os.path.join(folder, "cells.spice")
+    extracted, schematic = [], []
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    for i, line in enumerate(lines):
+        m = re.match(r"\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if not m:
+            continue
+        name = m.group(1)
+        head = lines[i - 1] if i > 0 else ""
+        (extracted if re.match(rf"\*\s*{re.escape(name)}, extracted", head) else schematic).append(name)
+    if not extracted and not schematic:
+        raise ValueError(f"{path}: no subcircuit")
+    parts = []
+    if extracted:
+        parts.append("extracted " + ", ".join(n.removeprefix("raplock_") for n in extracted))
+    if schematic:
+        parts.append("schematic " + ", ".join(n.removeprefix("raplock_") for n in schematic))
+    return "; ".join(parts)
+
+
+def main(run: str, config: str = CONFIG) -> None:
+    limits, benches = load_config(config)
     rows: dict[str, list[str]] = {}
-    with open(path, newline="") as f:
+    kinds: dict[str, set[str]] = {}
+    with open(os.path.join(run, "spec", "values.csv"), newline="") as f:
         for r in csv.DictReader(f):
-            where = r["where"].replace("_sample_", " sample ")
-            rows.setdefault(r["row"], []).append(f"{where}: {float(r['value']):.4g}")
-    print("| row | limit | figure at each corner (or mismatch sample) |")
-    print("|---|---|---|")
+            name = r["row"]
+            where = r["where"]
+            rows.setdefault(name, []).append(f"{where.replace('_sample_', ' sample ')}: {float(r['value']):.4g}")
+            kinds.setdefault(name, set()).add(netlists(run_folder(run, benches[name], where)))
+    print("| row | limit | figure at each corner (or mismatch sample) | netlists |")
+    print("|---|---|---|---|")
     for name, figs in rows.items():
-        print(f"| {name} | {lim.get(name, '')} | {'; '.join(figs)} |")
+        print(f"| {name} | {limits.get(name, '')} | {'; '.join(figs)} | {' / '.join(sorted(kinds[name]))} |")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "raplock", "spec", "values.csv"))
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "raplock"))
