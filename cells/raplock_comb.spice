@@ -1,40 +1,23 @@
-* raplock_comb: 7-push combiner (32 MHz ring phases -> 224 MHz differential)
-*
-* Side A (A0..A6 = ring P0..P6) pulls OUTN, side B (B0..B6 = N0..N6) pulls OUTP. Each switch sits on
-* its own matched current-source unit u, so a side sinks n*u with n = 3 or 4 conducting switches;
-* the two sides alternate every T/14 in antiphase and OUTP-OUTN runs at 7f (harmonics 1..6 cancel).
-* A switch is fully on once its gate is about 0.8 V above VSS (unit at Vdsat), near mid-swing, so
-* the P fall and the N rise of one ring cell hand over at their crossing.
-* The cross-coupled pair adds Ix = 0.7u of regeneration: below one switch's u, so every count
-* change overrides it and the pair can never hold.
-* u is a mirror of (VDD - Vgs)/Rref, and the swing is Rl*(u + Ix): the Rl/Rref ratio, not the
-* absolute sheet resistance, sets it.
-* Levels when PD = 1: no current (vbn at VSS, reference switch open), OUTP = OUTN = VDD.
-* Figures (tt, 1.8 V, 27 C, benches/blocks/comb.sp): u = 40 uA, 328 uA in all, OUTP-OUTN 0.71 V pp
-* around 0.98 V common mode; toggles at 1.35 x and 0.74 x of 224 MHz.
-*
+* raplock_comb: 7-push combiner
 .subckt raplock_comb VDD VSS PD A0 A1 A2 A3 A4 A5 A6 B0 B1 B2 B3 B4 B5 B6 OUTP OUTN
-*
-* PD input inverter, then a second one for the active-high internal PD
 
+* power-down inverters
 XMI1N pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ PD input inverter, minimum
 XMI1P pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x for a balanced threshold
 XMI2N pdi pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pdi = PD, drives two small gates
 XMI2P pdi pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-*
-* bias: Iref = (VDD - Vgs(vbn))/Rref = 14 uA at tt; the mirror gives u = 40 uA per unit
 
+* reference
 XMR1 nr pdi VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ PD switch of the reference; hvt: leakage at ff_hot, 25 mV drop at 14 uA
 XRREF nr vbn VSS sky130_fd_pr__res_high_po_0p35 l=62   $ Rref about 63 kohm: (1.8 V - 0.87 V)/63k = 14 uA
 XMREF vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ reference diode, 1.4/4 of a unit: u = 2.86 Iref; l=1 as the units
 XMOFF vbn pdi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ PD: vbn to VSS, every unit off
-*
-* switches (gate about 0.15 um2 = 1.5 fF on each ring phase) and their current units, one by one:
-* switch w=1 l=0.15: Vgs about 0.6 V at u, matched (sigma Vt about 13 mV, a few ps at 1 ns edges);
-* unit w=4 l=1 (4 um2, current matched to about 1%), Vdsat about 0.2 V, so OUTN/OUTP may fall to 0.5 V.
 
+* switches and their current units, one by one
+* A switch (w=1 l=0.15, 1.5 fF on its ring phase) is fully on about 0.6 V above its unit, near the
+* phases' mid-swing, so the P fall and the N rise of one cell hand over at their crossing.
 XMSA0 OUTN A0 sa0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch A0
-XMUA0 sa0 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ current unit u
+XMUA0 sa0 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ current unit u, 4 um2 for matching; Vdsat about 0.2 V
 XMSA1 OUTN A1 sa1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUA1 sa1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSA2 OUTN A2 sa2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,7 +31,7 @@ XMUA5 sa5 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XMSA6 OUTN A6 sa6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUA6 sa6 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSB0 OUTP B0 sb0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch B0
-XMUB0 sb0 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ current unit u
+XMUB0 sb0 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ current unit u, 4 um2 for matching; Vdsat about 0.2 V
 XMSB1 OUTP B1 sb1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUB1 sb1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSB2 OUTP B2 sb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,18 +44,15 @@ XMSB5 OUTP B5 sb5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMUB5 sb5 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSB6 OUTP B6 sb6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUB6 sb6 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-*
-* cross-coupled pair: Ix = 0.7 u (w 2.8 against 4), below one switch's u, so it never holds
 
+* cross-coupled pair
+* Its tail carries 0.7 of one switch's current, so a count change always overrides it and the pair
+* never holds.
 XMX1 OUTP OUTN sx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ full steer at +/-0.25 V; drawn as two fingers w=0.5, ABBA with XMX2 (common centroid), same W and L totals
 XMX2 OUTN OUTP sx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drawn as two fingers w=0.5 (ABBA)
 XMXT sx vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ Ix = 0.7 u = 28 uA
-*
-* loads: Rl = 5.2 kohm; high side VDD - 3u Rl = 1.17 V, low side VDD - (4u+Ix) Rl = 0.82 V
 
-XRLP VDD OUTP VSS sky130_fd_pr__res_high_po_0p69 l=10   $ 5.2 kohm, load of side B
+* loads
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po_0p69 l=10   $ 5.2 kohm: high side VDD - 3u Rl = 1.17 V, low side 0.82 V
 XRLN VDD OUTN VSS sky130_fd_pr__res_high_po_0p69 l=10   $ 5.2 kohm, load of side A
-*
-* no estimated wire loads: the drawn layout (layout/core.py) replaces them, and sign-off simulates
-* its extracted capacitance
 .ends raplock_comb
