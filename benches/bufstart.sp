@@ -1,31 +1,4 @@
-* bufstart: raplock_comb + raplock_buf, the start-up of the buffer's input amplifier (the
-* specification asks each self-biased block's start-up shown; pending row buf_amp_startup).
-* The amplifier (NMOS pair, mirror load, tail gate on the PD inverter's output) has no bias loop and
-* no zero-current state; this bench shows that it starts from the two ways the IP turns it on.
-*
-* Stimulus (the ring as the combiner sees it, as in gateoff.sp): P(i) square waves at fph rising at
-* (8 i mod 14) T/14, N(i) = NOT P(i), linear 0-100 % edges of tlin, each scaled by the supply (so
-* that during the ramp a phase never rises above VDD, as the ring's own cells cannot), each through
-* 1 kohm (a ring cell's output) into its 10 fF wire. PD and OE come through 200 ohm with 0.2 ns
-* edges (the logic's bridges). Loads as in the IP: CLK 100 fF, CNT 40 fF, OEQ 5 fF, 2 fF on OUTP and
-* OUTN. VIB is the bench's ammeter in the buffer's supply.
-*
-*   Run pdfall: VDD steady; PD high until 20 ns (every block off), then low; OE rises at 150 ns.
-*   Run ramp:   VDD from 0 V at 10 ns to its corner value at 510 ns (a slow ramp gives no
-*               capacitive kick, the hard case for a self-biased circuit), PD low throughout (bias
-*               on from the first millivolt); OE rises at 600 ns.
-* Per run, from the trigger (PD falling through 50 %; VDD rising through 90 % of its final value):
-*   - the first CNT rising edge after it from which seven consecutive CNT periods (one ring period)
-*     lie within 2 % of T/7 (4.464 ns): start time = that edge less the trigger;
-*   - the buffer's supply current over the ring period from that edge (from the ramp's end if that
-*     is later) against that of the last ring period before OE rises: at least 90 % (the operating
-*     current is reached);
-*   - CLK rising edges after OE rose: at least 10 (the gate opens and CLK toggles).
-* Figures: pdfall_start_ns, ramp_start_ns, the two current ratios, buf_current_ua (last ring period
-* before OE, run pdfall), clk edges; start_ns = the worse of the two start times. A run that fails
-* any check prints an error and no start_ns: a dead amplifier gives no figure.
-* tran's step, 0.1 ns, is also ngspice's cap on the time step; no other max step.
-*
+* bufstart: raplock_comb and raplock_buf, start-up of the buffer's input amplifier from PD and from a supply ramp
 .param vdd=1.8
 .param fph=32e6 tlin=1.25n
 .param tp={1/fph} tu={1/fph/14}

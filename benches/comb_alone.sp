@@ -1,11 +1,4 @@
-* comb_alone: raplock_comb alone (extracted under sign-off), loaded by its next stage raplock_buf
-* (OE low: CNT runs, CLK gated; CLK 100 fF, CNT 40 fF, OEQ 5 fF as in the IP), driven by fourteen
-* ring phases at 1.35 x 32 MHz (43.2 MHz, the top of the search): P(i) = 0..vdd, delayed by
-* (8 i mod 14) T/14, so they rise in the order P0 P2 P4 P6 P1 P3 P5; N(i) = not P(i); 1.25 ns
-* linear edges, each phase through 1 kohm (the ring's output impedance, roughly).
-* Figures: out_toggles, rising zero crossings of OUTP-OUTN in four phase periods after 60 ns
-* (7 per period: 28 when the cross pair never holds); out_swing_mv, the differential
-* peak-to-peak over the same window.
+* comb_alone: raplock_comb driven at the top of the search, loaded by raplock_buf
 .param vdd=1.8
 .param fph=43.2e6 tlin=1.25n np=1000
 .param tp={1/fph} tu={1/fph/14}

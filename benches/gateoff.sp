@@ -1,27 +1,4 @@
-* gateoff: raplock_comb + raplock_buf, OE falling with the ring running, stopped with u high, and
-* stopped with u low (design review: "power-down hangs if the ring stops while the clock gate is
-* open"). The buffer must shut its clock gate with no clock: its clock-free clear (node x, about
-* 30 ns) resets L1..L3, so OEQ falls whatever state the ungated clock u stopped in.
-*
-* Stimulus (the ring as the combiner sees it): P(i) = 0..vdd square wave at fph, rising at
-* (8 i mod 14) T/14, so P0 P2 P4 P6 P1 P3 P5 rise T/7 apart; N(i) = NOT P(i). Linear 0-100 % edges
-* of tlin (10-90 % = 1 ns), each phase through 1 kohm (a ring cell's output) into its 10 fF wire.
-* Stopping the ring: after global edge kst (edges every T/14 from 0) every phase holds its value,
-* as a stalled ring does. Each phase source gives nr(i) pulses (its rising edges up to kst); a
-* phase that was high at the stop gets a step from the series PWL source that cancels its next
-* falling ramp exactly, so it stays high (and its N stays low). kst = 100000: the ring runs.
-* PD high until 5 ns (the logic's power-up reset clears the latches), then low. OE and PD come
-* through 200 ohm with 0.2 ns edges (the logic's bridges).
-* Loads as in the IP: CLK 100 fF (clock tree root), CNT 40 fF, OEQ 5 fF, 2 fF on OUTP and OUTN.
-*
-* Each run: OE rises at 40 ns (gate opens), OE falls at 140 ns.
-*   Run 1, kst = 100000: the ring runs; the normal close (at most 3 ungated cycles).
-*   Run 2, kst = 58: the ring stops at 129.5 ns with u high (CLK high), before OE falls.
-*   Run 3, kst = 57: the ring stops at 127.2 ns with u low.
-* Figures: OE falling (50 %) to OEQ falling (50 %), per run and the worst; the shortest CLK high
-* pulse (50 % to 50 %) after OE rose, in % of the output period T/7 (4.464 ns), the worst run.
-* tran's step, 0.2 ns, is also ngspice's cap on the time step; no other max step.
-*
+* gateoff: raplock_comb and raplock_buf, OE falling with the ring running, stopped high and stopped low
 .param vdd=1.8
 .param fph=32e6 tlin=1.25n kst=100000
 .param tp={1/fph} tu={1/fph/14}

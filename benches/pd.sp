@@ -1,7 +1,4 @@
-* pd: raplock powered down, bench bias off (IBIAS source at 0, its 10 Mohm still there), REF
-* running, logic inputs as the powered-down logic holds them (PD high, PRE, INJ_EN, OE low, TRIM
-* at the first trial code 32). Supply current averaged over the second microsecond of a
-* transient (32 reference periods), never from an operating point.
+* pd: raplock powered down, bench bias off, REF running
 .param vdd=1.8
 .param tref=31.25n
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -1,9 +1,4 @@
-* ring_alone: raplock_ring alone (extracted under sign-off), biased by raplock_dac at the search's
-* first code, 32 (TRIM = 100000), IBIAS 10 uA from the bench with 10 Mohm in parallel, and loaded
-* by its next stage: raplock_comb on the fourteen phases, raplock_buf on the combiner (OE low,
-* CLK 100 fF, CNT 40 fF, OEQ 5 fF). PD falls at 20 ns through the logic's 200 ohm with a 0.4 ns
-* edge; PRE and INJ_EN low, INJP/INJN static low.
-* Figure: f_mhz, the free-running frequency of P0 over its rising edges 6 to 14 (8 periods).
+* ring_alone: raplock_ring at code 32, biased by raplock_dac, loaded by raplock_comb and raplock_buf
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/raplock_dac.spice
