@@ -177,4 +177,16 @@ CW_xb xb VSS 2f
 CW_xs xs VSS 2f
 CW_r r VSS 2f
 CW_rn rn VSS 2f
+CW_ml1gx ml1gx VSS 2f
+CW_ml1fp ml1fp VSS 2f
+CW_ml1fn ml1fn VSS 2f
+CW_ml2gx ml2gx VSS 2f
+CW_ml2fp ml2fp VSS 2f
+CW_ml2fn ml2fn VSS 2f
+CW_ml3gx ml3gx VSS 2f
+CW_ml3fp ml3fp VSS 2f
+CW_ml3fn ml3fn VSS 2f
+CW_mgcx mgcx VSS 2f
+CW_mgnx mgnx VSS 2f
+CW_mrx mrx VSS 2f
 .ends raplock_buf

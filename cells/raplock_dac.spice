@@ -46,6 +46,7 @@
 XMS D SW X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD DUMP SWB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU X G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+CX X VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 .ends raplock_dac_unit
 
 .subckt raplock_dac VDD VSS PD IBIAS T0 T1 T2 T3 T4 T5 VBP VBN
@@ -188,6 +189,7 @@ XMRS NB VDD NRX VSS sky130_fd_pr__nfet_01v8 w=102.48 l=0.15 ad=29.72 as=29.72 pd
 XMRU NRX NB VSS VSS sky130_fd_pr__nfet_01v8 w=30.5 l=2 ad=8.845 as=8.845 pd=62.58 ps=62.58   $ 244 units' W/L (0.5/8 each) at l=2: 80 uA gives each unit 0.33 uA (a 28-unit reference's gain)
 CNB NB VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 CPB PB VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
+CNRX NRX VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 * power-down clamps of the bias: no device carries current in PD. NB's clamp is the only path that
 * empties the gate line quickly when PD rises (the sleep current 500 ns later).
 XMCI IBIAS PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ IBIAS pin to VSS in PD: whatever the bench still feeds goes to VSS, not mirrored
@@ -199,6 +201,7 @@ XMCP PB PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.243
 XMBS VBP PDB NBX VSS sky130_fd_pr__nfet_01v8 w=38.64 l=0.15 ad=11.21 as=11.21 pd=77.86 ps=77.86   $ 92 unit switches in one
 XMBD VDD PDI NBX VSS sky130_fd_pr__nfet_01v8 w=38.64 l=0.15 ad=11.21 as=11.21 pd=77.86 ps=77.86   $ 92 dump switches in one: the base's drain held up in PD
 XMBU NBX NB VSS VSS sky130_fd_pr__nfet_01v8 w=46 l=8 ad=13.34 as=13.34 pd=92.58 ps=92.58   $ 92 units (w=0.5 l=8) in one
+CNBX NBX VSS 2f  $ estimated wire load, 2 fF per internal net (architecture), removed when drawn
 * ---- bit 0: 1 unit, steered by SW0 / SWB0 ----
 XT0_00 VBP VDD NB VSS SW0 SWB0 VSS raplock_dac_unit
 * ---- bit 1: 2 units, steered by SW1 / SWB1 ----
