@@ -1,0 +1,24 @@
+# Wire estimates on the undrawn blocks' inner nets
+
+Seen: raplock_buf's stack nets between series devices (ml1gx, ml1fp, ml1fn, ml2gx, ml2fp, ml2fn,
+ml3gx, ml3fp, ml3fn, mgcx, mgnx, mrx) carried no estimated wire load, while every other internal
+net of the block had its 2 fF. The same check on raplock_dac found the units' drain node X (one in
+each of the 63 units) and the NRX and NBX nodes without one. raplock_std had all six.
+
+Fix: 2 fF to VSS on each of those nets (twelve in raplock_buf, 63 + 2 in raplock_dac). The check
+lists every net of each subcircuit that is neither a port nor a supply and has no capacitor on it.
+It now finds none in raplock_std, raplock_dac (with raplock_dac_unit) and raplock_buf.
+
+Effect on the buffer's benches, `signoff sim signoff/raplock.toml BENCH --corner C --out
+build/sim_NAME` (combiner extracted, buffer schematic), before and after the change:
+
+| bench, figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| gateoff, oeq_fall_ns | 24.961 | 24.984 | 30.878 | 30.914 |
+| gateoff, oeq_fall_running_ns | 6.7897 | 6.7932 | 7.2753 | 7.2834 |
+| gateoff, min_clk_high_pct | 51.465 | 51.473 | 48.057 | 48.147 |
+| bufstart, start_ns | 17.081 | 17.081 | 22.007 | 22.008 |
+| bufstart, pdfall_buf_current_ua | 54.993 | 55.004 | 42.580 | 42.588 |
+
+Every row still holds with the same margin. The dac's change was not run apart in the IP benches
+(codestep, wake). Its block deck at tt after the change is in notes/crossings.md.
