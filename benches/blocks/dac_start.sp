@@ -1,23 +1,9 @@
-* raplock_dac start from power-down and sleep current, the dac alone (notes/pd-current.md)
-* Load: the ring's fourteen starve devices on each bias line (pfet_01v8_lvt w=8 l=1 on VBP, nfet
-* w=4 l=2 on VBN, as in raplock_ring), drains held at mid-supply, plus 2 fF of wire on each line;
-* I_dac read as the drain current of one copy of each starve device (drain at mid-supply).
-* Run 1 (start): IBIAS on from t = 0, PD falls at 50 ns, code CODE; figures: the time from PD
-* falling until NB (the units' gate line) stays within 1 mV of its value at 600 ns, and until both
-* starve copies' currents stay within 1% and 0.1% of theirs.
-* Run 2 (sleep): code 32, PD low, IBIAS falls to 0 over 10 ns at 100 ns (its 10 Mohm stays), PD
-* rises at 130 ns; the dac's supply current averaged over 580 to 630 ns (the wake bench's sleep
-* current is read 500 ns after PD).
-* Run 3 (transfer): I_dac(code) at codes 0..63, PD low and IBIAS on from the start, the starve
-* copies' currents (pfet, nfet, A; one line each) from the operating point (a 20 ns transient).
-* Corners: run from the repository root as `ngspice -b benches/blocks/dac_start.sp` (tt); the
-* other corners by editing the three lines marked CORNER (ss_cold: ss, 1.62, -40; ff_hot: ff,
-* 1.98, 85; ff_cold: ff, 1.98, -40; ss_hot: ss, 1.62, 85).
+* dac_start: raplock_dac alone into the ring's starve gates, start from PD at codes 32, 0 and 63, sleep current, transfer at every code
+* Run 1 times NB within 1 mV and both starve copies within 1% and 0.1% of their values at 600 ns,
+* from PD falling at 50 ns. Run 2 removes IBIAS at 100 ns and raises PD at 130 ns, and the sleep
+* current is read over 580 to 630 ns. Run 3 prints "transfer CODE IP IN" lines, which are data.
 .param vdd=1.8
-* CORNER
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-* CORNER
-.temp 27
 .param code=32 ibon=1 pdrise=1 pd0=1
 .param b0='code - 2*floor(code/2)' b1='floor(code/2) - 2*floor(code/4)'
 .param b2='floor(code/4) - 2*floor(code/8)' b3='floor(code/8) - 2*floor(code/16)'
@@ -113,7 +99,13 @@ foreach cv 32 0 63
   let inua = -inf*1e6
   meas tran iddf avg i(VDD) from=550n to=600n
   let idd_ua = -iddf*1e6
-  echo "code $cv: nb_final_v = $&nbf  nb_1mV_ns = $&t_nb  i_1pct_ns = $&t_1pct  i_0.1pct_ns = $&t_01pct  istarve_p_ua = $&ipua  istarve_n_ua = $&inua  idd_ua = $&idd_ua"
+  echo "nb_final_v_c{$cv} = $&nbf"
+  echo "nb_1mv_ns_c{$cv} = $&t_nb"
+  echo "i_1pct_ns_c{$cv} = $&t_1pct"
+  echo "i_01pct_ns_c{$cv} = $&t_01pct"
+  echo "istarve_p_ua_c{$cv} = $&ipua"
+  echo "istarve_n_ua_c{$cv} = $&inua"
+  echo "idd_ua_c{$cv} = $&idd_ua"
 end
 * ---- run 2: sleep ----
 alterparam code=32
