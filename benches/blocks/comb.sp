@@ -1,23 +1,10 @@
-* raplock comb + buf block bench: seven ring phases at f -> 7f combiner -> gated CLK and CNT
-*
-* Stimulus (the ring is not built yet): P(i) = 0..vdd square wave delayed by (8 i mod 14) T/14, so the
-* P phases rise in the order P0 P2 P4 P6 P1 P3 P5, one seventh of a period apart; N(i) = NOT P(i).
-* Edges 10-90% = 0.8 tlin (tlin: the linear 0-100% ramp), each phase through 100 ohm into its 10 fF
-* phase wire. OE and PD come through 200 ohm with 0.4 ns edges (the logic's bridges).
-* Loads: CLK 100 fF (clock tree root), CNT 40 fF (counters and wire), OEQ 5 fF.
-*
-* Run 1, f = 32 MHz: OE rises at 150 ns (open: f_clk, duty, swing, currents, first pulse, CNT held),
-*   falls at 400 ns (closing with the clock running), rises at 470 ns; the phases stop (held: P low,
-*   N high) at 562 ns; OE falls at 600 ns (clock-free close: oeq_fall_ns).
-* tran's step argument, 50 ps, is also ngspice's default cap on the time step: crossing times
-* interpolate within a few ps; no other max step.
-* Runs 2 and 3: phases at 1.35 x and 0.74 x of 32 MHz with OE low: f of CNT must be 7 f.
-*
+* comb: raplock_comb and raplock_buf driven by fourteen ideal ring phases, gate opening and closing at 32 MHz, CNT at 1.35 x and 0.74 x
+* The phases stop after 18 periods (P low, N high) at 562 ns, so OE falling at 600 ns is closed by
+* the clock-free clear alone. Runs 2 and 3 keep OE low and check that CNT runs at 7 f.
 .param vdd=1.8
 .param fph=32e6 tlin=1.25n np=18
 .param tp={1/fph} tu={1/fph/14}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .options reltol=1e-4
 .include cells/raplock_comb.spice
 .include cells/raplock_buf.spice
@@ -41,20 +28,20 @@ VN3 n3s 0 PULSE({vdd} 0 {10*tu} {tlin} {tlin} {tp/2-tlin} {tp} {np})
 VN4 n4s 0 PULSE({vdd} 0 {4*tu}  {tlin} {tlin} {tp/2-tlin} {tp} {np})
 VN5 n5s 0 PULSE({vdd} 0 {12*tu} {tlin} {tlin} {tp/2-tlin} {tp} {np})
 VN6 n6s 0 PULSE({vdd} 0 {6*tu}  {tlin} {tlin} {tp/2-tlin} {tp} {np})
-RP0 p0s p0 100
-RP1 p1s p1 100
-RP2 p2s p2 100
-RP3 p3s p3 100
-RP4 p4s p4 100
-RP5 p5s p5 100
-RP6 p6s p6 100
-RN0 n0s n0 100
-RN1 n1s n1 100
-RN2 n2s n2 100
-RN3 n3s n3 100
-RN4 n4s n4 100
-RN5 n5s n5 100
-RN6 n6s n6 100
+RP0 p0s p0 1k
+RP1 p1s p1 1k
+RP2 p2s p2 1k
+RP3 p3s p3 1k
+RP4 p4s p4 1k
+RP5 p5s p5 1k
+RP6 p6s p6 1k
+RN0 n0s n0 1k
+RN1 n1s n1 1k
+RN2 n2s n2 1k
+RN3 n3s n3 1k
+RN4 n4s n4 1k
+RN5 n5s n5 1k
+RN6 n6s n6 1k
 CP0 p0 0 10f
 CP1 p1 0 10f
 CP2 p2 0 10f
@@ -70,14 +57,16 @@ CN4 n4 0 10f
 CN5 n5 0 10f
 CN6 n6 0 10f
 
-* logic inputs through the bridges' 200 ohm, 0.4 ns edges
+* logic inputs through the bridges' 200 ohm
 VPD pds 0 0
 RPD pds pd 200
-VOE oes 0 PWL(0 0 150n 0 150.4n {vdd} 400n {vdd} 400.4n 0 470n 0 470.4n {vdd} 600n {vdd} 600.4n 0)
+VOE oes 0 PWL(0 0 150n 0 150.2n {vdd} 400n {vdd} 400.2n 0 470n 0 470.2n {vdd} 600n {vdd} 600.2n 0)
 ROE oes oe 200
 
 XC vddc 0 pd p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 outp outn raplock_comb
 XB vddb 0 pd oe outp outn clk cnt oeq raplock_buf
+CWOUTP outp 0 2f
+CWOUTN outn 0 2f
 CLCLK clk 0 100f
 CLCNT cnt 0 40f
 CLOEQ oeq 0 5f
