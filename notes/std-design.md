@@ -60,7 +60,7 @@ at tt and ff_hot and missed at ss_cold.
 
 A reduced deck (the std into copies of the ring's injection devices and gate inverters, the
 extracted wiring lumped at its measured values, run with `ngspice -b` at each corner's models,
-supply and temperature) reproduces the full deck (ss_cold 13.0 / 44.3 ps against 15.6 / 42.1, tt
+supply and temperature, a scratch deck that is not kept) reproduces the full deck (ss_cold 13.0 / 44.3 ps against 15.6 / 42.1, tt
 5.9 / 5.1 against 7.9 / 4.2). Its signed INJN lags, in ps, at the INJP rise and fall:
 
 | change | tt | ss_cold | ff_hot |
