@@ -69,5 +69,11 @@ before the 2 fF estimates on the latch and gate stacks (notes/wire-loads-undrawn
 | ff_cold | 50.6 % | 50.6 % | 107.9 uA | 71.5 uA | 30.3 ns | 50.5 / 50.3 % |
 | ss_hot | 51.5 % | 51.5 % | 72.5 uA | 42.8 uA | 20.8 ns | 51.9 / 51.0 % |
 
+The same deck after its change (phases through 1 kohm, OE edges 0.2 ns, 2 fF on OUTP and OUTN) with
+the buffer's stack estimates, `signoff sim build/cross/crossings.toml comb --corner tt` on a
+scratch configuration with the combiner extracted, gives at tt: CLK duty 51.5 %, first pulse 51.5 %,
+89.8 uA with OE high, 54.4 uA with OE low, clear 25.0 ns, CNT duty 51.4 / 50.7 %. The other corners
+were not rerun.
+
 The power-down current of the combiner and buffer was 0.76 uA at ff_hot in the comb_pd block deck,
 which is no longer kept (notes/block-decks.md). The IP's own power-down current is the pd bench's.
