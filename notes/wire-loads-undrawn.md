@@ -20,5 +20,19 @@ build/sim_NAME` (combiner extracted, buffer schematic), before and after the cha
 | bufstart, start_ns | 17.081 | 17.081 | 22.007 | 22.008 |
 | bufstart, pdfall_buf_current_ua | 54.993 | 55.004 | 42.580 | 42.588 |
 
-Every row still holds with the same margin. The dac's change was not run apart in the IP benches
-(codestep, wake). Its block deck at tt after the change is in notes/crossings.md.
+Every row still holds with the same margin.
+
+The dac's block deck, `ngspice -b benches/blocks/dac_start.sp` from the repository root (tt, 27 C,
+schematic), with the dac cell before the change (a copy of the deck including the old cell) and
+after it:
+
+| figure | before | after |
+|---|---|---|
+| nb_1mv_ns_c32 | 58.65 | 58.55 |
+| i_01pct_ns, worst of codes 0, 32, 63 | 92.25 | 92.35 |
+| istarve_p_ua_c32 / istarve_n_ua_c32 | 28.0544 / 20.9458 | 28.0544 / 20.9458 |
+| sleep_dac_ua | 0.0082 | 0.0163 |
+
+The operating currents are unchanged. The sleep current read 480 ns after PD rises is higher,
+because the 63 unit drains' new capacitance is still discharging through leakage, and it stays
+far below the IP's 2 uA.
