@@ -33,6 +33,18 @@ after it:
 | istarve_p_ua_c32 / istarve_n_ua_c32 | 28.0544 / 20.9458 | 28.0544 / 20.9458 |
 | sleep_dac_ua | 0.0082 | 0.0163 |
 
-The operating currents are unchanged. The sleep current read 480 ns after PD rises is higher,
-because the 63 unit drains' new capacitance is still discharging through leakage, and it stays
-far below the IP's 2 uA.
+The operating currents are unchanged. The sleep current, averaged 450 to 500 ns after PD rises,
+went from 8 to 16 nA. Its cause was not looked into, and it stays far below the IP's 2 uA.
+
+In the IP, `signoff sim signoff/raplock.toml codestep --corner tt --out build/sim_codestep_tt_after`
+(extracted ring and combiner) after the change, against the CI run of 4c1cb80 before it (the cells
+between the two differ in comments only, apart from these estimates):
+
+| figure | before (CI run) | after |
+|---|---|---|
+| settle_ns (code_settle, at most 62.5 ns) | 27.09 | 28.00 |
+| span_low_lsb | 27.24 | 27.23 |
+| span_high_lsb | 35.76 | 35.77 |
+| dnl_carry_abs_lsb | 0.01265 | 0.00382 |
+
+The other corners and the wake bench were not rerun.
