@@ -301,3 +301,39 @@ def settle_periods(rise: np.ndarray, t_start: float, t_end: float, tref: float,
         raise MeasureError("the period never settles within "
                            f"{tol * 100:g}% of the reference before {t_end * 1e9:.3f} ns")
     return float((e[first] - t_start) / tref)
+
+
+# ------------------------------------------------------------------------------ stage delays
+
+def stage_delays(t: np.ndarray, p: list[np.ndarray], n: list[np.ndarray], t0: float, t1: float,
+                 tref: float) -> np.ndarray:
+    """Mean delay of each ring cell over [t0, t1): from a crossing of the previous cell's P and N
+    (cell 6 for cell 0) to the next crossing of the cell's own, both directions. A cell's crossing
+    is where P_i - N_i changes sign. Raises unless every cell crosses in the window and each delay
+    lies between zero and a seventh of the reference period (cells out of order otherwise)."""
+    cells = len(p)
+    if cells != len(n) or cells < 2:
+        raise MeasureError("stage delays need as many P as N phases, two or more")
+    check_window(t0, t1, tref, (float(t[0]), float(t[-1])))
+    x = [crossings(t, p[i] - n[i], 0.0, "both") for i in range(cells)]
+    out = np.empty(cells)
+    for i in range(cells):
+        own = x[i][(x[i] >= t0) & (x[i] < t1)]
+        prev = x[(i - 1) % cells]
+        idx = np.searchsorted(prev, own, side="left") - 1
+        if own.size < 2 or np.any(idx < 0):
+            raise MeasureError(f"cell {i}: {own.size} crossings in the window, or none of cell "
+                               f"{(i - 1) % cells} before them")
+        d = own - prev[idx]
+        if np.any(d <= 0) or np.any(d >= tref / MULT):
+            raise MeasureError(f"cell {i}: a delay of {np.max(d) * 1e9:.3f} ns from cell "
+                               f"{(i - 1) % cells}: the cells do not cross in ring order")
+        out[i] = float(np.mean(d))
+    return out
+
+
+def cell0_delay_pct(t, p, n, t0, t1, tref) -> float:
+    """Cell 0's mean delay against the mean of the other cells' mean delays, in % (positive: cell 0
+    slower)."""
+    d = stage_delays(t, p, n, t0, t1, tref)
+    return float((d[0] / np.mean(d[1:]) - 1.0) * 100.0)

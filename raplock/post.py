@@ -4,6 +4,7 @@
     python3 -m raplock.post startup [DIR]   reads DIR/startup_*.dat
     python3 -m raplock.post codestep [DIR]  reads DIR/codestep.dat
     python3 -m raplock.post injshift [DIR]  reads DIR/injshift_*.dat
+    python3 -m raplock.post lock [DIR]      reads DIR/lock.dat and DIR/lock_windows.dat
 
 DIR defaults to $SIGNOFF_DIR. Each figure is printed as "name = number"; a record that cannot
 give a figure raises MeasureError, prints the reason and exits non-zero (no figure, never a zero).
@@ -429,14 +430,140 @@ def injshift(d: str) -> dict[str, float]:
         fig["inj_shift_pct"] = max(shifts)
     return fig
 
+
+# ------------------------------------------------------------------------------ lock
+
+SEARCH_MIN_REF = 8               # a search window holds at least 8 reference periods
+LOCK_TOL = 1e-3                  # locked: every P0 period within 0.1% of the reference
+
+
+def code_trace(w: dict[str, np.ndarray], half: float) -> np.ndarray:
+    bits = np.stack([w[f"t{i}"] > half for i in range(6)])
+    return (bits * (1 << np.arange(6))[:, None]).sum(axis=0)
+
+
+def held(t, trace, t0: float, t1: float, value: int, what: str) -> None:
+    sel = (t >= t0) & (t <= t1)
+    if not np.any(sel):
+        raise m.MeasureError(f"no sample of {what} in {t0 * 1e9:.2f} .. {t1 * 1e9:.2f} ns")
+    got = np.unique(trace[sel])
+    if got.size != 1 or int(got[0]) != value:
+        raise m.MeasureError(f"{what} is {got.tolist()} in {t0 * 1e9:.2f} .. {t1 * 1e9:.2f} ns, "
+                             f"not {value}")
+
+
+def lock(d: str) -> dict[str, float]:
+    """Figures of benches/lock.sp. The deck's windows (lock_windows.dat): kind 0 a free-running
+    search window at one code, kind 1 the locked figures at code c, kind 2 at c + 1.
+
+    The pair is proved from the record: CNT's frequency in the search windows at c and c + 1
+    (measure.frequency) must lie at or below and above 224 MHz, so code 63 below the target, or
+    code 0 above it, fails. Locked means 112 CLK rising edges in each 16-period window and every P0
+    period there within 0.1% of the reference period, with TRIM, INJ_EN and OE as the deck claims.
+
+    cell0_delay_pct is the mean delay from a crossing of P6 and N6 to the next crossing of P0 and
+    N0, against the mean of the other six cells' delays (each from its previous cell's crossing),
+    in %, over the locked window whose spread is the worse; positive when cell 0 is the slower."""
+    w = load(os.path.join(d, "lock.dat"))
+    win = load(os.path.join(d, "lock_windows.dat"))
+    t = w["time"]
+    vdd = float(np.max(w["ref"]))
+    half = 0.5 * vdd
+    record = (float(t[0]), float(t[-1]))
+    trace = code_trace(w, half)
+    kind = np.rint(win["kind"]).astype(int)
+    codes = np.rint(win["code"]).astype(int)
+    t0s, t1s = win["t0"], win["t1"]
+    if np.sum(kind == 1) != 1 or np.sum(kind == 2) != 1:
+        raise m.MeasureError("the windows file does not hold exactly one locked window at each code")
+    if np.any((kind < 0) | (kind > 2)):
+        raise m.MeasureError(f"unknown window kinds {sorted(set(kind.tolist()))}")
+    target = m.MULT * m.F_REF
+    cnt_r = m.crossings(t, w["cnt"], half, "rise")
+    fig: dict[str, float] = {}
+
+    # free-running search
+    free: dict[int, tuple[float, float, float]] = {}
+    for c, a, b in zip(codes[kind == 0], t0s[kind == 0], t1s[kind == 0]):
+        if m.check_window(a, b, TREF, record) < SEARCH_MIN_REF:
+            raise m.MeasureError(f"the search window at code {c} is shorter than {SEARCH_MIN_REF} periods")
+        held(t, trace, a, b, int(c), "TRIM")
+        free[int(c)] = (m.frequency(cnt_r, a, b), float(a), float(b))
+    if not free:
+        raise m.MeasureError("no search window")
+    fig["search_windows"] = len(free)
+    lo = int(codes[kind == 1][0])
+    hi = int(codes[kind == 2][0])
+    if hi != lo + 1:
+        raise m.MeasureError(f"locked at codes {lo} and {hi}, not two neighbours")
+    if 63 in free and free[63][0] <= target:
+        raise m.MeasureError(f"code 63 runs at {free[63][0] / 1e6:.3f} MHz, at or below 224 MHz: "
+                             "the trim range does not reach the target")
+    if 0 in free and free[0][0] > target:
+        raise m.MeasureError(f"code 0 runs at {free[0][0] / 1e6:.3f} MHz, above 224 MHz: "
+                             "the trim range does not reach the target")
+    for c in (lo, hi):
+        if c not in free:
+            raise m.MeasureError(f"code {c} has no free-running window: the pair is not proved")
+    if not (free[lo][0] <= target < free[hi][0]):
+        raise m.MeasureError(f"codes {lo} and {hi} run at {free[lo][0] / 1e6:.3f} and "
+                             f"{free[hi][0] / 1e6:.3f} MHz: they do not bracket 224 MHz")
+    fig["code_lo"] = lo
+    fig["code_hi"] = hi
+    for name, c in (("lo", lo), ("hi", hi)):
+        f, a, b = free[c]
+        fig[f"f_{name}_mhz"] = f / 1e6
+        fig[f"free_run_error_{name}_pct"] = m.free_run_error_pct(cnt_r, a, b, TREF, record)
+
+    # locked at each code
+    ref_r = m.crossings(t, w["ref"], half, "rise")
+    clk_r = m.crossings(t, w["clk"], half, "rise")
+    clk_f = m.crossings(t, w["clk"], half, "fall")
+    p0_r = m.crossings(t, w["p0"], half, "rise")
+    p = [w[f"p{i}"] for i in range(7)]
+    n = [w[f"n{i}"] for i in range(7)]
+    spread, perr, spur, cell0 = {}, {}, {}, {}
+    for k, name, c in ((1, "lo", lo), (2, "hi", hi)):
+        a = float(t0s[kind == k][0])
+        b = float(t1s[kind == k][0])
+        if m.check_window(a, b, TREF, record) != m.N_WINDOW:
+            raise m.MeasureError(f"the locked window at code {c} is not {m.N_WINDOW} periods")
+        held(t, trace, a, b, c, "TRIM")
+        for sig in ("inj_en", "oe"):
+            sel = (t >= a) & (t <= b)
+            if np.any(w[sig][sel] < half):
+                raise m.MeasureError(f"{sig.upper()} is not high in the locked window at code {c}")
+        e = p0_r[(p0_r >= a) & (p0_r < b)]
+        per = np.diff(e)
+        if per.size < m.N_WINDOW - 2 or np.any(np.abs(per - TREF) > LOCK_TOL * TREF):
+            raise m.MeasureError(f"not locked at code {c}: P0 periods "
+                                 f"{per.min() * 1e9 if per.size else 0:.3f} to "
+                                 f"{per.max() * 1e9 if per.size else 0:.3f} ns")
+        spread[name] = m.subperiod_spread_pct(clk_r, a, b, TREF, record)
+        perr[name] = m.period_error_pct(clk_r, a, b, TREF, record)
+        spur[name] = m.clock_spurs(clk_r, clk_f, a, b, TREF, record)["spur_dbc"]
+        cell0[name] = m.cell0_delay_pct(t, p, n, a, b, TREF)
+        fig[f"subperiod_spread_{name}_pct"] = spread[name]
+        fig[f"period_error_{name}_pct"] = perr[name]
+        fig[f"spur_{name}_dbc"] = spur[name]
+        fig[f"cell0_delay_{name}_pct"] = cell0[name]
+        fig[f"locked_phase_{name}_deg"] = float(np.mean([m.phase_deg(float(x), ref_r, TREF) for x in e]))
+    worse = "lo" if spread["lo"] >= spread["hi"] else "hi"
+    fig["subperiod_spread_pct"] = spread[worse]
+    fig["period_error_pct"] = max(perr.values())
+    fig["spur_dbc"] = min(spur.values())
+    fig["cell0_delay_pct"] = cell0[worse]
+    return fig
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) < 2 or argv[1] not in ("wake", "startup", "codestep", "injshift"):
+    if len(argv) < 2 or argv[1] not in ("wake", "startup", "codestep", "injshift", "lock"):
         print(__doc__)
         return 2
     d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         fig = {"wake": wake, "startup": startup, "codestep": codestep,
-               "injshift": injshift}[argv[1]](d)
+               "injshift": injshift, "lock": lock}[argv[1]](d)
     except (m.MeasureError, OSError, ValueError, KeyError) as e:
         print(f"error: {argv[1]}: {e}")
         return 1
