@@ -63,6 +63,8 @@ let half = vdd/2
 let ftarget = 7/tref
 let settle = 2*tref
 let span = 8*tref
+* the search stops after nmax windows whatever it has found (the post script then fails); the
+* logic's outputs change lag after a REF edge starts (its bridges, flop and driver)
 let nmax = 8
 let lag = 0.6n
 let edge = 0.2n
@@ -76,10 +78,10 @@ let fm = vector(64)*0
 let nw = 0
 
 * first code from PD's fall: the typical corner's code, so most runs need two or three windows
-let code = 26
+let trial = 26
 let i = 0
 while i lt 6
-  let v = vdd*(floor(code/2^i) % 2)
+  let v = vdd*(floor(trial/2^i) % 2)
   set src = vt$&i
   alter $src pwl = [ 0 $&v 1n $&v ]
   let i = i + 1
@@ -91,15 +93,16 @@ let tb = ta + span
 stop when time = $&tb
 tran 1n 5u uic
 
-* search: each window's CNT frequency, then the next code from the measured ones
+* search: each window's CNT frequency, then the next code from the measured ones. The measures
+* go to /dev/null because every printed figure comes from the post script.
 let done = 0
 while done eq 0
   meas tran e1 when v(cnt)=$&half rise=1 td=$&ta > /dev/null
   meas tran e8 when v(cnt)=$&half rise=8 td=$&ta > /dev/null
   meas tran el when v(cnt)=$&half rise=last > /dev/null
   let n = floor((el - e1)/((e8 - e1)/7) + 0.5)
-  let fm[code] = n/(el - e1)
-  let wcode[nw] = code
+  let fm[trial] = n/(el - e1)
+  let wcode[nw] = trial
   let wt0[nw] = ta
   let wt1[nw] = tb
   let nw = nw + 1
@@ -189,14 +192,14 @@ while done eq 0
     let te = ts + edge
     let i = 0
     while i lt 6
-      let va = vdd*(floor(code/2^i) % 2)
+      let va = vdd*(floor(trial/2^i) % 2)
       let vb = vdd*(floor(next/2^i) % 2)
       set src = vt$&i
       alter $src pwl = [ 0 $&va $&ts $&va $&te $&vb ]
       let i = i + 1
     end
-    echo search: code $&code then $&next
-    let code = next
+    echo search: code $&trial then $&next
+    let trial = next
     let ta = tb + settle
     let tb = ta + span
     delete all
@@ -235,7 +238,7 @@ alter vinj pwl = [ 0 0 $&tpre 0 $&ea $&vdd ]
 alter voe pwl = [ 0 0 $&toe 0 $&ec $&vdd ]
 let i = 0
 while i lt 6
-  let va = vdd*(floor(code/2^i) % 2)
+  let va = vdd*(floor(trial/2^i) % 2)
   let vb = vdd*(floor(lo/2^i) % 2)
   let vc = vdd*(floor(hi/2^i) % 2)
   set src = vt$&i
