@@ -130,7 +130,8 @@ while done eq 0
   end
 
   * otherwise the code where f meets the target: between the nearest measured codes on either
-  * side, or from one side with f taken proportional to code + 92 (the dac's fixed base)
+  * side; from one side, on the line through its two codes nearest the target, or with f taken
+  * proportional to code + 92 (the dac's fixed base) while that side has one code
   if lo lt 0
     let cb = -1
     let ca = 64
@@ -152,9 +153,35 @@ while done eq 0
         let cs = cb + (ftarget - fm[cb])*(ca - cb)/(fm[ca] - fm[cb])
       else
         let cs = (cb + 92)*ftarget/fm[cb] - 92
+        let c2 = -1
+        let c = 0
+        while c lt cb
+          if fm[c] gt 0
+            let c2 = c
+          end
+          let c = c + 1
+        end
+        if c2 ge 0
+          if fm[cb] gt fm[c2]
+            let cs = cb + (ftarget - fm[cb])*(cb - c2)/(fm[cb] - fm[c2])
+          end
+        end
       end
     else
       let cs = (ca + 92)*ftarget/fm[ca] - 92
+      let c2 = 64
+      let c = 63
+      while c gt ca
+        if fm[c] gt 0
+          let c2 = c
+        end
+        let c = c - 1
+      end
+      if c2 lt 64
+        if fm[c2] gt fm[ca]
+          let cs = ca + (ftarget - fm[ca])*(c2 - ca)/(fm[c2] - fm[ca])
+        end
+      end
     end
     let lo = floor(cs)
     if lo lt 0
