@@ -17,11 +17,11 @@ VBS vbs 0 {vdd}
 IBIAS vbs ibias dc 10u
 RBIAS vbs ibias 10meg
 
-* REF: 32 MHz through 500 ohm, rising edges from 5 ns
+* REF at 32 MHz through 500 ohm, rising edges from 5 ns
 VREF refsrc 0 pulse(0 {vdd} 5n 0.5n 0.5n {tref/2-0.5n} {tref})
 RREF refsrc ref 500
 
-* logic inputs through 200 ohm; .control writes the sequences
+* logic inputs through 200 ohm, their sequences written by .control
 VPD pds 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 VPRE pres 0 pwl(0 0 1n 0)
 VINJ injs 0 pwl(0 0 1n 0)
@@ -53,7 +53,7 @@ COEQ oeq 0 5f
 * bypass=1 kept the codes, the spreads within 0.03 points and the spur within 0.4 dB at tt, in
 * three quarters of the time (notes/lock-bench.md)
 .options reltol=1e-4 klu bypass=1
-.save v(ref) v(cnt) v(clk) v(pre) v(inj_en) v(oe) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+.save v(ref) v(cnt) v(clk) v(inj_en) v(oe) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 + v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
 + v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6)
 
@@ -279,7 +279,7 @@ resume
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata lock.dat v(ref) v(cnt) v(clk) v(pre) v(inj_en) v(oe) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+wrdata lock.dat v(ref) v(cnt) v(clk) v(inj_en) v(oe) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 + v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
 + v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6)
 set tplot = $curplot
