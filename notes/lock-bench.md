@@ -113,14 +113,20 @@ committed one. The spur column gives the worse of the two codes.
 Sample 3 misses the 8% row at both codes, as it did in the wake (9.71%), so the mismatch row
 still fails. That failure belongs to the circuit, not to the bench.
 
-## ss_cold, once
+## ss_cold
 
 Run: `signoff sim signoff/raplock.toml lock --corner ss_cold --samples 0 --out
-build/sim_lock_sscold`, made before the one-sided search change. It locked at codes 45 and 46
-with spreads of 11.98% and 13.43% and spurs of 29.86 and 29.45 dB. Cell 0's delay was +14.1% and
-+17.1%, the free-running errors 0.067% and 0.344%, and the period error 0.00014% at worst. The
-wake's 12.02% at ss_cold (CI run of 4c1cb80) agrees with code 45. The run took 486 s of ngspice
-for 4.41 us, because the search took 7 windows (26, 36, 41, 43, 44, 45, 46).
+build/sim_lock_sscold2` with the committed deck. The search took 5 windows (26, 36, 44, 45, 46)
+and locked at codes 45 and 46. The spreads were 12.01% and 13.42% and the spurs 29.80 and
+29.49 dB. Cell 0's delay was +14.1% and +17.1%, the free-running errors 0.043% and 0.342%, and
+the period error 0.00032% at worst. The wake's 12.02% at ss_cold (CI run of 4c1cb80) agrees
+with code 45. The run took 353 s of ngspice for 3.79 us.
+
+An earlier run (`build/sim_lock_sscold`, deck of db951ef, before the one-sided search change)
+took 7 windows (26, 36, 41, 43, 44, 45, 46) and 486 s for 4.41 us. It locked at the same pair
+with spreads of 11.98% and 13.43%. In both runs code 45 followed code 44, but code 44 came
+from 43 there and from 36 here, and code 45 read 223.85 MHz there against 223.90 MHz here. The
+search's history therefore moves a window's frequency by about 0.02%, a thirtieth of an LSB.
 
 ## Failures met while building the bench
 
@@ -132,10 +138,8 @@ for 4.41 us, because the search took 7 windows (26, 36, 41, 43, 44, 45, 46).
   as one variable name.
 - The search crawled at ss_cold, moving one or two codes a window. From one side it scaled
   from the nearest code with f proportional to code + 92, which steps short at ss_cold every
-  time. Fix: the line through that side's two nearest codes. Replayed on the frequencies that
-  this run measured, the deck's current rule visits 26, 36, 44, 45 and 46 and lands on the
-  same pair in 5 windows, or 3.79 us. The rule is tested on synthetic rings in
-  tests/test_lock_search.py and was not rerun at ss_cold.
+  time. Fix: the line through that side's two nearest codes, which lands on the same pair in
+  5 windows (above). The rule is also tested on synthetic rings in tests/test_lock_search.py.
 
 ## Run time (open)
 
@@ -143,7 +147,8 @@ for 4.41 us, because the search took 7 windows (26, 36, 41, 43, 44, 45, 46).
 |---|---|---|---|
 | tt, nominal, two windows | 2.85 us | 380 s (370 s for db951ef) | about 5 ngspice runs |
 | tt, samples 1 to 3, three windows | 3.16 us | 430, 386, 365 s | 4 to 6 |
-| ss_cold, seven windows | 4.41 us | 486 s | about 6 |
+| ss_cold, five windows | 3.79 us | 353 s | about 4 |
+| ss_cold, seven windows (db951ef) | 4.41 us | 486 s | about 6 |
 | wake, tt | 6.6 us | 977 s | 7 to 8 |
 
 The architecture plans 2.5 us and 45 core-minutes for the row's ten samples. Most samples need
