@@ -126,7 +126,8 @@ An earlier run (`build/sim_lock_sscold`, deck of db951ef, before the one-sided s
 took 7 windows (26, 36, 41, 43, 44, 45, 46) and 486 s for 4.41 us. It locked at the same pair
 with spreads of 11.98% and 13.43%. In both runs code 45 followed code 44, but code 44 came
 from 43 there and from 36 here, and code 45 read 223.85 MHz there against 223.90 MHz here. The
-search's history therefore moves a window's frequency by about 0.02%, a twentieth of an LSB (0.87 MHz here).
+search's history therefore moves a window's frequency by about 0.02%, a twentieth of an LSB
+(0.87 MHz here).
 
 ## Failures met while building the bench
 
