@@ -42,7 +42,7 @@ CLOEQ oeq 0 5f
 .save v(vdd) v(p0) v(n0)
 .control
 set num_threads=1
-tran 1n 600n
+tran 50p 600n
 let vh = 0.5*v(vdd)[0]
 meas tran ta when v(p0)=$&vh rise=6
 meas tran tb when v(p0)=$&vh rise=14

@@ -32,3 +32,9 @@ ring_alone: raplock_ring alone (extracted under sign-off), biased by raplock_dac
 ## comb_alone
 
 comb_alone: raplock_comb alone (extracted under sign-off), loaded by its next stage raplock_buf (OE low: CNT runs, CLK gated; CLK 100 fF, CNT 40 fF, OEQ 5 fF as in the IP), driven by fourteen ring phases at 1.35 x 32 MHz (43.2 MHz, the top of the search): P(i) = 0..vdd, delayed by (8 i mod 14) T/14, so they rise in the order P0 P2 P4 P6 P1 P3 P5; N(i) = not P(i); 1.25 ns linear edges, each phase through 1 kohm (the ring's output impedance, roughly). Figures: out_toggles, rising zero crossings of OUTP-OUTN in four phase periods after 60 ns (7 per period: 28 when the cross pair never holds); out_swing_mv, the differential peak-to-peak over the same window.
+
+The deck's transient was cut from 1200 to 600 ns (P0's 14th rising edge, the last one read, comes
+at 463 ns at tt), with its 50 ps print step kept: `signoff sim signoff/raplock_ring.toml
+ring_alone --corner tt`, extracted ring, gave 34.817 MHz both ways, in 92 s against 180 s. A
+1 ns print step as well gave 34.870 MHz in 73 s, 0.15% higher: the 50 ps step is the time step's
+cap here, and the figure follows it, so it was kept.
