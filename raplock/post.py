@@ -3,7 +3,6 @@
     python3 -m raplock.post wake [DIR]      reads DIR/wake.dat
     python3 -m raplock.post startup [DIR]   reads DIR/startup_*.dat
     python3 -m raplock.post codestep [DIR]  reads DIR/codestep.dat
-    python3 -m raplock.post injshift [DIR]  reads DIR/injshift_*.dat
 
 DIR defaults to $SIGNOFF_DIR. Each figure is printed as "name = number"; a record that cannot
 give a figure raises MeasureError, prints the reason and exits non-zero (no figure, never a zero).
@@ -308,6 +307,9 @@ def codestep(d: str) -> dict[str, float]:
     t_pd = m.crossings(t, w["pd"], half, "fall")
     if t_pd.size != 1:
         raise m.MeasureError(f"PD fell {t_pd.size} times, not once")
+    t_inj = m.crossings(t, w["inj_en"], half, "both")
+    if t_inj.size != 1 or w["inj_en"][-1] < half:
+        raise m.MeasureError(f"INJ_EN switched {t_inj.size} times, not once from low to high")
     # the TRIM steps: every bit's crossings, gathered within 1 ns
     ch = np.sort(np.concatenate([m.crossings(t, w[f"t{i}"], half, "both") for i in range(6)]))
     steps = []
@@ -316,10 +318,12 @@ def codestep(d: str) -> dict[str, float]:
             steps.append(float(x))
     if len(steps) != len(CODES) - 1:
         raise m.MeasureError(f"{len(steps)} TRIM steps, not {len(CODES) - 1}")
-    bounds = [float(t_pd[0])] + steps + [float(t[-1])]
+    if t_inj[0] <= steps[-1]:
+        raise m.MeasureError("INJ_EN rose before the last TRIM step")
+    bounds = [float(t_pd[0])] + steps + [float(t_inj[0]), float(t[-1])]
     bits = np.stack([w[f"t{i}"] > half for i in range(6)])
     code = (bits * (1 << np.arange(6))[:, None]).sum(axis=0)
-    for k, c in enumerate(CODES):
+    for k, c in enumerate(CODES + CODES[-1:]):
         mid = np.searchsorted(t, 0.5 * (bounds[k] + bounds[k + 1]))
         if int(code[mid]) != c:
             raise m.MeasureError(f"hold {k} runs code {int(code[mid])}, not {c}")
@@ -374,69 +378,36 @@ def codestep(d: str) -> dict[str, float]:
         dnl = (f_cnt[32] - f_cnt[31]) / lsb - 1.0
         fig["dnl_carry_lsb"] = dnl
         fig["dnl_carry_abs_lsb"] = abs(dnl)
+    try:
+        fig.update(inj_shift(starts, lengths, cr, cf, bounds[-2], bounds[-1], f_cnt.get(63)))
+    except m.MeasureError as e:
+        errors.append(f"injection shift: {e}")
     # a missing figure fails its row; a printed "error:" would void the whole run's figures
     for e in errors:
         print(f"note: codestep: no figure: {e}")
     return fig
 
 
-# ------------------------------------------------------------------------------ injshift
-
-def injshift_one(path: str) -> float:
-    """Free-running ring period at the end of an injshift record: the mean over every full ring
-    period (each P phase) in its last 250 ns; raises unless the two halves of that span agree
-    within 0.02% (the ring still settling from PD)."""
-    w = load(path)
-    t = w["time"]
-    vdd = float(np.max(w["p0"]))
-    rises = [m.crossings(t, w[f"p{i}"], 0.5 * vdd, "rise") for i in range(7)]
-    starts, lengths = ring_periods(rises)
-    b = float(t[-1])
-    a = b - 250e-9
-    sel = (starts >= a) & (starts + lengths <= b)
-    if np.sum(sel) < 4 * m.MULT:
-        raise m.MeasureError(f"{path}: {int(np.sum(sel))} ring periods in the last 250 ns: the ring does not run")
-    st, ln = starts[sel], lengths[sel]
-    mid = 0.5 * (st[0] + st[-1])
-    p1, p2 = float(np.mean(ln[st < mid])), float(np.mean(ln[st >= mid]))
-    if abs(p1 - p2) > 2e-4 * p2:
-        raise m.MeasureError(f"{path}: the period still moves ({p1 * 1e9:.4f} then {p2 * 1e9:.4f} ns)")
-    return float(np.mean(ln))
-
-
-def injshift(d: str) -> dict[str, float]:
-    """Frequencies of the three runs and the shift of each INJ_EN-high run against INJ_EN low. A
-    run whose ring stops or still moves gives no figure (a note says why), and then inj_shift_pct,
-    the worse of the two shifts, is not printed either."""
-    fig = {}
-    per = {}
-    for name in ("off", "reflow", "refhigh"):
-        try:
-            per[name] = injshift_one(os.path.join(d, f"injshift_{name}.dat"))
-        except m.MeasureError as e:
-            print(f"note: injshift: no figure: {e}")
-            continue
-        fig[f"f_{name}_x7_mhz"] = m.MULT / per[name] / 1e6
-    if "off" not in per:
-        raise m.MeasureError("no free-running frequency with INJ_EN low")
-    shifts = []
-    for name in ("reflow", "refhigh"):
-        if name in per:
-            s = (per["off"] / per[name] - 1.0) * 100.0
-            fig[f"shift_{name}_pct"] = s
-            shifts.append(abs(s))
-    if len(shifts) == 2:
-        fig["inj_shift_pct"] = max(shifts)
+def inj_shift(starts, lengths, cr, cf, a: float, b: float, f_low_mhz: float | None) -> dict[str, float]:
+    """CNT's frequency change when INJ_EN rises at a (INJP and INJN low), against the hold before,
+    signed, once the ring has settled within SETTLE_TOL after the switch."""
+    if f_low_mhz is None:
+        raise m.MeasureError("no CNT frequency with INJ_EN low")
+    final = final_period(starts, lengths, a, b)
+    fig = {"inj_settle_ns": settle_time(starts, lengths, a, b, final) * 1e9}
+    f, _ = cnt_figures(cr, cf, final, a, b)
+    fig["f63_inj"] = f / 1e6
+    fig["inj_shift_pct"] = (f / 1e6 - f_low_mhz) / f_low_mhz * 100.0
     return fig
 
+
 def main(argv: list[str]) -> int:
-    if len(argv) < 2 or argv[1] not in ("wake", "startup", "codestep", "injshift"):
+    if len(argv) < 2 or argv[1] not in ("wake", "startup", "codestep"):
         print(__doc__)
         return 2
     d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        fig = {"wake": wake, "startup": startup, "codestep": codestep,
-               "injshift": injshift}[argv[1]](d)
+        fig = {"wake": wake, "startup": startup, "codestep": codestep}[argv[1]](d)
     except (m.MeasureError, OSError, ValueError, KeyError) as e:
         print(f"error: {argv[1]}: {e}")
         return 1

@@ -1,0 +1,37 @@
+# wake: bypass=1 moves the free-running error beyond its noise (not taken)
+
+ngspice's `.options bypass=1` skips the devices whose terminal voltages did not change, most of
+them the dac's units. The whole wake at tt was run twice, at the same time, on a machine with
+about eight ngspice runs on 8 cores: benches/wake.sp as committed (a) and a scratch copy of the
+tree whose only change was `bypass=1` on the deck's `.options` line (b). Commands were
+`signoff sim signoff/raplock.toml wake --corner tt --out build/sim_wake_a` and the same in the
+copy with `--out build/sim_wake_b`. Schematic std, dac and buf, extracted ring and comb. Times are
+from the run folder (run.log.cmd written to wake.dat written), with ngspice at 100% of a core.
+
+| figure | a: as committed | b: bypass=1 | b - a | run-to-run noise (tool notes) |
+|---|---|---|---|---|
+| ngspice run time | 988 s | 610 s | -38% | |
+| time points | 88,319 | 88,412 | | |
+| trim_code | 26 | 26 | 0 | |
+| free_run_mhz | 223.71 | 223.77 | +0.027% | |
+| free_run_error_pct | 0.1318 | 0.1017 | -0.030 | about 0.01 |
+| subperiod_spread_pct | 2.4676 | 2.4693 | +0.002 | about 0.03 |
+| spur_dbc | 40.687 | 40.544 | -0.14 | about 0.5 |
+| spur64_dbc | 35.646 | 35.647 | 0.00 | |
+| locked_current_ma | 0.65402 | 0.65411 | +0.0001 | |
+| period_error_pct | 0.000141 | 0.000152 | | |
+| ready_us | 5.2682 | 5.2682 | 0 | |
+| lock_settle_ref | 0.5181 | 0.5182 | | |
+| sleep_current_ua | 0.0275 | 0.0316 | +15% | |
+
+Run a repeats the CI run of 4c1cb80 at tt exactly (free-running error 0.1318%, spread 2.468%,
+spur 40.69 dB), so this deck without bypass gives the same figures from run to run.
+
+Cause: bypass keeps a device's last currents while its voltages stay within the tolerances, so
+the ring's starve currents are slightly off in every free-running window. The frequency at the
+chosen code moved by 0.027% (0.016% on the 1.2 us copy of the tool notes), three times the
+noise of the free-running error, which has a 2% row.
+
+Decision: bypass=1 is not taken into benches/wake.sp. The same code is chosen and the locked
+figures agree, but the free-running error does not stay within its noise. Not tried on codestep
+and startup, whose frequency figures (span, DNL, injection shift) need the same accuracy.
