@@ -1,8 +1,4 @@
-* startup: the ring's start into its fundamental mode, from PD falling, at trim codes 0 and 63,
-* and once from all ring nodes equal (PD low from the start, every ring node held at vdd/2 for the
-* operating point by .ic and released at t = 0: the ring's metastable all-equal state; left to
-* itself the operating point failed at ff_cold and ngspice's transient operating point hung). dac, ring, comb and buf run as in the IP (the whole top, with
-* INJ_EN and OE low). Figures: raplock/post.py (startup): start_ns, the worst of the three.
+* startup: the whole IP from PD falling at trim codes 0 and 63, then from all ring nodes equal
 .param vdd=1.8
 .param tref=31.25n
 .param pd0=1 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
@@ -14,30 +10,43 @@
 .include cells/raplock_buf.spice
 .include cells/raplock.spice
 
+* supplies
 VDD vdd 0 {vdd}
 VBS vbs 0 {vdd}
 IBIAS vbs ibias dc 10u
 RBIAS vbs ibias 10meg
+
+* sources
 VREF refsrc 0 pulse(0 {vdd} 5n 0.5n 0.5n {tref/2-0.5n} {tref})
 RREF refsrc ref 500
-* logic levels as the logic's bridges give them: 100 ps edges into each block's input inverter
-VPD pd 0 pwl(0 {pd0*vdd} 50n {pd0*vdd} 50.1n 0)
-VPRE pre 0 0
-VINJ inj_en 0 0
-VOE oe 0 0
-VT0 t0 0 {b0*vdd}
-VT1 t1 0 {b1*vdd}
-VT2 t2 0 {b2*vdd}
-VT3 t3 0 {b3*vdd}
-VT4 t4 0 {b4*vdd}
-VT5 t5 0 {b5*vdd}
-* the all-equal start: the operating point holds every ring node at mid-supply (in the runs from
-* the PD preset the preset takes the nodes to its one-edge state within a nanosecond, long before
-* PD falls at 50 ns)
+VPD pds 0 pwl(0 {pd0*vdd} 20n {pd0*vdd} 20.2n 0)
+RPD pds pd 200
+RPRE pre 0 200
+RINJ inj_en 0 200
+ROE oe 0 200
+VT0 t0s 0 {b0*vdd}
+VT1 t1s 0 {b1*vdd}
+VT2 t2s 0 {b2*vdd}
+VT3 t3s 0 {b3*vdd}
+VT4 t4s 0 {b4*vdd}
+VT5 t5s 0 {b5*vdd}
+RT0 t0s t0 200
+RT1 t1s t1 200
+RT2 t2s t2 200
+RT3 t3s t3 200
+RT4 t4s t4 200
+RT5 t5s t5 200
+
+* the all-equal start has no unique operating point (at ff_cold it was never found), so .ic holds
+* every ring node at mid-supply for it; in the PD runs the preset overrides it within a nanosecond
 .ic v(xdut.p0)={vdd/2} v(xdut.p1)={vdd/2} v(xdut.p2)={vdd/2} v(xdut.p3)={vdd/2} v(xdut.p4)={vdd/2}
 + v(xdut.p5)={vdd/2} v(xdut.p6)={vdd/2} v(xdut.n0)={vdd/2} v(xdut.n1)={vdd/2} v(xdut.n2)={vdd/2}
 + v(xdut.n3)={vdd/2} v(xdut.n4)={vdd/2} v(xdut.n5)={vdd/2} v(xdut.n6)={vdd/2}
+
+* device
 XDUT vdd 0 ibias ref pd pre inj_en oe t0 t1 t2 t3 t4 t5 clk cnt oeq raplock
+
+* loads
 CCLK clk 0 100f
 CCNT cnt 0 40f
 COEQ oeq 0 5f
@@ -50,7 +59,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 * code 0, from the PD preset
-tran 1n 700n
+tran 1n 420n
 wrdata startup_code0.dat v(pd) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.n0)
 * code 63, from the PD preset
 alterparam b0=1
@@ -60,7 +69,7 @@ alterparam b3=1
 alterparam b4=1
 alterparam b5=1
 reset
-tran 1n 700n
+tran 1n 380n
 wrdata startup_code63.dat v(pd) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.n0)
 * code 32, PD low from the start: every ring node at the same operating point
 alterparam b0=0
@@ -70,7 +79,7 @@ alterparam b3=0
 alterparam b4=0
 alterparam pd0=0
 reset
-tran 1n 700n
+tran 1n 250n
 wrdata startup_equal.dat v(pd) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.n0)
 .endc
 .end

@@ -80,13 +80,13 @@ of the last CI run at every corner.
      - Calibration residual (LSB, half-cycle count, DNL, shift when injection turns on).
      - ``raplock:spec:free_run_error`` (``wake`` bench, the code the search selected);
        frequency against code at 0, 31, 32, 63 and the shift in the model's block benches.
-       ``codestep``: rows ``trim_dnl_carry`` (DNL at the MSB carry) and the span rows;
-       ``injshift`` prints the ring's frequency with the injection pair held on by a static REF
-       (a DC pull, not the load change of DR-10: ``notes/inj-shift-static.md``).
+       ``codestep``: rows ``trim_dnl_carry`` (DNL at the MSB carry) and the span rows, and
+       ``inj_shift`` (code 63 held with INJ_EN low and then high, INJP and INJN low; signed,
+       within +/-0.3%, DR-21).
      - free-running error and the carry's DNL: README. One cause of a shift when injection turns on
        was found and removed in a block deck (the push-pull pull-ups hung on cell 0 while
-       injection was off: 1.2% of the period; ``notes/wake-spread.md`` attempt 7); the shift as
-       DR-10 means it is not yet a bench (pending, model issue)
+       injection was off: 1.2% of the period; ``notes/wake-spread.md`` attempt 7); the shift
+       itself: ``notes/inj-shift-static.md``
    * - DR-11
      - The Adler step was too short.
      - ``wake`` prints ``ready_us`` and ``lock_settle_ref``; ``model.wake_us`` from the worst
