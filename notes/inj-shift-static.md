@@ -1,22 +1,47 @@
-# injection shift: with REF held static the injection pair is a DC pull, not a small load (open)
+# injection shift: a static REF gave a DC pull; codestep now measures the shift
 
-Seen: `injshift` (benches/injshift.sp: the whole top through raplock_std, code 32, PD falling at
-20 ns, REF held static through its 500 ohm; frequency = 7 / the mean ring period, every P phase,
-over the last 250 ns of 800 ns), schematic, tt, one `signoff sim ... injshift --corner tt`:
-INJ_EN low 223.77 MHz; INJ_EN high, REF low 162.00 MHz (-27.6%); INJ_EN high, REF high: the ring
-stops (P0 held between 0.08 and 0.22 V; 5 ring periods in the last 250 ns), so no figure.
+The shift when injection turns on (DR-10, DR-21) is measured in `codestep`. After the TRIM steps
+the bench holds code 63 for 200 ns with INJ_EN low, then raises INJ_EN (0.2 ns edge through
+200 ohm) and holds the code 180 ns more, with INJP and INJN tied low through their 200 ohm the
+whole time. Every injection device is then off and only the INJ_EN switches change state.
+CNT's frequency is taken over the last 130 ns of each hold (whole ring periods), and
+`inj_shift_pct` = (f_high - f_low)/f_low in %, signed. The row `inj_shift` holds it within
++/-0.3% at every corner. The post also prints `inj_settle_ns`, the time from INJ_EN rising until
+every ring period stays within 0.1% of its final value, and fails the figure if that never comes.
+
+Figures (new codestep, one `signoff sim signoff/raplock.toml codestep --corner C --out
+build/sim_codestep_C` each; schematic dac and buf, extracted ring and comb):
+
+| corner | f_low (MHz) | f_high (MHz) | inj_shift_pct | inj_settle_ns |
+|---|---|---|---|---|
+| tt | 274.65 | 274.65 | -0.0003 | 6.0 |
+| ss_cold | 240.33 | 240.32 | -0.0021 | 3.9 |
+| ff_hot | 262.85 | 262.81 | -0.0142 | 5.8 |
+| ff_cold | 267.40 | 267.43 | +0.0117 | 4.9 |
+| ss_hot | 262.20 | 262.21 | +0.0065 | 5.7 |
+
+The shift is at most 0.014% at the five corners, against 0.3%, and within the bench's
+resolution. Within a settled hold, the means of the ring period over 25 ns scatter by about 0.01%
+in these records, so a shift below about 0.015% cannot be told from zero. That is expected from
+the cell. The injecting devices sit on the ring nodes with their switches below them, so with
+INJP and INJN low a switch only grounds the inner node behind an off device. The ring's periods
+are back within 0.1% of their final value at most 6 ns after INJ_EN rises.
+
+Code 63 is held because the code steps end there. Near the calibrated code the shift is the
+same: a scratch copy of the deck that steps 0 to 26 in place of 0 to 63 (tt, run from a scratch
+tree with `--out build/sim_codestep_code26_tt`, the figure computed with the post's own functions)
+gave 223.71 MHz with INJ_EN low and 223.73 MHz with it high, +0.012%.
+
+## The earlier bench (dropped)
+
+`injshift` (the whole top through raplock_std, code 32, REF held static through its 500 ohm)
+printed 223.77 MHz with INJ_EN low, 162.00 MHz (-27.6%) with INJ_EN high and REF low, and a
+stopped ring with REF high (schematic, tt, one `signoff sim ... injshift --corner tt`).
 
 Cause: raplock_std gives INJP in phase with REF and INJN its complement, so with REF static one
-of the two injection devices on cell 0 is fully on and sinks current from P0 or N0 for the whole
-period: REF low pulls N0 (the ring slows by a quarter), REF high pulls P0 (it stops). This is not
-the shift of DR-10 (the injection pair's load, about 1.3 fF on a 20 fF node, when the switch turns
-on), which needs both injection gates low with INJ_EN high, a state raplock_std never gives.
+injection device on cell 0 is fully on for the whole period and pulls P0 or N0. That is a DC pull,
+not the shift, which needs both injection gates low with INJ_EN high, a state raplock_std never
+gives.
 
-Fix: none yet; the 0.3% figure of the budget is not measured. A bench for it would drive the
-ring's INJP/INJN low directly with INJ_EN high (ring, comb, buf and dac, without the std), or
-measure the shift locked, from REF running at a known detuning. The bench and its post are kept
-(no row).
-
-Not run by CI: signoff/raplock.toml no longer lists the bench (it had no row, and its three
-runs at five corners cost CI time for a figure that is not DR-10's). The shift stays open in
-signoff/pending (row inj_shift); the model issue measures it with the locked neutral frequency.
+Fix: the bench and its post are removed. codestep drives the ring's INJP and INJN directly (dac,
+ring, comb and buf, without the std), as above.
