@@ -27,10 +27,11 @@ from the run folder (run.log.cmd written to wake.dat written), with ngspice at 1
 Run a repeats the CI run of 4c1cb80 at tt exactly (free-running error 0.1318%, spread 2.468%,
 spur 40.69 dB), so this deck without bypass gives the same figures from run to run.
 
-Cause: bypass keeps a device's last currents while its voltages stay within the tolerances, so
-the ring's starve currents are slightly off in every free-running window. The frequency at the
-chosen code moved by 0.027% (0.016% on the 1.2 us copy of the tool notes), three times the
-noise of the free-running error, which has a 2% row.
+Cause (likely, not isolated): bypass reuses a device's last currents while its voltages stay
+within the tolerances, and the dac's units and the starve devices move least, so the current that
+sets the ring's frequency can be slightly off. The frequency at the chosen code moved by 0.027%
+(0.016% on the 1.2 us copy of the tool notes), and the free-running error by three times its
+noise.
 
 Decision: bypass=1 is not taken into benches/wake.sp. The same code is chosen and the locked
 figures agree, but the free-running error does not stay within its noise. Not tried on codestep
