@@ -1,0 +1,78 @@
+# benches: run time at each corner, and codestep and startup shortened
+
+## Run times
+
+Each figure is one `signoff sim signoff/raplock.toml BENCH --corner C --out build/sim_BENCH_C`
+(schematic std, dac and buf, extracted ring and comb). The time is the user CPU time of that
+command (`/usr/bin/time`), which was within 1% of its wall time, so ngspice had a whole core. The
+wake at tt, the wake with bypass=1 and the old codestep at tt were timed from their run folders
+(run.log.cmd written to the waveform written). Every run shared the 8 cores with other work,
+between five and nine ngspice runs at once (load average about 7), so a run alone is faster. The
+same deck varied by half between runs at different loads (the new startup took 183 s at tt and
+118 to 158 s at the other corners).
+
+| bench | simulated | tt | ss_cold | ff_hot | ff_cold | ss_hot |
+|---|---|---|---|---|---|---|
+| wake | 6.6 us | 988 s | 682 s | 695 s | 781 s | 633 s |
+| pd | 2 us | 22 s | 19 s | 20 s | 20 s | 29 s |
+| startup (new) | 1.05 us | 183 s | 120 s | 157 s | 158 s | 118 s |
+| gateoff | three runs | 14 s | 17 s | 16 s | 15 s | 14 s |
+| bufstart | two runs | 18 s | 17 s | 19 s | 20 s | 16 s |
+| codestep (new) | 1.1 us | 187 s | 179 s | 196 s | 206 s | 172 s |
+| startup (old) | 2.1 us | 287 s | | | 390 s | |
+| codestep (old) | 1.8 us | 339 s | | | 364 s | |
+
+The CI run of 7b8efff gave 800 to 1110 s for each of its fifteen wake runs. The wake runs above
+print the figures of the CI run of 4c1cb80 at every corner (ss_cold: code 45, spread 12.018%).
+With `--corner` a row is judged at the corner given in place of its own, so the wake at ff_hot
+reports supply_current as missed (0.798 mA, a row at tt only), and pd at ss_cold and ff_cold
+reports powerdown_current as not measured (0.00033 and 0.0017 uA, taken for a missing unit
+prefix; the row runs at ff_hot only). At the five corners the
+new codestep and startup cost 15.7 and 12.3 core-minutes (the sums of the rows above), against 15
+and 12 in the CI budget and about 25 each in the CI run of 7b8efff.
+
+`minutes` in signoff/raplock.toml: wake 60 (18.5 minutes at most in CI, three times that on a
+loaded two-core machine, which the former 40 did not cover). Startup and codestep stay under 5
+minutes at every corner, but three times 206 s passes signoff's default 10-minute time-out, so
+both keep `minutes = 15` (30 before).
+
+## codestep and startup shortened
+
+codestep holds code 31 for 300 ns from PD falling, each later code for 200 ns and code 63 with
+INJ_EN high for 180 ns (1.1 us, 1.8 us before, plus the injection hold). In the old records the
+ring period at code 31 is within 0.01% of its final value 120 ns after PD falls (tt), and every
+step is within about 0.01% by 40 ns. A 200 ns hold keeps the 130 ns tail that gives the final value
+after the worst settling of about 33 ns, and can still measure a settling of about 70 ns, so a
+hold that settles just past the 62.5 ns row still prints its figure. VBP and VBN are no longer
+saved. INJ_EN is saved, and PRE, OE and INJ_EN now reach the blocks through 200 ohm.
+
+startup runs codes 0 and 63 for 420 and 380 ns and the all-equal start for 250 ns (1.05 us, 2.1 us
+before), with PD falling at 20 ns instead of 50 ns, and the logic inputs through 200 ohm. The old
+records at tt and ff_cold, cut to these lengths, give the same start_ns to 0.001 ns. Code 0 needs
+the most: cut 100 ns shorter it has no settled fundamental mode after the start.
+
+Old against new, the same command in a scratch tree at the parent commit (old) and in this
+tree (new):
+
+| figure | tt old | tt new | ff_cold old | ff_cold new |
+|---|---|---|---|---|
+| settle_ns | 27.09 | 27.60 | 25.85 | 21.71 |
+| span_low_lsb | 27.241 | 27.240 | 38.412 | 38.414 |
+| span_high_lsb | 35.759 | 35.760 | 24.588 | 24.586 |
+| dnl_carry_lsb | -0.0126 | -0.0108 | +0.0070 | -0.0074 |
+| f31 / f32 (MHz) | 230.81 / 232.20 | 230.80 / 232.20 | 212.37 / 214.15 | 212.37 / 214.12 |
+| f0 / f63 (MHz) | 185.42 / 274.65 | 185.42 / 274.65 | 156.20 / 267.40 | 156.19 / 267.40 |
+| cnt_duty0_pct / cnt_duty63_pct | 50.65 / 51.14 | 50.65 / 51.18 | 50.52 / 50.88 | 50.53 / 50.90 |
+| start_code0_ns | 111.38 | 111.41 | 117.31 | 117.33 |
+| start_code63_ns | 92.21 | 92.24 | 89.49 | 89.52 |
+| start_equal_ns | 25.89 | 25.89 | 32.83 | 32.83 |
+
+The settling is read at the start of a ring period, and the seven phases start 3.6 to 6.4 ns
+apart, so it moves by up to one such step (ff_cold: 32 to 0 from 25.85 to 21.26 ns at a 6.4 ns
+spacing). The DNL at the carry moved by 0.014 LSB at ff_cold, because f32 is now read 200 ns after
+its step and not 400 ns: at ff_cold the old record still drifts by about 0.008% between the two,
+about 0.02 LSB at most. That is 6% of the 0.25 LSB row. Against the CI run of 4c1cb80 (old decks)
+the new runs at the other corners give code_settle 25.06 (23.64), 32.82 (29.37) and 31.24 (31.30)
+ns at ss_cold, ff_hot and ss_hot, the spans within 0.02 LSB, trim_dnl_carry 0.0200 (0.0148),
+0.0084 (0.0082) and 0.0022 (0.0019), and ring_startup 115.27 (115.2), 118.87 (118.8) and 113.42
+(113.4) ns.
