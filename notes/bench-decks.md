@@ -5,7 +5,7 @@ is kept here. Figures named here come from `raplock/post.py` where a deck has a 
 
 ## wake
 
-The whole IP with its logic in the loop, from EN rising to locked, then the power-down tail (DR-6, DR-15), 6.6 us in all. (DR-6, DR-15), 6.6 us in all. Tail: REF's last rising edge is its 193rd (6.005 us, the end of the figures' 16 reference periods); REF then stops high, IBIAS falls to zero over 10 ns from 6.03 us (the ring stops), and EN falls at 6.06 us with no clock running: the logic clears OE at once, the buffer's clock-free clear shuts the gate, and PD follows OEQ. The supply current 480 to 500 ns after EN falls is the sleep current (wake.sleep_current_ua). The logic (rtl/raplock_ctrl.sv) runs through d_cosim (Verilator, built by `make cosim`); its outputs reach the blocks through dac_bridges with 100 ps edges, each into the receiving block's own input inverter; CNT, OEQ, REF and EN reach it through adc_bridges with 50 ps delays, and the logic's own clock-to-output delay is 300 ps. Figures: raplock/post.py (wake), from wake.dat.
+The whole IP with its logic in the loop, from EN rising to locked, then the power-down tail (DR-6, DR-15), 6.6 us in all. Tail: REF's last rising edge is its 193rd (6.005 us, the end of the figures' 16 reference periods); REF then stops high, IBIAS falls to zero over 10 ns from 6.03 us (the ring stops), and EN falls at 6.06 us with no clock running: the logic clears OE at once, the buffer's clock-free clear shuts the gate, and PD follows OEQ. The supply current 480 to 500 ns after EN falls is the sleep current (wake.sleep_current_ua). The logic (rtl/raplock_ctrl.sv) runs through d_cosim (Verilator, built by `make cosim`); its outputs reach the blocks through dac_bridges with 100 ps edges, each into the receiving block's own input inverter; CNT, OEQ, REF and EN reach it through adc_bridges with 50 ps delays, and the logic's own clock-to-output delay is 300 ps. Figures: raplock/post.py (wake), from wake.dat.
 
 ## pd
 
