@@ -1,7 +1,7 @@
 raplock design review table
 ===========================
 
-Each finding of the design review of the plan (DR-1 to DR-19) and each case of the issue
+Each finding of the design review of the plan (DR-1 to DR-24) and each case of the issue
 "Cases from a second review of the plan" (R2-1, R2-2), with the test or run that shows it and
 its state. *Shown* means the named test or sign-off row ran and holds, at the corners it names;
 *pending* names the issue that will show it; *miss* means the run was made and the figure does
@@ -142,3 +142,45 @@ of the last CI run at every corner.
      - The edge counters never clear in Icarus when EN is low from time zero.
      - The Icarus reset test from EN low at time zero (``logic.reset_unknowns``).
      - pending (model, logic and flow issue)
+   * - DR-20
+     - CI would not land on a two-core machine: fifteen whole wake-ups, ten of them the
+       mismatch samples.
+     - The mismatch row reads ``lock`` (``benches/lock.sp``: its own search in one transient,
+       then locked at the two codes that bracket 224 MHz, the worse spread of the two);
+       ``.ci/run`` prints its wall time, cores and core-minutes and the five longest runs; each
+       bench's run time per corner in ``notes/bench-run-times.md``. At tt the wake's code (26)
+       is the lock bench's lower code and the two spreads agree within 0.011 points
+       (``notes/lock-bench.md``).
+     - lock bench shown at tt (nominal and three samples); CI cost: see ``ci_time`` in
+       ``signoff/pending``
+   * - DR-21
+     - The shift when injection turns on was never measured.
+     - ``codestep`` holds code 63 with INJ_EN low and then high, INJP and INJN low; project row
+       ``raplock:spec:inj_shift`` (``codestep.inj_shift_pct``, -0.3 to +0.3%) at every corner;
+       ``benches/injshift.sp`` removed.
+     - shown: -0.014 to +0.012% at the five corners (``signoff sim ... codestep``, extracted
+       ring and comb; ``notes/inj-shift-static.md``), below the bench's resolution of about
+       0.015%
+   * - DR-22
+     - The specification's crossing runs were not made.
+     - Each block's shortest bench at ff, 1.62 V, 85 C; ss, 1.98 V, -40 C; ss_cold with low
+       passives; ff_hot with high passives (``notes/crossings.md``); the case that misses stays
+       as row ``raplock_crossings:spec:std_skew`` in ``signoff/raplock_crossings.toml``.
+     - run once: every block meets its rows at the four crossings except the std's skew
+       (14.0 ps at ss, 1.98 V, -40 C; 42.1 ps at ss_cold with low passives): pending
+   * - DR-23
+     - Some decks and sizes no longer described the IP.
+     - ``benches/blocks/``: ``std.sp`` loads the std with the running ring, dac, combiner and
+       buffer; ``dac_start.sp`` and ``comb.sp`` in line with the cells; the stale ring and dac
+       decks removed (``notes/block-decks.md``); 2 fF on every internal net of the undrawn
+       blocks (``notes/wire-loads-undrawn.md``); the cells' comments restyled with devices and
+       nets unchanged (LVS of the ring and combiner passes).
+     - decks and loads shown; the std's skew into its real load is 7.9 ps at tt and 42.1 ps at
+       ss_cold against 10 ps (``notes/std-design.md``): miss, pending
+   * - DR-24
+     - Any fixed P/N current ratio balances cell 0 at one corner only (spread 12.0% at ss_cold,
+       samples up to 9.7%).
+     - ``raplock:spec:subperiod_spread`` (every corner) and
+       ``raplock:spec:subperiod_spread_mismatch`` (ten samples of ``lock``); ``lock`` prints
+       ``cell0_delay_pct``.
+     - pending: the spread work follows the model (``signoff/pending``)
