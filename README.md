@@ -25,7 +25,7 @@ IBIAS ->|  dac  |--------------------+                           +-----------+
 
 | block | file | what it is |
 |---|---|---|
-| std | `cells/raplock_std.spice` | REF to INJP/INJN: one gated input inverter, then an inverter and a matched transmission gate |
+| std | `cells/raplock_std.spice` | REF to INJP/INJN: one gated REF gate, split by a transmission gate and a NOR into two chains of identical NORs |
 | dac | `cells/raplock_dac.spice` | 6-bit binary current-mirror trim DAC that starves the ring (units one by one), two-stage bias with nothing biased in power-down, ring pfets at 1.44 x the nfets' current |
 | ring | `cells/raplock_ring.spice` | seven current-starved inverter pairs with a latch each, push-pull injection on cell 0 (dummies on the others), PD/PRE preset |
 | comb | `cells/raplock_comb.spice` | 7-push combiner: seven switches a side into res_high_po loads, a cross-coupled pair that never holds |
