@@ -69,6 +69,9 @@ signoff/raplock_crossings.toml at xss_highv and xss_rlow, and it must be listed 
 
 They print skew_ps = 14 and 42.1, the row missed at both.
 
+The std has since been redesigned as two chains of identical NORs (notes/std-design.md). The same
+two commands then print skew_ps = 4.4 at xss_highv and 6.7 at xss_rlow, and the row is met at both.
+
 ## Not run
 
 The wake, codestep, startup and pd benches were not run at these corners, so the locked figures

@@ -2,19 +2,29 @@
 
 ## Design
 
-An input inverter on INJ_EN gives ENB. The REF gate B = NOR(REF, ENB) and two inverters give node
-A, equal to NOT REF while INJ_EN is high. INJP is NOR(A, ENB), an inverter on A while enabled, and
-INJN is A through a transmission gate that is always on. Both outputs come from the one node A, so
-both see the same input edge, and the gate's delay (A's buffer in series with the gate) is sized
-to match the inverter's. While INJ_EN is low, ENB holds B low, so A and INJN sit at VSS, and ENB
-holds INJP at VSS. The ring's injection devices are then off and cell 0 is loaded as cells 1 to 6
-while the search runs (INJP held high put the injection device's inner node on P0, 0.66 % slower,
-notes/wake-spread.md).
+An input inverter on INJ_EN gives ENB, and the REF gate B = NOR(REF, ENB) and an inverter give
+node C, equal to REF while INJ_EN is high. C splits into two chains. INJP's chain is a transmission
+gate that is always on (node T), then the pre-stage NOR A = NOR(T, ENB) and the output NOR
+INJP = NOR(A, ENB). INJN's chain is X = NOR(C, ENB), then D = NOR(X, ENB) and INJN = NOR(D, ENB).
+The pre-stage NORs A and D are identical, as are the output NORs, and each output drives its own
+copy of the same load.
 
-The NOR's pfets are 4 x its nfets (two in series at about half the mobility), which puts the
-switching point near vdd/2 and so sets REF's duty as the ring sees it. The enable pfets and A's
-driver pfet are hvt, because they are off with the supply across them while disabled
-(notes/std-leakage.md).
+At each edge one output rises through its NOR's pfets while the other falls through its nfet, so
+the output stage's rise and fall imbalance appears as skew, and it moves with the corner (the pfets
+are weakest at ss_cold, the nfets at ff_hot). The pre-stage NORs switch the opposite way at the
+same edge, so their imbalance offsets the outputs' one. Its size is set by the pre-stage's pfet
+ratio (2 x its nfet against 2.6 x at the outputs). The split's transmission gate and X NOR set
+the remaining offset at each edge (XMT_N at INJP's fall, XMX_N at INJN's fall). The output NORs
+are large (nfet 4 um, pfet 10.4 um), because a faster edge leaves less of the corner's imbalance.
+
+While INJ_EN is low, ENB holds X, A, D, INJP and INJN at VSS. The ring's injection devices are
+then off and cell 0 is loaded as cells 1 to 6 while the search runs (INJP held high put the
+injection device's inner node on P0, 0.66 % slower, notes/wake-spread.md). Every pfet that is off
+with the supply across it while disabled is an hvt enable device in series with the gate's own
+pfet (notes/std-leakage.md).
+
+The REF gate's pfets are 4 x its nfets (two in series at about half the mobility), which puts the
+switching point near vdd/2 and so sets REF's duty as the ring sees it (notes/std-duty.md).
 
 ## The load
 
@@ -33,30 +43,57 @@ REF periods at each edge, INJP against INJN at mid-supply.
 
 ## Results
 
-`signoff sim build/cross/crossings.toml std --corner C --out build/sim_x_std_C` (the scratch
-configuration of notes/crossings.md, extracted ring and combiner). The old deck rows are
-`ngspice -b` of the previous benches/blocks/std.sp (w=2 gate stand-in, schematic), at tt and
-with its corner lines edited to ss, 1.62 V, -40 C.
+`signoff sim build/std/std.toml std --corner C --out build/sim_B_std_C`, where build/std/std.toml
+is a scratch copy of signoff/raplock_crossings.toml with the five lock corners added to its two
+crossings (extracted ring and combiner, the std from its schematic). Skews are the worst of six
+REF periods, inj_asym_ps as in notes/std-duty.md, currents those of the std alone.
 
-| corner | skew at INJP rise | skew at INJP fall | inj_asym_ps | INJP rise / fall | INJN rise / fall | f(P0) |
-|---|---|---|---|---|---|---|
-| tt | 7.9 ps | 4.2 ps | 17.5 | 129 / 87 ps | 174 / 215 ps | 32.000 MHz |
-| ss_cold | 15.6 ps | **42.1 ps** | 26.4 | 196 / 100 ps | 259 / 288 ps | 32.002 MHz |
-| ff_hot | 2.2 ps | 4.4 ps | 33.2 | 111 / 73 ps | 147 / 177 ps | 32.000 MHz |
-| tt, old deck | 6.2 ps | 7.2 ps | 14.1 | 52 / 33 ps | 73 / 78 ps | |
-| ss_cold, old deck | 7.6 ps | 0.3 ps | 25.6 | | | |
+| corner | skew at INJP rise | skew at INJP fall | inj_asym_ps | INJP rise / fall | INJN rise / fall | running current | f(P0) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.5 ps | 4.7 ps | 6.8 | 52 / 43 ps | 52 / 44 ps | 10.3 uA | 32.000 MHz |
+| ss_cold | 3.2 ps | 6.7 ps | 14.5 | 67 / 49 ps | 71 / 53 ps | 8.9 uA | 32.002 MHz |
+| ff_hot | 6.3 ps | 3.3 ps | 13.2 | 47 / 38 ps | 45 / 39 ps | 13.5 uA | 32.000 MHz |
+| ff_cold | 3.7 ps | 0.6 ps | 32.8 | 41 / 32 ps | 40 / 33 ps | 11.3 uA | 32.000 MHz |
+| ss_hot | 1.0 ps | 7.2 ps | 27.7 | 69 / 55 ps | 70 / 59 ps | 9.3 uA | 32.000 MHz |
+| xss_highv | 4.4 ps | 3.2 ps | 18.3 | 47 / 38 ps | 48 / 39 ps | 11.1 uA | 32.000 MHz |
+| xss_rlow | 3.2 ps | 6.7 ps | 14.0 | 67 / 49 ps | 71 / 53 ps | 8.9 uA | 32.002 MHz |
 
-The ring locks to REF at every corner run (f(P0) is 32 MHz), so the injection devices see their
-real drain waveforms. The std draws 4.5 to 6.5 uA running and well under 1 nA with INJ_EN low.
-The crossing corners are in notes/crossings.md (14.0 ps at xss_highv, 42.1 ps at xss_rlow).
+The skew is at most 7.2 ps at every corner run. With INJ_EN low and REF running, the std draws
+at most 0.82 nA (ff_hot) and both outputs stay under 0.4 mV. The power-down bench with this cell,
+`signoff sim signoff/raplock.toml pd --corner ff_hot --out build/sim_pd`, gives off_current_ua
+0.805 uA (limit 2), as before. The row std_skew of signoff/raplock_crossings.toml, run as
+`signoff sim signoff/raplock_crossings.toml std --corner C --out build/sim_c_std_C`, is met with
+4.4 ps at xss_highv and 6.7 ps at xss_rlow.
 
-INJN is late at both edges at ss_cold: by 15.6 ps when it falls and by 42.1 ps when it rises (signed
-figures injn_lag_rise_ps and injn_lag_fall_ps at xss_rlow, whose transistors are those of
-ss_cold). Into three times the load, the transmission gate's rise (A's hvt pfet in series with the
-gate's pfet) slows at ss_cold more than the inverter's nfet pull-down does. The 10 ps budget is met
-at tt and ff_hot and missed at ss_cold.
+inj_asym_ps fell at tt, ss_cold and ff_hot (from 17.5, 26.4 and 33.2) and at ss_hot (from 29.8),
+but rose at ff_cold from 15.3 to 32.8. The std's running current rose from 4.5 to 6.5 uA to 8.9 to
+13.5 uA (budget 20 uA), mostly in the large output NORs.
 
-## Sizes tried
+## The transmission-gate design it replaced
+
+INJP was NOR(A, ENB) on a node A equal to NOT REF, and INJN was A through an always-on
+transmission gate, sized so that the gate's delay matched the inverter's. Its figures, from the
+same kind of run (`signoff sim build/cross/crossings.toml std --corner C --out build/sim_x_std_C`
+for tt, ss_cold, ff_hot and the crossings, `signoff sim build/std/std.toml std --corner C --out
+build/sim_base_std_C` for ff_cold and ss_hot):
+
+| corner | skew at INJP rise | skew at INJP fall | inj_asym_ps | INJP rise / fall | INJN rise / fall |
+|---|---|---|---|---|---|
+| tt | 7.9 ps | 4.2 ps | 17.5 | 129 / 87 ps | 174 / 215 ps |
+| ss_cold | 15.6 ps | **42.1 ps** | 26.4 | 196 / 100 ps | 259 / 288 ps |
+| ff_hot | 2.2 ps | 4.4 ps | 33.2 | 111 / 73 ps | 147 / 177 ps |
+| ff_cold | 5.1 ps | 7.5 ps | 15.3 | 110 / 60 ps | 147 / 144 ps |
+| ss_hot | **34.6 ps** | 1.5 ps | 29.8 | 165 / 129 ps | 225 / 341 ps |
+| xss_highv | **14.0 ps** | | 11.8 | | |
+| xss_rlow | | **42.1 ps** | 26.5 | | |
+
+INJN was late at slow corners: into three times the load it was first sized for, the
+transmission gate's rise (A's hvt pfet in series with the gate's pfet) slowed at ss_cold, and its
+minimum nfet slowed INJN's fall at ss_hot, more than the inverter did. The inverter and the
+transmission gate are different elements into a heavy load, so no sizes track them across the
+corners.
+
+## Sizes tried of the transmission-gate design
 
 A reduced deck (the std into copies of the ring's injection devices and gate inverters, the
 extracted wiring lumped at its measured values, run with `ngspice -b` at each corner's models,
@@ -80,12 +117,59 @@ run in the full deck: skew 0.5 / 7.7 ps at tt, 9.6 / 17.9 ps at ss_cold, 9.1 / 1
 6.5 / 0.4 ps at xss_highv (`signoff sim build/cross/crossings.toml std --corner C --out
 build/sim_y_std_C`). It also moved INJN's rise ahead of INJP's, so inj_asym_ps rose from 17.5 to 59
 at tt and from 33.2 to 69.5 at ff_hot, a half-period asymmetry worse for the spur than the skew it
-removed. It was not taken, and the cell keeps its sizes.
+removed. It was not taken.
+
+## Changes of topology
+
+Three were tried. A reduced deck of the same kind as above, with the ring's drain nodes driven by
+30 fF through 3 kohm from square waves, guided the sizes (signed INJN lags at the INJP rise and
+fall, in ps). Its baseline on the transmission-gate design was 7.7 / 3.9 at tt and 15.9 / 45.0 at
+ss_cold.
+
+1. Cross-coupled inverters between INJP and INJN, added to the transmission-gate design, their
+   pfets behind a shared hvt enable device. Reduced deck only, so it was not judged in the full
+   deck. With 0.42 / 0.84 um inverters the lags were 10.6 / 17.8 at tt and 21.7 / 59.5 at
+   ss_cold, with 1 / 2 um 6.5 / 29.1 and 7.1 / 72.3, and with 2 / 4 um 38.0 ps at tt and 84.3 at
+   ss_cold, inj_asym_ps 230 at tt. Cause: the pair's nfet holds the rising output low until the
+   other output has fallen, and the rising output here is INJN through the slow transmission gate,
+   so its lag grows. A pfet-only pair on the matched chains below moved every corner by about the
+   same amount (ss_cold's rise lag from -13.1 to -12.9 ps, ff_hot's from 13.4 to 16.3) and did not
+   close the spread either.
+2. The matched NOR chains of the design above at their first sizes (output NORs nfet 2 um, pfet
+   5.2 um, pre-stage nfet 0.84 um, pfet 1.67 um), tuned in the reduced deck for the least worst
+   lag at tt, ss_cold and ff_hot with inj_asym_ps inside today's figures. Full deck,
+   `signoff sim build/std/std.toml std --corner C --out build/sim_A_std_C`, skew at the INJP rise
+   / fall and inj_asym_ps:
+
+   | tt | ss_cold | ff_hot | ff_cold | ss_hot | xss_highv | xss_rlow |
+   |---|---|---|---|---|---|---|
+   | 2.5 / 9.8, 10.8 | **13.3** / 7.5, 8.2 | **12.7** / **10.8**, 17.9 | **11.6** / **11.8**, 26.1 | 5.0 / **13.0**, 33.8 | 0.8 / 5.9, 14.7 | **13.3** / 8.0, 8.8 |
+
+   Cause: the lag at the INJP rise moves by 26 ps between ss_cold and ff_hot (INJN early at
+   ss_cold, late at ff_hot). In the reduced deck most of it came from the output stage's imbalance
+   and the rest from the split, and no size of the pre-stage, the split or the C inverter moved one
+   corner without the others. Fix: the output NORs made twice as strong, with the other stages
+   scaled to keep their fanout, which cut that spread from 26 to 10 ps in the reduced deck.
+3. The design above (outputs nfet 4 um, pfet 10.4 um, every stage after B scaled, then XMT_N,
+   XMX_N and XMX_P trimmed in the reduced deck): worst 8.1 then 6.8 ps there, and the Results
+   table in the full deck. It is the cell.
+
+The power-down bench was run once with the kept cell (above). The codestep bench holds INJP and
+INJN low from the bench and does not contain the std, so it cannot see the change. It was run
+once at tt as a check of the rest of the IP (`signoff sim signoff/raplock.toml codestep --corner
+tt --out build/sim_cs`): settle_ns 28.0 (limit 62.5), spans 27.2 and 35.8 LSB, DNL at the carry
+0.004 LSB, every row met.
+
+## Run time
+
+One core each, at most two runs at a time on the shared machine: the full deck took 63 to 89 s a
+corner (build/std/std.toml and signoff/raplock_crossings.toml), pd 22 s at ff_hot, codestep 240 s
+at tt, and the reduced deck about 6 s a corner.
 
 ## Open
 
-The skew is missed at ss_cold (42.1 ps) and the slow crossings, and the REF duty distortion seen
-through the injection thresholds (inj_asym_ps, 11.8 to 40.1 ps) is still open (notes/std-duty.md).
-Sizes alone do not track the inverter and the transmission gate across the corners into this load.
-A change of topology (for example two matched inverters from complementary nodes, with a weak
-cross-coupled pair between INJP and INJN) is the fix to review. It was not tried.
+inj_asym_ps is 32.8 ps at ff_cold, up from 15.3, while the other corners fell (notes/std-duty.md
+keeps the duty distortion open). No mismatch samples and no lock-bench figures (wake, spread, spur)
+were run with the new cell, and the wake bench at the lock corners must show that the spur and
+spread do not move. The block description in the architecture (an inverter and a matched
+transmission gate) no longer matches the cell.
