@@ -11,7 +11,7 @@ copy of the same load.
 
 At each edge one output rises through its NOR's pfets while the other falls through its nfet, so
 the output stage's rise and fall imbalance appears as skew, and it moves with the corner (the pfets
-are weakest at ss_cold, the nfets at ff_hot). The pre-stage NORs switch the opposite way at the
+are relatively weakest at ss_cold, the nfets at ff_hot). The pre-stage NORs switch the opposite way at the
 same edge, so their imbalance offsets the outputs' one. Its size is set by the pre-stage's pfet
 ratio (2 x its nfet against 2.6 x at the outputs). The split's transmission gate and X NOR set
 the remaining offset at each edge (XMT_N at INJP's fall, XMX_N at INJN's fall). The output NORs
@@ -66,8 +66,8 @@ at most 0.82 nA (ff_hot) and both outputs stay under 0.4 mV. The power-down benc
 4.4 ps at xss_highv and 6.7 ps at xss_rlow.
 
 inj_asym_ps fell at tt, ss_cold and ff_hot (from 17.5, 26.4 and 33.2) and at ss_hot (from 29.8),
-but rose at ff_cold from 15.3 to 32.8. The std's running current rose from 4.5 to 6.5 uA to 8.9 to
-13.5 uA (budget 20 uA), mostly in the large output NORs.
+but rose at ff_cold from 15.3 to 32.8 and at xss_highv from 11.8 to 18.3. The std's running
+current is 8.9 to 13.5 uA (budget 20 uA), against 4.5 to 6.5 uA before.
 
 ## The transmission-gate design it replaced
 
@@ -84,8 +84,8 @@ build/sim_base_std_C` for ff_cold and ss_hot):
 | ff_hot | 2.2 ps | 4.4 ps | 33.2 | 111 / 73 ps | 147 / 177 ps |
 | ff_cold | 5.1 ps | 7.5 ps | 15.3 | 110 / 60 ps | 147 / 144 ps |
 | ss_hot | **34.6 ps** | 1.5 ps | 29.8 | 165 / 129 ps | 225 / 341 ps |
-| xss_highv | **14.0 ps** | | 11.8 | | |
-| xss_rlow | | **42.1 ps** | 26.5 | | |
+| xss_highv | **14.0 ps** at the worse edge | | 11.8 | | |
+| xss_rlow | **42.1 ps** at the worse edge | | 26.5 | | |
 
 INJN was late at slow corners: into three times the load it was first sized for, the
 transmission gate's rise (A's hvt pfet in series with the gate's pfet) slowed at ss_cold, and its
@@ -168,8 +168,8 @@ at tt, and the reduced deck about 6 s a corner.
 
 ## Open
 
-inj_asym_ps is 32.8 ps at ff_cold, up from 15.3, while the other corners fell (notes/std-duty.md
-keeps the duty distortion open). No mismatch samples and no lock-bench figures (wake, spread, spur)
+inj_asym_ps is 32.8 ps at ff_cold, up from 15.3, and 18.3 ps at xss_highv, up from 11.8, while
+the other corners fell (notes/std-duty.md keeps the duty distortion open). No mismatch samples and no lock-bench figures (wake, spread, spur)
 were run with the new cell, and the wake bench at the lock corners must show that the spur and
 spread do not move. The block description in the architecture (an inverter and a matched
 transmission gate) no longer matches the cell.
