@@ -9,13 +9,13 @@ INJP = NOR(A, ENB). INJN's chain is X = NOR(C, ENB), then D = NOR(X, ENB) and IN
 The pre-stage NORs A and D are identical, as are the output NORs, and each output drives its own
 copy of the same load.
 
-At each edge one output rises through its NOR's pfets while the other falls through its nfet, so
-the output stage's rise and fall imbalance appears as skew, and it moves with the corner (the pfets
-are relatively weakest at ss_cold, the nfets at ff_hot). The pre-stage NORs switch the opposite way at the
-same edge, so their imbalance offsets the outputs' one. Its size is set by the pre-stage's pfet
-ratio (2 x its nfet against 2.6 x at the outputs). The split's transmission gate and X NOR set
-the remaining offset at each edge (XMT_N at INJP's fall, XMX_N at INJN's fall). The output NORs
-are large (nfet 4 um, pfet 10.4 um), because a faster edge leaves less of the corner's imbalance.
+At each edge one output rises through its NOR's pfets while the other falls through its nfet, so the
+output stage's rise and fall imbalance appears as skew, and it moves with the corner (the pfets are
+relatively weakest at ss_cold, the nfets at ff_hot). The pre-stage NORs switch the opposite way at
+the same edge, so their imbalance offsets the outputs' one. Its size is set by the pre-stage's pfet
+ratio (2 x its nfet against 2.6 x at the outputs). The split's transmission gate and X NOR set the
+remaining offset at each edge (XMT_N at INJP's fall, XMX_N at INJN's fall). The output NORs are
+large (nfet 4 um, pfet 10.4 um), because a faster edge leaves less of the corner's imbalance.
 
 While INJ_EN is low, ENB holds X, A, D, INJP and INJN at VSS. The ring's injection devices are
 then off and cell 0 is loaded as cells 1 to 6 while the search runs (INJP held high put the
@@ -97,8 +97,9 @@ corners.
 
 A reduced deck (the std into copies of the ring's injection devices and gate inverters, the
 extracted wiring lumped at its measured values, run with `ngspice -b` at each corner's models,
-supply and temperature, a scratch deck that is not kept) reproduces the full deck (ss_cold 13.0 / 44.3 ps against 15.6 / 42.1, tt
-5.9 / 5.1 against 7.9 / 4.2). Its signed INJN lags, in ps, at the INJP rise and fall:
+supply and temperature, a scratch deck that is not kept) reproduces the full deck (ss_cold 13.0 /
+44.3 ps against 15.6 / 42.1, tt 5.9 / 5.1 against 7.9 / 4.2). Its signed INJN lags, in ps, at the
+INJP rise and fall:
 
 | change | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -168,8 +169,8 @@ at tt, and the reduced deck about 6 s a corner.
 
 ## Open
 
-inj_asym_ps is 32.8 ps at ff_cold, up from 15.3, and 18.3 ps at xss_highv, up from 11.8, while
-the other corners fell (notes/std-duty.md keeps the duty distortion open). No mismatch samples and no lock-bench figures (wake, spread, spur)
-were run with the new cell, and the wake bench at the lock corners must show that the spur and
-spread do not move. The block description in the architecture (an inverter and a matched
-transmission gate) no longer matches the cell.
+inj_asym_ps is 32.8 ps at ff_cold, up from 15.3, and 18.3 ps at xss_highv, up from 11.8, while the
+other corners fell (notes/std-duty.md keeps the duty distortion open). No mismatch samples and no
+lock-bench figures (wake, spread, spur) were run with the new cell, and the wake bench at the lock
+corners must show that the spur and spread do not move. The block description in the architecture
+(an inverter and a matched transmission gate) no longer matches the cell.
