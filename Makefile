@@ -44,10 +44,15 @@ pytest: deps
 
 # The configurations run at once (the drawn blocks' short runs beside the long raplock run), each
 # into its own log, printed whole in order when all have ended; any failing run fails the target.
+# The raplock run leaves two cores to the others: with every core busy each ngspice run took
+# about 1.5 times its CPU time (notes/bench-run-times.md).
+CORES   := $(shell nproc)
+JOBS    := $(shell n=$(CORES); [ $$n -gt 4 ] && echo $$((n - 2)) || echo $$n)
 signoff: deps $(COSIM) layout
 	@mkdir -p build/logs; pids=""; \
 	for c in $(SIGNED); do n=$$(basename $$c .toml); \
-	  signoff run $$c > build/logs/signoff_$$n.log 2>&1 & pids="$$pids $$!:$$c"; done; \
+	  if [ $$n = raplock ]; then j=$(JOBS); else j=1; fi; \
+	  signoff run -j $$j $$c > build/logs/signoff_$$n.log 2>&1 & pids="$$pids $$!:$$c"; done; \
 	rc=0; for p in $$pids; do wait $${p%%:*} || rc=1; done; \
 	for c in $(SIGNED); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/logs/signoff_$$n.log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
