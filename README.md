@@ -112,23 +112,28 @@ and `signoff`, the project's sign-off tool (`signoff help`). Only a last line `S
 from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which is not a sign-off.
 
-One wake-up at typical, with the logic in the loop (builds the logic model first; prints the
-wake bench's figures; about 10 minutes on one core):
+One wake-up at typical, with the logic in the loop. It installs the Python packages of
+`requirements.txt`, builds the logic model and draws the core first, then prints the wake bench's
+figures (11 to 17 minutes on one core):
 
     make wake
 
-The tests: builds the logic model from source, runs the Python and logic tests, then
-`signoff run` on each configuration in `signoff/`, whole, and prints `signoff/pending`:
+The tests. They install the same packages, build the logic model from source and draw the core,
+run the Python and logic tests, then `signoff run` on each configuration in `signoff/`, whole, and
+print `signoff/pending`:
 
     make test
 
-`.ci/run` installs what the project uses (apt and pip), then runs `make test` and prints its wall
-time and core count.
+Both were run in a clean clone with an empty HOME. `.ci/run` installs the system packages too
+(apt and pip), runs `make test`, and prints its wall time, cores and core-minutes (the CPU time of
+every process it started) and its five longest simulation runs.
 
 ## Where things are
 
 `cells/` the blocks, `rtl/` the logic, `benches/` the ngspice decks (`benches/blocks/` are the
-blocks' own design decks), `raplock/` the measurements (`measure.py`) and the benches' figure
-scripts (`post.py`), `signoff/` the sign-off configuration, its locked limits and the pending
-list, `tests/` the Python and logic tests, `notes/` one note per design failure met, with its cause
-and fix, `doc/design_review.rst` the review table.
+blocks' own design decks), `raplock/` the measurements (`measure.py`), the benches' figure
+scripts (`post.py`) and the results table (`results.py`), `signoff/` the sign-off configurations
+(the IP, the two drawn blocks, and the crossing corners of `signoff/raplock_crossings.toml`), the
+locked limits and the pending list, `tests/` the Python and logic tests, `notes/` one note per
+design failure met, with its cause and fix, and the design notes of each block and deck,
+`doc/design_review.rst` the review table.
