@@ -44,6 +44,7 @@ def load_config(config: str) -> tuple[dict[str, str], dict[str, str]]:
 
 def run_folder(run: str, bench: str, where: str) -> str:
     """The run folder of one bench at one corner or sample; raises if there is none or several."""
+    where = where.replace(" ", "_")
     exact = os.path.join(run, "spec", bench, where)
     if os.path.isdir(exact):
         return exact
