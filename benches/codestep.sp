@@ -56,7 +56,7 @@ CCLK clk 0 100f
 CCNT cnt 0 40f
 COEQ oeq 0 5f
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .save v(pd) v(inj_en) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6)
 + v(cnt) i(VDDA)
 .control

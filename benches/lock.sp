@@ -131,7 +131,8 @@ while done eq 0
 
   * otherwise the code where f meets the target: between the nearest measured codes on either
   * side; from one side, on the line through its two codes nearest the target, or with f taken
-  * proportional to code + 92 (the dac's fixed base) while that side has one code
+  * proportional to code + 127 while that side has one code (the tt ring's slope near code 26:
+  * 1.46 MHz a code at 223.7 MHz, codestep in the CI run of 4ceaa24)
   if lo lt 0
     let cb = -1
     let ca = 64
@@ -152,7 +153,7 @@ while done eq 0
       if ca lt 64
         let cs = cb + (ftarget - fm[cb])*(ca - cb)/(fm[ca] - fm[cb])
       else
-        let cs = (cb + 92)*ftarget/fm[cb] - 92
+        let cs = (cb + 127)*ftarget/fm[cb] - 127
         let c2 = -1
         let c = 0
         while c lt cb
@@ -168,7 +169,7 @@ while done eq 0
         end
       end
     else
-      let cs = (ca + 92)*ftarget/fm[ca] - 92
+      let cs = (ca + 127)*ftarget/fm[ca] - 127
       let c2 = 64
       let c = 63
       while c gt ca

@@ -30,7 +30,7 @@ CCLK clk 0 100f
 CCNT cnt 0 40f
 COEQ oeq 0 5f
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .tran 1n 2u
 .control
 set num_threads=1

@@ -51,7 +51,7 @@ CCLK clk 0 100f
 CCNT cnt 0 40f
 COEQ oeq 0 5f
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .save v(pd) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.n0)
 .control
 set num_threads=1

@@ -10,7 +10,7 @@
 .include cells/raplock_ring.spice
 .include cells/raplock_comb.spice
 .include cells/raplock_buf.spice
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * supplies
 VDD vdd 0 {vdd}

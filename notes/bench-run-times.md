@@ -76,3 +76,26 @@ the new runs at the other corners give code_settle 25.06 (23.64), 32.82 (29.37) 
 ns at ss_cold, ff_hot and ss_hot, the spans within 0.02 LSB, trim_dnl_carry 0.0200 (0.0148),
 0.0084 (0.0082) and 0.0022 (0.0019), and ring_startup 115.27 (115.2), 118.87 (118.8) and 113.42
 (113.4) ns.
+
+## KLU on the short transistor benches
+
+codestep, startup, pd and the std deck (benches/blocks/std.sp) ran with ngspice's default sparse
+solver; wake and lock already used KLU. Each was run twice at the same time, the committed deck
+(a scratch tree at 75e06d3) and the same deck with `klu` added to its `.options` line, as
+`signoff sim CONFIG BENCH --corner C --out build/sim_klu_BENCH` (user CPU time of the command,
+sixteen runs at once on the 8 cores at first, then six):
+
+| bench | corner | sparse | KLU | figures |
+|---|---|---|---|---|
+| codestep | tt | 180 s | 138 s | f0, f31, f32, f63 within 0.03 MHz; settle 28.52 / 28.51 ns; dnl_carry -0.020 / -0.007 LSB; inj_shift -0.006 / +0.007% |
+| startup | tt | 135 s | 106 s | start_ns 111.49 / 111.50 |
+| std (raplock_crossings) | xss_highv | 88 s | 70 s | every printed figure the same |
+| pd | ff_hot | 37 s | 29 s | off_current_ua 0.8054 / 0.8053 |
+| ring_alone (raplock_ring) | tt | 101 s | 102 s | the same |
+| gateoff | tt | 16 s | 16 s | min_clk_high_pct 51.47 / 51.47 |
+| bufstart | tt | 20 s | 20 s | the same |
+
+The moves of dnl_carry and inj_shift are within the run-to-run noise recorded above (0.014 LSB
+and about 0.013 points between runs of one deck). KLU is taken on codestep, startup, pd and the
+std deck, about a fifth off each; ring_alone, gateoff and bufstart gained nothing and keep the
+default solver.

@@ -18,7 +18,9 @@ rewrites the six TRIM sources' PWL with a 0.2 ns edge at that time (`alter`) and
 The next code comes from the measured ones. Codes on both sides of 224 MHz give a linear
 interpolation between the nearest two. Codes on one side only give the line through that
 side's two codes nearest the target, or, with one code measured, a scaling with f taken as
-proportional to code + 92. The search ends when two measured neighbours bracket 224 MHz, when
+proportional to code + 127 (the tt ring's slope near code 26, 1.46 MHz a code at 223.7 MHz; it was
+code + 92, the dac's base units, until the CI run of 4ceaa24 showed most samples taking four
+windows, below). The search ends when two measured neighbours bracket 224 MHz, when
 code 63 is below it or code 0 above it, or after 8 windows.
 
 The lock then follows the logic's sequence (rtl/raplock_ctrl.sv), each step 0.6 ns after a REF
@@ -34,7 +36,11 @@ edge starts:
 | k + 51 to k + 67 | figures at c + 1 |
 
 The transient takes 2.85 us with two search windows and 3.16 us with three. Each further
-window adds 0.3125 us. The lock alone, from PRE to the end, takes 2.09 us.
+window adds 0.3125 us. The lock alone, from PRE to the end, takes 2.09 us. The figures at c
+cannot start one period earlier (k + 18): the clock gate opens on the third ungated edge after
+OE, so CLK then has fewer than seven edges before the window, which the sub-period measure needs
+(`signoff sim signoff/raplock.toml lock --corner tt --samples 10 --out build/sim_lock10`, every
+sample's post script failed with "fewer than mult edges before the window"; reverted).
 
 The post script finds each window's frequency again with `measure.frequency` from the record.
 It checks TRIM, INJ_EN and OE against the windows, and it fails when c and c + 1 do not bracket
