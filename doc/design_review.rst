@@ -30,8 +30,9 @@ of the last CI run at every corner.
      - Sub-period spread: 7 max(a, 1-a) d plus mismatch; mismatch needs its own budget.
      - ``raplock:spec:subperiod_spread`` (every corner) and
        ``raplock:spec:subperiod_spread_mismatch`` (10 fixed-seed samples at tt), ``wake`` bench.
-     - met at tt (2.47%), ff_hot, ff_cold and ss_hot (CI run of 4c1cb80, extracted core); miss
-       at ss_cold (12.02%) and in 3 of 10 mismatch samples (8.34 to 9.71%): pending. Seven
+     - met at tt (2.50%), ff_hot, ff_cold and ss_hot (1.35 to 5.89%); miss at ss_cold (13.40%):
+       pending. Mismatch: met, ten samples of ``lock`` 2.49 to 7.44% (CI run of 95a9ae9,
+       extracted ring and combiner). Seven
        attempts in ``notes/wake-spread.md``; taken: INJP held low in the search, nfet current
        1.25 x, then push-pull injection on cell 0 with its pull-ups off whenever injection is off
        and the ring's P/N currents balanced by the dac (attempt 7). What remains at ss_cold: the
@@ -45,8 +46,8 @@ of the last CI run at every corner.
    * - DR-4
      - A runt CLK pulse at enable.
      - Project row ``raplock:spec:first_pulse`` (``wake.first_pulse_pct`` >= 45, every corner).
-     - shown at every corner: 47.06% at ss_cold, 50.57 to 53.13% at the others (CI run of
-       4c1cb80, extracted core)
+     - shown at every corner: 46.88% at ss_cold, 50.33 to 52.56% at the others (CI run of
+       95a9ae9, extracted ring and combiner)
    * - DR-5
      - CNT must not clock the counters once locked.
      - Project row ``raplock:spec:cnt_quiet`` (``wake.cnt_edges_after_ready`` = 0, counted up to
@@ -59,7 +60,7 @@ of the last CI run at every corner.
        falls with no clock; project row ``raplock:spec:sleep_current``
        (``wake.sleep_current_ua`` <= 2 uA, 500 ns after EN falls, every corner).
      - logic shown; transistors: the IP powers down with no clock at every corner, sleep current
-       0.013 to 0.83 uA (CI run of 4c1cb80) since the dac clamps its bias in power-down and
+       0.024 to 0.85 uA (CI run of 95a9ae9) since the dac clamps its bias in power-down and
        restarts it through a two-stage bias (``notes/pd-current.md``, attempt 3)
    * - DR-7
      - A dead ring returned a stale count that passed CAL_OK.
@@ -70,7 +71,7 @@ of the last CI run at every corner.
      - The start-up row could not tell the ring's mode.
      - ``raplock:spec:ring_startup`` (``startup`` bench: codes 0 and 63 from the PD preset, and
        all-equal nodes; only the fundamental mode counts).
-     - shown at all five corners (CI run of 4c1cb80, extracted ring; worst 118.8 ns at ff_hot)
+     - shown at all five corners (CI run of 95a9ae9, extracted ring; worst 119.0 ns at ff_hot)
    * - DR-9
      - Three corners missed the ring's extremes.
      - The lock's five corners; every transistor row runs at each; ``codestep`` prints the span
@@ -107,7 +108,7 @@ of the last CI run at every corner.
        ``lock_settle_ref`` (reference periods from PRE's release until every P0 period stays
        within 0.1% of the reference, up to OE); project row ``raplock:spec:lock_settle``
        (``lock_settle_ref`` <= 16, the logic's INJ_WAIT, now 16) at every corner.
-     - fixed (logic); shown at every corner (CI run of 4c1cb80: 0.51 to 0.53 periods)
+     - fixed (logic); shown at every corner (CI run of 95a9ae9: 0.51 to 0.53 periods)
    * - DR-15 / R2-2
      - Power-down hung when the ring stopped with the clock gate open.
      - The buffer's clock-free clear and PD's clear of the gate latches; ``gateoff`` bench
@@ -129,8 +130,8 @@ of the last CI run at every corner.
        ``raplock:spec:ready_time`` (``wake.ready_us`` <= 5.4 us). Lever: INJ_WAIT from 32 to 16
        reference periods, 4.5 times the worst measured settling (``lock_settle``), which buys
        0.5 us; the timeline is restated in the README.
-     - shown: code steps settle in 23.6 to 31.3 ns at the five corners (``codestep``, CI run of
-       4c1cb80; ``notes/dac-settling.md``); READY at 5.268 us at every corner
+     - shown: code steps settle in 22.6 to 32.3 ns at the five corners (``codestep``, CI run of
+       95a9ae9; ``notes/dac-settling.md``); READY at 5.268 us at every corner
    * - DR-18
      - The phase wires would lie in a cell that nothing checks.
      - ``layout/core.py`` draws the fourteen phase wires inside ``raplock_ring`` to pins that
@@ -151,23 +152,27 @@ of the last CI run at every corner.
        bench's run time per corner in ``notes/bench-run-times.md``. At tt the wake's code (26)
        is the lock bench's lower code and the two spreads agree within 0.011 points
        (``notes/lock-bench.md``).
-     - lock bench shown at tt (nominal and three samples); CI cost: see ``ci_time`` in
-       ``signoff/pending``
+     - shown: the mismatch row judged on ten samples of ``lock`` in CI (2.49 to 7.44%, CI run of
+       95a9ae9). CI cost: the run of 4ceaa24 took 158.8 core-minutes; KLU on the short benches
+       and a shorter lock search followed (``notes/bench-run-times.md``); the run of 95a9ae9
+       shared the machine with other work (181.5 core-minutes), so the cost before the model is
+       not yet measured: ``ci_time`` in ``signoff/pending``
    * - DR-21
      - The shift when injection turns on was never measured.
      - ``codestep`` holds code 63 with INJ_EN low and then high, INJP and INJN low; project row
        ``raplock:spec:inj_shift`` (``codestep.inj_shift_pct``, -0.3 to +0.3%) at every corner;
        ``benches/injshift.sp`` removed.
-     - shown: -0.014 to +0.012% at the five corners (``signoff sim ... codestep``, extracted
-       ring and comb; ``notes/inj-shift-static.md``), below the bench's resolution of about
-       0.015%
+     - shown: -0.002 to +0.013% at the five corners (CI run of 95a9ae9, extracted ring and
+       comb; ``notes/inj-shift-static.md``), below the bench's resolution of about 0.015%
    * - DR-22
      - The specification's crossing runs were not made.
      - Each block's shortest bench at ff, 1.62 V, 85 C; ss, 1.98 V, -40 C; ss_cold with low
        passives; ff_hot with high passives (``notes/crossings.md``); the case that misses stays
        as row ``raplock_crossings:spec:std_skew`` in ``signoff/raplock_crossings.toml``.
-     - run once: every block meets its rows at the four crossings except the std's skew
-       (14.0 ps at ss, 1.98 V, -40 C; 42.1 ps at ss_cold with low passives): pending
+     - run once: every block met its rows at the four crossings except the std's skew (14.0 ps
+       at ss, 1.98 V, -40 C; 42.1 ps at ss_cold with low passives). The std was redesigned
+       (``notes/std-design.md``): the row ``std_skew`` is met in CI, 4.4 and 6.7 ps (CI run of
+       95a9ae9)
    * - DR-23
      - Some decks and sizes no longer described the IP.
      - ``benches/blocks/``: ``std.sp`` loads the std with the running ring, dac, combiner and
@@ -175,11 +180,12 @@ of the last CI run at every corner.
        decks removed (``notes/block-decks.md``); 2 fF on every internal net of the undrawn
        blocks (``notes/wire-loads-undrawn.md``); the cells' comments restyled with devices and
        nets unchanged (LVS of the ring and combiner passes).
-     - decks and loads shown; the std's skew into its real load is 7.9 ps at tt and 42.1 ps at
-       ss_cold against 10 ps (``notes/std-design.md``): miss, pending
+     - shown: decks and loads; the std into its real load (the running ring) skews 0.6 to 7.2 ps
+       at the five corners and both crossings (``benches/blocks/std.sp``,
+       ``notes/std-design.md``), 4.4 and 6.7 ps at the crossings in CI (run of 95a9ae9)
    * - DR-24
-     - Any fixed P/N current ratio balances cell 0 at one corner only (spread 12.0% at ss_cold,
-       samples up to 9.7%).
+     - Any fixed P/N current ratio balances cell 0 at one corner only (spread 13.4% at ss_cold
+       in the CI run of 95a9ae9).
      - ``raplock:spec:subperiod_spread`` (every corner) and
        ``raplock:spec:subperiod_spread_mismatch`` (ten samples of ``lock``); ``lock`` prints
        ``cell0_delay_pct``.

@@ -60,49 +60,53 @@ The layout of the core (`make layout`; `doc/raplock_ring.png`, `doc/raplock_comb
 
 ## Results
 
-From one `.ci/run` on a clean clone of commit 4c1cb80 with an empty HOME (8 cores, 2041 s;
-`signoff run signoff/raplock.toml` took 1985 s of it, its spec rows 20 of 30 met, SIGNOFF OPEN with
-every failing row in `signoff/pending`). Transistors: `raplock_ring` and `raplock_comb` drawn and
-extracted (capacitance only, `layout/core.py`); `raplock_std`, `raplock_dac` and `raplock_buf` from
-their hand-written netlists with 2 fF estimated wire loads; the logic in the loop through d_cosim.
-signoff's values.csv labels every figure "schematic"; the ring and combiner in these runs are the
-extracted ones (signoff's [[cell]] layout keys in `signoff/raplock.toml`). The table is printed by
-`python3 -m raplock.results` from that run's `build/signoff/raplock/spec/values.csv`; each limit is
-the specification's or the project's own row in `signoff/raplock.toml`.
+From one `.ci/run` on a clean clone of commit 95a9ae9 with an empty HOME (8 cores, 1850 s,
+181.5 core-minutes while other work shared the machine; `signoff run signoff/raplock.toml` ended
+SIGNOFF OPEN, its spec rows 22 of 31 met, with every failing row in `signoff/pending`).
+Transistors: `raplock_ring` and `raplock_comb` drawn and extracted (capacitance only,
+`layout/core.py`); `raplock_std`, `raplock_dac` and `raplock_buf` from their hand-written netlists
+with 2 fF estimated wire loads; the logic in the loop through d_cosim in the wake bench, bench
+sources in the lock bench. The table is printed by `python3 -m raplock.results` from that run's
+`build/signoff/raplock` folder; its last column names the netlists that each run folder's
+`cells.spice` holds (signoff's own values.csv labels every figure "schematic", pending row
+`values_netlist_label`). Each limit is the specification's or the project's own row in
+`signoff/raplock.toml`.
 
-| row | limit | figure at each corner (or mismatch sample) |
-|---|---|---|
-| function_tt | >= 112 <= 112 cycles | tt: 112 |
-| function | >= 112 <= 112 cycles | tt: 112; ss_cold: 112; ff_hot: 112; ff_cold: 112; ss_hot: 112 |
-| period_error | <= 0.1 % | tt: 0.0001412; ss_cold: 0.0001435; ff_hot: 0.0004473; ff_cold: 5.942e-06; ss_hot: 1.098e-05 |
-| free_run_error | <= 2 % | tt: 0.1318; ss_cold: 0.07218; ff_hot: 0.6682; ff_cold: 0.4742; ss_hot: 0.3116 |
-| spur | >= 18 dB below carrier | tt: 40.69; ss_cold: 29.84; ff_hot: 39.51; ff_cold: 29.8; ss_hot: 36.95 |
-| subperiod_spread | <= 8 % of period | tt: 2.468; ss_cold: 12.02; ff_hot: 3.584; ff_cold: 4.738; ss_hot: 4.176 |
-| subperiod_spread_mismatch | <= 8 % of period | tt sample 1: 3.556; tt sample 2: 2.415; tt sample 3: 9.71; tt sample 4: 3.393; tt sample 5: 7.127; tt sample 6: 6.782; tt sample 7: 9.672; tt sample 8: 4.459; tt sample 9: 1.963; tt sample 10: 8.341 |
-| supply_current | <= 0.75 mA | tt: 0.654 |
-| powerdown_current | <= 2 uA | ff_hot: 0.8053 |
-| spur_stretch | >= 25 dB below carrier | tt: 40.69 |
-| ring_startup | <= 200 ns | tt: 111.4; ss_cold: 115.2; ff_hot: 118.8; ff_cold: 117.3; ss_hot: 113.4 |
-| first_pulse | >= 45 % of period | tt: 50.72; ss_cold: 47.06; ff_hot: 53.13; ff_cold: 50.83; ss_hot: 50.57 |
-| cnt_quiet | <= 0 edges | tt: 0; ss_cold: 0; ff_hot: 0; ff_cold: 0; ss_hot: 0 |
-| gate_close | <= 40 ns | tt: 24.96; ss_cold: 30.88; ff_hot: 22.48; ff_cold: 30.14; ss_hot: 20.61 |
-| gate_no_runt | >= 45 % of period | tt: 51.47; ss_cold: 48.06; ff_hot: 52.86; ff_cold: 51.3; ss_hot: 51.55 |
-| buf_start | <= 100 ns | tt: 17.08; ss_cold: 22.01; ff_hot: 16.92; ff_cold: 16.97; ss_hot: 17.38 |
-| lock_settle | <= 16 reference periods | tt: 0.5181; ss_cold: 0.5287; ff_hot: 0.5114; ff_cold: 0.5125; ss_hot: 0.5224 |
-| ready_time | <= 5.4 us | tt: 5.268; ss_cold: 5.268; ff_hot: 5.268; ff_cold: 5.268; ss_hot: 5.268 |
-| sleep_current | <= 2 uA | tt: 0.02749; ss_cold: 0.01317; ff_hot: 0.8283; ff_cold: 0.02071; ss_hot: 0.03752 |
-| code_settle | <= 62.5 ns | tt: 27.09; ss_cold: 23.64; ff_hot: 29.37; ff_cold: 25.85; ss_hot: 31.3 |
-| trim_span_low | >= 3 LSB | tt: 27.24; ss_cold: 45.93; ff_hot: 40.52; ff_cold: 38.41; ss_hot: 27.93 |
-| trim_span_high | >= 3 LSB | tt: 35.76; ss_cold: 17.07; ff_hot: 22.48; ff_cold: 24.59; ss_hot: 35.07 |
-| trim_dnl_carry | <= 0.25 LSB | tt: 0.01265; ss_cold: 0.0148; ff_hot: 0.008182; ff_cold: 0.007025; ss_hot: 0.001877 |
+| row | limit | figure at each corner (or mismatch sample) | netlists |
+|---|---|---|---|
+| function_tt | >= 112 <= 112 cycles | tt: 112 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| function | >= 112 <= 112 cycles | tt: 112; ss_cold: 112; ff_hot: 112; ff_cold: 112; ss_hot: 112 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| period_error | <= 0.1 % | tt: 0.0003331; ss_cold: 8.279e-06; ff_hot: 1.624e-05; ff_cold: 0.0002746; ss_hot: 8.011e-05 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| free_run_error | <= 2 % | tt: 0.1157; ss_cold: 0.3558; ff_hot: 0.1046; ff_cold: 0.4742; ss_hot: 0.1848 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| spur | >= 18 dB below carrier | tt: 40; ss_cold: 31.15; ff_hot: 39.51; ff_cold: 29.36; ss_hot: 37.02 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| subperiod_spread | <= 8 % of period | tt: 2.502; ss_cold: 13.4; ff_hot: 1.351; ff_cold: 4.795; ss_hot: 5.889 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| subperiod_spread_mismatch | <= 8 % of period | tt sample 1: 4.459; tt sample 2: 7.107; tt sample 3: 4.199; tt sample 4: 7.442; tt sample 5: 5.895; tt sample 6: 5.211; tt sample 7: 6.351; tt sample 8: 6.082; tt sample 9: 5.338; tt sample 10: 2.49 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| supply_current | <= 0.75 mA | tt: 0.6593 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| powerdown_current | <= 2 uA | ff_hot: 0.8053 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| spur_stretch | >= 25 dB below carrier | tt: 40 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| ring_startup | <= 200 ns | tt: 111.5; ss_cold: 115.3; ff_hot: 119; ff_cold: 117.4; ss_hot: 113.5 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| first_pulse | >= 45 % of period | tt: 50.73; ss_cold: 46.88; ff_hot: 52.56; ff_cold: 50.85; ss_hot: 50.33 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| cnt_quiet | <= 0 edges | tt: 0; ss_cold: 0; ff_hot: 0; ff_cold: 0; ss_hot: 0 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| gate_close | <= 40 ns | tt: 24.98; ss_cold: 30.91; ff_hot: 22.5; ff_cold: 30.16; ss_hot: 20.64 | extracted comb; schematic buf |
+| gate_no_runt | >= 45 % of period | tt: 51.47; ss_cold: 48.15; ff_hot: 52.86; ff_cold: 51.26; ss_hot: 51.55 | extracted comb; schematic buf |
+| buf_start | <= 100 ns | tt: 17.08; ss_cold: 22.01; ff_hot: 16.92; ff_cold: 16.97; ss_hot: 17.38 | extracted comb; schematic buf |
+| lock_settle | <= 16 reference periods | tt: 0.5176; ss_cold: 0.5275; ff_hot: 0.5109; ff_cold: 0.5125; ss_hot: 0.5222 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| ready_time | <= 5.4 us | tt: 5.268; ss_cold: 5.268; ff_hot: 5.268; ff_cold: 5.268; ss_hot: 5.268 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| sleep_current | <= 2 uA | tt: 0.04262; ss_cold: 0.02417; ff_hot: 0.8457; ff_cold: 0.03302; ss_hot: 0.0535 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| code_settle | <= 62.5 ns | tt: 28.51; ss_cold: 26.17; ff_hot: 28.03; ff_cold: 22.6; ss_hot: 32.25 | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_span_low | >= 3 LSB | tt: 27.24; ss_cold: 45.93; ff_hot: 40.52; ff_cold: 38.41; ss_hot: 27.93 | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_span_high | >= 3 LSB | tt: 35.76; ss_cold: 17.07; ff_hot: 22.48; ff_cold: 24.59; ss_hot: 35.07 | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_dnl_carry | <= 0.25 LSB | tt: 0.007147; ss_cold: 0.03229; ff_hot: 0.006791; ff_cold: 0.001576; ss_hot: 0.01749 | extracted ring, comb; schematic dac_unit, dac, buf |
+| inj_shift | >= -0.3 <= 0.3 % | tt: 0.007004; ss_cold: -0.002215; ff_hot: 0.01286; ff_cold: 0.003495; ss_hot: -0.002452 | extracted ring, comb; schematic dac_unit, dac, buf |
 
-Not met (in `signoff/pending`): subperiod_spread at ss_cold (12.02%; seven attempts in
-`notes/wake-spread.md`); subperiod_spread_mismatch (3 of 10 samples over 8%: 8.34, 9.67, 9.71%).
-Not built yet (model issue): the model rows, the logic's bench and reset rows, the flow rows. The
-drawn blocks' own sign-off (`signoff/raplock_ring.toml`, `signoff/raplock_comb.toml`: DRC, LVS,
-extraction, one row each, the ring's LVS fault) ended `SIGNOFF PASS` in the same run. CI took
-2041 s, over its 30-minute aim (row `ci_time` in `signoff/pending`); a second `.ci/run` on a clean
-clone of 168dda0 (docs and notes changed since) gave the same figures in 2507 s.
+Not met (in `signoff/pending`): subperiod_spread at ss_cold (13.40%; seven attempts in
+`notes/wake-spread.md`, DR-24). The mismatch row is met on ten samples of the lock bench
+(2.49 to 7.44%). Not built yet (model issue): the model rows, the logic's bench and reset rows,
+the flow rows. The drawn blocks' own sign-off (`signoff/raplock_ring.toml`,
+`signoff/raplock_comb.toml`: DRC, LVS, extraction, one row each, the ring's LVS fault) and the
+X ended
+`SIGNOFF PASS` in the same run. The run's cost against the 150 core-minutes planned before the
+model is row `ci_time` in `signoff/pending`.
 
 ## On a fresh machine
 

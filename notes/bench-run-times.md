@@ -99,3 +99,28 @@ The moves of dnl_carry and inj_shift are within the run-to-run noise recorded ab
 and about 0.013 points between runs of one deck). KLU is taken on codestep, startup, pd and the
 std deck, about a fifth off each; ring_alone, gateoff and bufstart gained nothing and keep the
 default solver.
+
+## The CI run of 95a9ae9
+
+`.ci/run` on a clean clone of 95a9ae9 with an empty HOME: 1850 s on 8 cores, 181.5 core-minutes.
+Three other jobs (worktrees of the model, logic and flow work) built their logic models and began
+their own runs on the same machine while it ran, so every run took longer than in the run of
+4ceaa24: the wake deck is unchanged and printed the same figures to every digit, yet took 893 to
+1093 s against 702 to 840 s. Run times in seconds (run folder written to last file written):
+
+| bench | tt | ss_cold | ff_hot | ff_cold | ss_hot |
+|---|---|---|---|---|---|
+| wake | 993 | 953 | 954 | 1093 | 893 |
+| codestep (KLU) | 171 | 167 | 180 | 187 | 113 |
+| startup (KLU) | 109 | 92 | 121 | 141 | 88 |
+| pd (KLU) | | | 17 | | |
+| gateoff | 13 | 12 | 12 | 13 | 11 |
+| bufstart | 16 | 15 | 19 | 19 | 16 |
+
+lock, ten samples at tt: 328 to 438 s (3.16 us for eight samples, 2.85 us for two). std at the
+crossings: 77 s (xss_highv) and 156 s (xss_rlow). ring_alone: 235, 108 and 248 s (tt, ss_cold,
+ff_hot); comb_alone 11 to 17 s.
+
+The CI cost before the model therefore still stands unmeasured on an unloaded machine; the paired
+runs above give about 6 core-minutes for KLU and about 4 for the shorter lock search against the
+158.8 of the run of 4ceaa24.

@@ -163,3 +163,13 @@ three windows, or 3.16 us, and these runs cost 115 to 135 s per simulated micros
 with seven runs at once). Ten samples then need about 60 to 85 core-minutes. The shortest
 possible run has two windows and takes 2.85 us, because the lock sequence alone takes 2.09 us,
 so 2.5 us cannot be reached with this sequence.
+
+## The search at the tt ring's slope (CI run of 95a9ae9)
+
+With the one-code step at code + 127, the ten samples of the CI run of 95a9ae9 found the same
+pairs as the CI run of 4ceaa24 (code + 92): 31/32, 29/30, 28/29, 31/32, 25/26, 27/28, 17/18,
+25/26, 29/30 and 33/34. Eight samples took three windows (four before in seven of them) and two
+took two, so seven runs were 3.16 us long instead of 3.48 us. The spreads moved by at most 0.04
+points (sample 4: 7.479 to 7.442%), with the lock starting one window earlier. The worst
+of the ten is 7.44% against the 8% row.
+
