@@ -1,6 +1,7 @@
 """The README's table of results from one sign-off run.
 
-    python3 -m raplock.results [RUN]      RUN defaults to build/signoff/raplock
+    python3 -m raplock.results [RUN]              RUN defaults to build/signoff/raplock
+    python3 -m raplock.results --datasheet [RUN]  one column per corner, the worst margin, the source
 
 Reads the run's spec/values.csv (row, where, value, unit, netlist) and the limits of the rows in
 signoff/raplock.toml and the files it includes, and prints one markdown row per specification row:
@@ -19,6 +20,39 @@ import sys
 import tomllib
 
 CONFIG = "signoff/raplock.toml"
+
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "ff_cold", "ss_hot"]
+
+# benches whose figures are not a transistor netlist's
+SOURCES = {"model": "model", "logic": "logic (Verilator, Icarus)", "flow": "OpenROAD flow"}
+
+
+def load_rows(config: str) -> dict[str, dict]:
+    """row name -> its table (min, max, unit, figure, stretch), from a configuration and its includes"""
+    with open(config, "rb") as f:
+        cfg = tomllib.load(f)
+    rows: dict[str, dict] = {}
+    inc = cfg.get("include", [])
+    for path in [inc] if isinstance(inc, str) else inc:
+        rows.update(load_rows(path))
+    for row in cfg.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def margin(row: dict, values: list[float]) -> float:
+    """The worst distance to the row's limits, in its unit; negative where a value misses."""
+    if not values:
+        raise ValueError(f"row {row['name']}: no figure")
+    worst = []
+    if "max" in row:
+        worst.append(row["max"] - max(values))
+    if "min" in row:
+        worst.append(min(values) - row["min"])
+    if not worst:
+        raise ValueError(f"row {row['name']}: no limit")
+    return min(worst)
 
 
 def load_config(config: str) -> tuple[dict[str, str], dict[str, str]]:
@@ -94,5 +128,43 @@ def main(run: str, config: str = CONFIG) -> None:
         print(f"| {name} | {limits.get(name, '')} | {'; '.join(figs)} | {' / '.join(sorted(kinds[name]))} |")
 
 
+def datasheet(run: str, config: str = CONFIG) -> None:
+    limits, benches = load_config(config)
+    table = load_rows(config)
+    values: dict[str, dict[str, list[float]]] = {}
+    sources: dict[str, set[str]] = {}
+    with open(os.path.join(run, "spec", "values.csv"), newline="") as f:
+        for r in csv.DictReader(f):
+            name, where = r["row"], r["where"]
+            corner = where.split(" sample ")[0].split("_sample_")[0]
+            values.setdefault(name, {}).setdefault(corner, []).append(float(r["value"]))
+            bench = benches[name]
+            if bench in SOURCES:
+                sources.setdefault(name, set()).add(SOURCES[bench])
+            else:
+                sources.setdefault(name, set()).add(netlists(run_folder(run, bench, where)))
+    print("| row | limit | " + " | ".join(CORNERS) + " | worst margin | source |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    for name, by_corner in values.items():
+        cells = []
+        for c in CORNERS:
+            v = by_corner.get(c, [])
+            if len(v) > 1:
+                cells.append(f"{len(v)} samples, {min(v):.4g} to {max(v):.4g}")
+            elif v:
+                cells.append(f"{v[0]:.4g}")
+            else:
+                cells.append("")
+        every = [x for v in by_corner.values() for x in v]
+        row = table[name]
+        mark = " (stretch)" if row.get("stretch") else ""
+        print(f"| {name}{mark} | {limits.get(name, '')} | " + " | ".join(cells)
+              + f" | {margin(row, every):.4g} {row.get('unit', '')} | {' / '.join(sorted(sources[name]))} |")
+
+
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "raplock"))
+    args = sys.argv[1:]
+    if args and args[0] == "--datasheet":
+        datasheet(args[1] if len(args) > 1 else os.path.join("build", "signoff", "raplock"))
+    else:
+        main(args[0] if args else os.path.join("build", "signoff", "raplock"))

@@ -48,3 +48,22 @@ def test_cells_file_without_subcircuit_fails(tmp_path):
         fh.write("* The cells of bench wake\n")
     with pytest.raises(ValueError):
         results.netlists(folder)
+
+
+def test_margin_max_min_and_both():
+    assert results.margin({"name": "a", "max": 8}, [2.5, 7.0]) == pytest.approx(1.0)
+    assert results.margin({"name": "a", "max": 8}, [7.0, 2.5]) == pytest.approx(1.0)
+    assert results.margin({"name": "b", "min": 18}, [40.0, 29.4]) == pytest.approx(11.4)
+    assert results.margin({"name": "c", "min": -0.3, "max": 0.3}, [0.2, -0.05]) == pytest.approx(0.1)
+    assert results.margin({"name": "c", "min": -0.3, "max": 0.3}, [-0.25, 0.05]) == pytest.approx(0.05)
+
+
+def test_margin_negative_on_a_miss():
+    assert results.margin({"name": "a", "max": 8}, [13.4, 2.5]) == pytest.approx(-5.4)
+
+
+def test_margin_without_figure_or_limit_fails():
+    with pytest.raises(ValueError):
+        results.margin({"name": "a", "max": 8}, [])
+    with pytest.raises(ValueError):
+        results.margin({"name": "a"}, [1.0])
