@@ -5,6 +5,9 @@
 #   make test     the logic model from source, the Python and logic tests, then `signoff run`
 #                 on each configuration in signoff/, whole; prints signoff/pending
 #   Both install the Python packages of requirements.txt first and build what they use.
+#   make mismatch100   the sub-period spread on 100 mismatch samples of the lock bench at tt
+#   make spur-detune   the spur against REF's detuning, -4% to +4%, on transistors at tt
+#   The two long runs take hours of one core; their results are recorded in notes/long-runs.md.
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -13,7 +16,7 @@ COSIM   := build/cosim/raplock_ctrl_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cosim layout wake pytest signoff test clean
+.PHONY: all deps cosim layout wake pytest signoff test mismatch100 spur-detune clean
 
 all: cosim
 
@@ -58,6 +61,15 @@ signoff: deps $(COSIM) layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
 test: deps cosim pytest signoff
+
+mismatch100: deps layout
+	mkdir -p build; set -o pipefail; signoff sim -j $(CORES) signoff/raplock.toml lock --corner tt --samples 100 \
+		--out build/long_mismatch 2>&1 | tee build/long_mismatch.log
+
+DETUNE  := -4,-3,-2,-1,0,1,2,3,4
+spur-detune: deps layout
+	mkdir -p build; set -o pipefail; signoff sim -j $(CORES) signoff/raplock.toml detune --corner tt --at detune=$(DETUNE) \
+		--out build/long_detune 2>&1 | tee build/long_detune.log
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
     python3 -m raplock.post startup [DIR]   reads DIR/startup_*.dat
     python3 -m raplock.post codestep [DIR]  reads DIR/codestep.dat
     python3 -m raplock.post lock [DIR]      reads DIR/lock.dat and DIR/lock_windows.dat
+    python3 -m raplock.post detune [DIR]    reads DIR/detune.dat and DIR/detune_window.dat
 
 DIR defaults to $SIGNOFF_DIR. Each figure is printed as "name = number"; a record that cannot
 give a figure raises MeasureError, prints the reason and exits non-zero (no figure, never a zero).
@@ -527,13 +528,52 @@ def lock(d: str) -> dict[str, float]:
     return fig
 
 
+# ------------------------------------------------------------------------------ detune
+
+def detune(d: str) -> dict[str, float]:
+    """Figures of benches/detune.sp: the ring at one code locked to a REF whose period the deck set
+    from the measured free-running frequency. Locked means every P0 period in the 16-period
+    window within 0.1% of REF's period; an unlocked run prints locked = 0 and no spectrum."""
+    w = load(os.path.join(d, "detune.dat"))
+    win = load(os.path.join(d, "detune_window.dat"))
+    f_free = float(win["f_free"][0])
+    tref = float(win["tref_locked"][0])
+    a, b = float(win["t0"][0]), float(win["t1"][0])
+    t = w["time"]
+    half = 0.5 * float(np.max(w["ref"]))
+    record = (float(t[0]), float(t[-1]))
+    if m.check_window(a, b, tref, record) != m.N_WINDOW:
+        raise m.MeasureError(f"the locked window is not {m.N_WINDOW} reference periods")
+    fig = {"f_free_mhz": f_free / 1e6,
+           "detune_set_pct": (m.MULT / tref / f_free - 1.0) * 100.0}
+    sel = (t >= a) & (t <= b)
+    if np.any(w["oe"][sel] < half) or np.any(w["inj_en"][sel] < half):
+        raise m.MeasureError("OE or INJ_EN is not high in the locked window")
+    p0 = m.crossings(t, w["p0"], half, "rise")
+    per = np.diff(p0[(p0 >= a) & (p0 < b)])
+    locked = per.size >= m.N_WINDOW - 2 and bool(np.all(np.abs(per - tref) <= LOCK_TOL * tref))
+    fig["locked"] = float(locked)
+    if not locked:
+        return fig
+    ref_r = m.crossings(t, w["ref"], half, "rise")
+    clk_r = m.crossings(t, w["clk"], half, "rise")
+    clk_f = m.crossings(t, w["clk"], half, "fall")
+    fig.update(m.clock_spurs(clk_r, clk_f, a, b, tref, record))
+    fig["subperiod_spread_pct"] = m.subperiod_spread_pct(clk_r, a, b, tref, record)
+    fig["period_error_pct"] = m.period_error_pct(clk_r, a, b, tref, record)
+    fig["locked_phase_deg"] = float(np.mean([m.phase_deg(float(x), ref_r, tref)
+                                             for x in p0[(p0 >= a) & (p0 < b)]]))
+    return fig
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) < 2 or argv[1] not in ("wake", "startup", "codestep", "lock"):
+    if len(argv) < 2 or argv[1] not in ("wake", "startup", "codestep", "lock", "detune"):
         print(__doc__)
         return 2
     d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        fig = {"wake": wake, "startup": startup, "codestep": codestep, "lock": lock}[argv[1]](d)
+        fig = {"wake": wake, "startup": startup, "codestep": codestep, "lock": lock,
+               "detune": detune}[argv[1]](d)
     except (m.MeasureError, OSError, ValueError, KeyError) as e:
         print(f"error: {argv[1]}: {e}")
         return 1
