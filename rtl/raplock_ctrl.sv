@@ -1,17 +1,3 @@
-// raplock_ctrl: wake-up sequencer and calibration search of raplock.
-//
-// REF domain (32 MHz): EN synchroniser, start-up wait, six SAR windows on TRIM, the neighbour
-// window, ring preset and injection, OE, READY. CNT domain: two free-running 8-bit Gray
-// counters, one on each edge of CNT (the ungated combiner output), sampled in the REF domain
-// through two flops each, so a dead CNT reads 0 and odd half-cycle counts occur
-// (design review DR-3, DR-7, DR-12). EN low clears every register at once, with no clock
-// (DR-6); PD then follows OEQ, the clock gate's own state, so the analog blocks power down only
-// once the gate is shut; the buffer shuts the gate by itself when its clock has stopped.
-//
-// Timeline in REF cycles (architecture, wake-up timeline; the window length is explained at
-// T_END):
-//   2 EN synchroniser | 8 start-up wait, first code applied | 6 SAR windows | 1 neighbour window
-//   | 1 ring preset (PRE) with injection on | INJ_WAIT injection settling | OE | READY after OEQ.
 module raplock_ctrl #(
     parameter int START_WAIT = 8,     // ring start-up row is 200 ns; 8 REF cycles = 250 ns
     parameter int SETTLE     = 2,     // cycles between a TRIM change and the count's start
@@ -35,7 +21,7 @@ module raplock_ctrl #(
     output logic       ready,    // CLK is locked and running
     output logic       cal_ok    // calibration landed within CAL_TOL half-cycles
 );
-    // ---------------------------------------------------------------- CNT domain
+    // gray code helpers
     function automatic logic [7:0] bin2gray(input logic [7:0] b);
         return b ^ (b >> 1);
     endfunction
@@ -46,29 +32,32 @@ module raplock_ctrl #(
         return b;
     endfunction
 
-    // Each counter has only same-edge paths (DR-12). They run while EN is high and are cleared
-    // with it, so no count survives a power-down (DR-7).
+    // Each counter has only same-edge paths (DR-12). They are cleared by cnt_run, a REF-domain
+    // flop that follows the synchronised EN and is cleared while EN is low, because CNT is held
+    // in power-down and an EN held low from power-up has no edge to clear them with (DR-19).
+    // The clear is released asynchronously to CNT. A counter flop caught at the release only
+    // moves the start value, and every count is a difference of two samples taken at least
+    // eight cycles later.
+    logic       en_s1, en_s2, cnt_run;
     logic [7:0] gray_r, gray_f;
-    always_ff @(posedge cnt or negedge en)
-        if (!en) gray_r <= '0;
-        else     gray_r <= bin2gray(gray2bin(gray_r) + 8'd1);
-    always_ff @(negedge cnt or negedge en)
-        if (!en) gray_f <= '0;
-        else     gray_f <= bin2gray(gray2bin(gray_f) + 8'd1);
+    always_ff @(posedge cnt or negedge cnt_run)
+        if (!cnt_run) gray_r <= '0;
+        else          gray_r <= bin2gray(gray2bin(gray_r) + 8'd1);
+    always_ff @(negedge cnt or negedge cnt_run)
+        if (!cnt_run) gray_f <= '0;
+        else          gray_f <= bin2gray(gray2bin(gray_f) + 8'd1);
 
-    // ---------------------------------------------------------------- REF domain
-    // Two-flop synchronisers for EN's release, the Gray counts and OEQ. Gray code changes one
-    // bit per count, so a sample caught mid-change is off by at most one.
-    logic       en_s1, en_s2;
+    // synchronisers
+    // Gray code changes one bit per count, so a sample caught mid-change is off by at most one.
     logic [7:0] gr_s1, gr_s2, gf_s1, gf_s2;
     logic       oeq_s1, oeq_s2;
     always_ff @(posedge ref_clk or negedge en)
         if (!en) begin
-            en_s1 <= 1'b0; en_s2 <= 1'b0;
+            en_s1 <= 1'b0; en_s2 <= 1'b0; cnt_run <= 1'b0;
             gr_s1 <= '0; gr_s2 <= '0; gf_s1 <= '0; gf_s2 <= '0;
             oeq_s1 <= 1'b0; oeq_s2 <= 1'b0;
         end else begin
-            en_s1 <= 1'b1; en_s2 <= en_s1;
+            en_s1 <= 1'b1; en_s2 <= en_s1; cnt_run <= en_s1;
             gr_s1 <= gray_r; gr_s2 <= gr_s1;
             gf_s1 <= gray_f; gf_s2 <= gf_s1;
             oeq_s1 <= oeq; oeq_s2 <= oeq_s1;
@@ -94,6 +83,7 @@ module raplock_ctrl #(
     } state_t;
 
     state_t     state;
+    logic       pd_q, inj_q;           // analog controls, each a flop of its own (DR-16)
     logic [5:0] timer;                 // cycles within a step
     logic [2:0] bitp;                  // bit under test, 5 .. 0
     logic [5:0] code;                  // search register
@@ -172,6 +162,8 @@ module raplock_ctrl #(
     always_ff @(posedge ref_clk or negedge en)
         if (!en) begin
             state   <= S_OFF;
+            pd_q    <= 1'b1;
+            inj_q   <= 1'b0;
             timer   <= '0;
             bitp    <= 3'd5;
             code    <= 6'b100000;
@@ -195,6 +187,7 @@ module raplock_ctrl #(
                 S_OFF:
                     if (en_s2) begin
                         state <= S_START;
+                        pd_q  <= 1'b0;
                         timer <= '0;
                     end
                 S_START:
@@ -237,6 +230,7 @@ module raplock_ctrl #(
                             if (lands) begin
                                 state <= S_PRE;
                                 pre   <= 1'b1;
+                                inj_q <= 1'b1;
                             end else begin
                                 state <= S_FAIL;
                             end
@@ -261,7 +255,8 @@ module raplock_ctrl #(
             endcase
         end
 
-    // Injection stays on and the blocks stay powered until the gate shows itself shut.
-    assign inj_en = state == S_PRE || state == S_INJ || state == S_RUN || oeq;
-    assign pd     = state == S_OFF && !oeq;
+    // Injection stays on and the blocks stay powered until the gate shows itself shut. One gate
+    // each, so no decode of the state register can glitch them.
+    assign inj_en = inj_q | oeq;
+    assign pd     = pd_q & ~oeq;
 endmodule
