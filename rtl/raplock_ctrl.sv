@@ -37,7 +37,7 @@ module raplock_ctrl #(
     // in power-down and an EN held low from power-up has no edge to clear them with (DR-19).
     // The clear is released asynchronously to CNT. A counter flop caught at the release only
     // moves the start value, and every count is a difference of two samples taken at least
-    // eight cycles later.
+    // nine cycles later.
     logic       en_s1, en_s2, cnt_run;
     logic [7:0] gray_r, gray_f;
     always_ff @(posedge cnt or negedge cnt_run)

@@ -1,0 +1,108 @@
+# logic: raplock_ctrl, its search model and its bench
+
+rtl/raplock_ctrl.sv runs the wake-up on REF and counts CNT with two free-running Gray counters,
+one on each edge. raplock/search.py is the same search in Python, and the `logic` command bench
+runs the RTL against it in Verilator and runs the Icarus reset test.
+
+## RTL changes
+
+Two changes, neither of which moves a step of the timeline.
+
+Every output to an analog block now comes from a flop, or from one flop and OEQ in one gate
+(DR-16). PD and INJ_EN were decoded from the 3-bit state register, where a change of several
+bits can pass through another state in gates.
+
+| output | driver |
+|---|---|
+| PD | `pd_q & ~oeq`, where `pd_q` is set by EN low and cleared when the sequencer leaves OFF |
+| INJ_EN | `inj_q \| oeq`, where `inj_q` is set with PRE when the search lands and cleared by EN low |
+| PRE, OE, TRIM | flops, unchanged |
+| READY, CAL_OK | flops, unchanged (logic outputs) |
+
+The CNT counters are cleared by `cnt_run`, a REF-domain flop that follows the synchronised EN,
+in place of EN's falling edge (DR-19). The failure and its fix are in
+notes/logic-counter-clear.md. The clear is released asynchronously to CNT. That is safe because
+every count is a difference of two samples taken at least nine REF cycles after the release, and
+any value a counter flop settles to is a valid Gray code. The flow's crossing list must name
+`cnt_run` as the counters' reset.
+
+## Timeline
+
+Cycle 0 is the first rising edge of REF after EN rises. The table is `search.timeline()` with the
+RTL's parameters, and the Verilator bench checks PD, every TRIM step, PRE, OE and READY against it.
+
+| step | REF cycle |
+|---|---|
+| PD falls (EN synchronised) | 2 |
+| window w: TRIM steps (w = 0 keeps the reset code 32) | 8 + 20 w |
+| window w: count from, count to | 10 + 20 w, 26 + 20 w |
+| neighbour window (w = 6) decides: TRIM to the chosen code, PRE and INJ_EN rise | 148 |
+| PRE falls | 149 |
+| OE rises (INJ_WAIT = 16) | 165 |
+| READY, two cycles after the first REF edge that follows the gate opening | 168 |
+
+READY at cycle 168 is 5.25 us plus the fraction of a REF period between EN and cycle 0, which
+agrees with the wake bench's 5.268 us.
+
+## Search model
+
+`raplock/search.py` uses numpy only and reads START_WAIT, SETTLE, COUNT, INJ_WAIT, TARGET,
+CAL_TOL, NB_TOL and SYNC from the RTL.
+
+| name | returns |
+|---|---|
+| `rtl_parameters(path)` | the parameters as a dict; a missing one raises `SearchError` |
+| `timeline(params)` | the REF cycle of each step in the table above |
+| `search(f_of_code, duty, cnt_phase, params, f_ref)` | `Result`: `code`, `cal_ok`, `ready_cycle` (None when the search fails), `counts` and `codes` of the seven windows, `steps` |
+
+`f_of_code` is the CNT frequency in Hz, as 64 values or a function of the code. The ring starts
+when PD falls at phase `cnt_phase` (in CNT cycles) and changes frequency on the REF edge at which
+TRIM steps. A window's count is the number of rising and falling CNT edges between its two
+sample times, each counter taken mod 256. The search then follows the RTL: a count above target
+clears the bit under test, the neighbour window measures whichever of c and c + 1 lacks a count,
+the nearer count wins with ties to the lower code, and CAL_OK needs the chosen count within
+CAL_TOL and the neighbour window's own count within NB_TOL. READY comes SYNC cycles after the
+first REF edge that follows the third rising CNT edge after OE.
+
+A dead CNT reads 0 in every window, which is below target, so every bit stays set and the search
+ends at code 63 with CAL_OK low, in the RTL and in the model. The issue expected code 0 here. The
+model follows the RTL, and tests/test_search.py checks code 63.
+
+## The logic bench
+
+`python3 -m raplock.logic_bench` (the `logic` command bench, `no_corners`) runs two parts and
+exits non-zero with no figure when a tool is missing, a compile fails or a result cannot be read.
+
+The Verilator part compiles the RTL with tests/logic/logic_bench.cpp (`-Wall`) and runs 300
+wake-ups in one model, each from a few REF cycles of power-down. The cases come from a fixed seed
+(`make_cases`, seed 20261223).
+
+| cases | ring |
+|---|---|
+| 276 | bent curve over codes 0 to 63 (span 40 to 60% of 224 MHz, bend up to 0.5), a step of up to 1 LSB either way at the MSB carry, 0.1 LSB of random DNL, 224 MHz at a code between -2 and 65 |
+| 12 | the same with 224 MHz at a code between -30 and -8 or between 71 and 93 |
+| 12 | dead CNT, stuck high or low as its start phase gives |
+
+Every case draws CNT's duty from 40 to 60%, its start phase and EN's phase against REF. The
+clock gate is a stand-in for raplock_buf, as in tests/logic/tb_raplock_ctrl.sv. A case fails when
+any of these differs from the model: the final code, CAL_OK, READY's cycle, PD's fall, PRE's and
+OE's rise, TRIM in each of the seven windows, or a clean power-down 40 cycles after EN falls.
+The bench prints `failures` (cases that failed), `cases` and `cases_landed`.
+
+The Icarus reset test (tests/logic/tb_raplock_reset.sv) holds EN low from time zero with no
+edge, wakes to READY, then drops EN in every state (OFF to FAIL), once for 0.4 of a REF period
+and once for two periods, wakes again after each, and ends with a power-down with REF running
+and one with REF stopped after lock. Every output bit is sampled every 100 ps and at every
+change, from the first REF edge on, because before it no flop has seen a clock or an edge of
+EN. It prints `reset_unknowns`, the number of output bits that were ever X or Z.
+
+## Results
+
+| run | figures |
+|---|---|
+| `signoff sim signoff/raplock.toml logic --corner tt --out build/sim_logic` (RTL of this branch) | failures = 0, cases = 300, cases_landed = 273, reset_unknowns = 0; 27 s |
+| Icarus reset test on the RTL before the fix | reset_unknowns = 1 (CAL_OK), 2 of 35 wake-ups short of READY |
+
+The comparison is sensitive. Run against the results of the first row, the model with TARGET
+225 in place of 224 disagreed in 170 cases, SETTLE 3 in place of 2 in 274 cases, and CNT's duty
+replaced by one minus the duty in 31 cases.
