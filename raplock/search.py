@@ -1,10 +1,6 @@
-"""The calibration search of rtl/raplock_ctrl.sv, step for step, on a ring described by its
-frequency at each trim code.
+"""The calibration search of rtl/raplock_ctrl.sv on a ring given by its frequency at each code.
 
-Time is counted in REF periods from the first rising edge of REF after EN rises (cycle 0). The
-ring starts when PD falls, at the phase given by cnt_phase (in CNT cycles), and changes frequency
-on the REF edge at which TRIM changes. A counter sampled at a REF edge holds the CNT edges before
-it, so a window's count is the number of rising and falling edges between its two sample times.
+Times are in REF periods from the first rising edge of REF after EN rises (cycle 0).
 """
 
 from __future__ import annotations

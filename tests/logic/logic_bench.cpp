@@ -1,6 +1,3 @@
-// Verilator bench of raplock_ctrl: reads the cases written by raplock/logic_bench.py, runs each
-// wake-up against its ring and a stand-in of the clock gate, and writes what the outputs did.
-
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
