@@ -102,6 +102,8 @@ EN. It prints `reset_unknowns`, the number of output bits that were ever X or Z.
 |---|---|
 | `signoff sim signoff/raplock.toml logic --corner tt --out build/sim_logic` (RTL of this branch) | failures = 0, cases = 300, cases_landed = 273, reset_unknowns = 0; 27 s |
 | Icarus reset test on the RTL before the fix | reset_unknowns = 1 (CAL_OK), 2 of 35 wake-ups short of READY |
+| the same `signoff sim` on a copy of the tree with tests/faults/logic_gray_decode.patch applied | failures = 261, cases_landed = 63, reset_unknowns = 0; 44 s |
+| `python3 -m pytest -q tests` | 83 passed, 1 expected failure (a case of tests/test_lock_search.py marked so before this work) |
 
 The comparison is sensitive. Run against the results of the first row, the model with TARGET
 225 in place of 224 disagreed in 170 cases, SETTLE 3 in place of 2 in 274 cases, and CNT's duty
