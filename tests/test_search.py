@@ -170,3 +170,11 @@ def test_cases_seeded():
     duties = [c["duty"] for c in first]
     assert 0.4 <= min(duties) and max(duties) <= 0.6
     assert any(not np.any(c["ratios"]) for c in first)
+
+
+def test_missing_tool_or_failed_step_fails(tmp_path):
+    log = str(tmp_path / "step.log")
+    with pytest.raises(logic_bench.BenchError, match="not installed"):
+        logic_bench.run(["no_such_simulator"], log, timeout=10)
+    with pytest.raises(logic_bench.BenchError, match="failed"):
+        logic_bench.run(["false"], log, timeout=10)
