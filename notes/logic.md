@@ -108,3 +108,24 @@ EN. It prints `reset_unknowns`, the number of output bits that were ever X or Z.
 The comparison is sensitive. Run against the results of the first row, the model with TARGET
 225 in place of 224 disagreed in 170 cases, SETTLE 3 in place of 2 in 274 cases, and CNT's duty
 replaced by one minus the duty in 31 cases.
+
+The whole IP still wakes with the new logic. `make cosim`, then `signoff sim signoff/raplock.toml
+wake --corner tt --out build/sim_wake_logic`, with the ring and combiner from their extraction
+(the run folder's cells.spice) and the other blocks from their netlists, took 716 s of one core.
+Only tt was run.
+
+| figure | this run | CI run of 4c1cb80 at tt (README) |
+|---|---|---|
+| trim_code | 26 | 26 |
+| cal_ok | 1 | |
+| ready_us | 5.2682 | 5.268 |
+| subperiod_spread_pct | 2.515 | 2.468 |
+| spur_dbc | 40.16 | 40.69 |
+| free_run_error_pct | 0.117 | 0.132 |
+| locked_current_ma | 0.659 | 0.654 |
+| sleep_current_ua | 0.043 | 0.027 |
+
+Every row of the wake bench was met at tt (function, period_error, free_run_error, spur,
+subperiod_spread, supply_current, first_pulse, cnt_quiet, lock_settle, ready_time,
+sleep_current). The CI column comes from an older tree, and no run of the old logic on this tree
+was made, so the small differences are not attributed to the logic.
