@@ -9,10 +9,10 @@ export SDC_FILE = $(RAPLOCK_ROOT)/flow/raplock_ctrl.sdc
 # abc takes the SDC's first period as picoseconds, so give it CNT's own
 export ABC_CLOCK_PERIOD_IN_PS = 3300
 
-# slow and fast corners for repair, as in the timing after route
+# repair at the same two corners as the timing after route (SLOW_LIB and FAST_LIB from run.sh)
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES = $(SLOW_LIB)
+export FAST_LIB_FILES = $(FAST_LIB)
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 

@@ -16,7 +16,11 @@ for tool in make openroad yosys python3; do
 done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "missing ORFS: \$FLOW_HOME/Makefile"
 lib_dir=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/lib
-[ -d "$lib_dir" ] || fail "missing kit: $lib_dir"
+export SLOW_LIB=$lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
+for lib in "$SLOW_LIB" "$FAST_LIB"; do
+  [ -f "$lib" ] || fail "missing Liberty: $lib"
+done
 
 # abc hangs with a long TMPDIR
 export TMPDIR=/tmp
@@ -37,8 +41,6 @@ fi
 results=$work/results/sky130hd/raplock_ctrl/base
 [ -f "$results/5_route.odb" ] || fail "no routed database in $results"
 if ! ROUTED_DB=$results/5_route.odb TIMING_SDC=$root/flow/raplock_ctrl.sdc OUT_DIR=$work \
-    SLOW_LIB=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib \
-    FAST_LIB=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib \
     RCX_RULES=$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules \
     openroad -no_init -threads "$cores" -exit "$root/flow/timing.tcl" > "$work/timing.log" 2>&1; then
   tail -n 40 "$work/timing.log" >&2
