@@ -28,6 +28,7 @@ foreach corner {slow fast} {
 }
 
 # reports
+report_parasitic_annotation -report_unannotated
 check_setup -verbose
 foreach corner {slow fast} {
   report_checks -scenes $corner -path_delay min_max -format full_clock -digits 3

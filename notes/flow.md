@@ -80,10 +80,13 @@ its timing) were not run on this layout.
 | `flow.unregistered_outputs` | 1 | INJ_EN, `or4_1` of three state flops and OEQ |
 | worst Gray crossing (max delay) | 1.501 | slow, `gr_s1[6]` |
 | worst REF setup | 7.555 | slow, `nb_code[5]` |
-| run time | 182 s wall, 266 s CPU | |
+| run time | 176 s wall, 256 s CPU | |
 
-The block has 843 standard cells (no taps, fills or decaps) in 9102 um2. Detailed route
-reached zero violations in its fifth iteration.
+An earlier run of the same RTL and SDC, before the parasitic annotation report was added to
+`flow/timing.tcl`, gave the same four figures in 182 s. The block has 843 standard cells (no
+taps, fills or decaps) in 9102 um2. Detailed route reached zero violations in its fifth
+iteration. The 21 drivers that the SPEF leaves unannotated drive no load (the tree's dummy
+loads, unused half-adder sums and a tie cell).
 
 Two misses are open, each in its own note: the CNT counters miss setup at the slow corner
 (notes/flow-cnt-counter-setup.md), and INJ_EN is decoded from three state flops
