@@ -41,8 +41,9 @@ The same two files are the flow's `CORNERS`, so repair works at both. Of the kit
 raplock's range (1.62 to 1.98 V, -40 to 85 C), these are the slowest and the fastest. The first
 version of the script used `ss_100C_1v60`. Its routed block (`flow/run.sh` by hand), timed again
 with `flow/timing.tcl`, gave 0.63 ns less setup slack with `ss_n40C_1v60` (-1.388 against
--0.761 ns) and 0.013 ns less hold slack with `ff_n40C_1v95` than with `ff_100C_1v95`. The kit has no file at 1.62 or
-1.98 V, so the slow corner is slightly pessimistic and the fast one slightly optimistic.
+-0.761 ns) and 0.013 ns less hold slack with `ff_n40C_1v95` than with `ff_100C_1v95`. The
+kit has no file at 1.62 or 1.98 V, so the slow corner is slightly pessimistic and the fast one
+slightly optimistic.
 The kit's OpenRCX rules hold one process corner, so both corners read the same SPEF.
 
 ## Constraints
@@ -53,7 +54,7 @@ The kit's OpenRCX rules hold one process corner, so both corners read the same S
 | CNT (`cnt`), clock `cnt_high` | 3.3 ns, high 1.5246 ns | 1.35 x 224 MHz during the search, shortest measured high phase (46.2%, ss_cold) |
 | CNT, clock `cnt_low` | 3.3 ns, high 1.749 ns | shortest measured low phase (47.0%, high 53.0% at ff_hot) |
 | `cnt_high`, `cnt_low` | physically exclusive | two views of one clock |
-| REF and CNT | max delay 3.3 ns without clock latency, no hold check | asynchronous; a Gray sample is off by at most one count |
+| REF and CNT | max delay 3.3 ns without clock latency, no hold check | asynchronous clocks, and a Gray sample must be off by at most one count |
 | EN, OEQ | false path | asynchronous inputs with their own synchronisers |
 | derate | early 0.95, late 1.05 | on cells and nets, both corners |
 
