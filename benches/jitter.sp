@@ -84,7 +84,7 @@ end
 save v(o2p) v(o2n) v(outp) v(outn) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6)
 tran 1n 360n uic
 
-* the last crossing of OUTP over OUTN: its slope and the fourteen phases at that instant
+* the last crossing of OUTP over OUTN and its slope
 let vd = v(outp) - v(outn)
 meas tran tx when vd=0 rise=last
 let ta = tx - 50p
@@ -92,37 +92,82 @@ let tb = tx + 50p
 meas tran vda find vd at=$&ta
 meas tran vdb find vd at=$&tb
 let slope = (vdb - vda)/100p
-foreach ph p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6
-  meas tran v_$ph find v($ph) at=$&tx
-end
 set tplot = $curplot
-alter va0 dc = $&v_p0
-alter va1 dc = $&v_p1
-alter va2 dc = $&v_p2
-alter va3 dc = $&v_p3
-alter va4 dc = $&v_p4
-alter va5 dc = $&v_p5
-alter va6 dc = $&v_p6
-alter vb0 dc = $&v_n0
-alter vb1 dc = $&v_n1
-alter vb2 dc = $&v_n2
-alter vb3 dc = $&v_n3
-alter vb4 dc = $&v_n4
-alter vb5 dc = $&v_n5
-alter vb6 dc = $&v_n6
-
-* the held copy at that point; PD is high at time zero, so the running copy is off
 save all
+
+* The held copy has no delay, so it reaches OUTP = OUTN with the phases of an earlier instant:
+* step back from the crossing in 0.1 ns steps and keep the instant whose operating point lies
+* nearest the crossing. PD is high at time zero, so the running copy is off in the op.
+setplot const
+let best = 1e9
+let tbest = 0
+let k = 0
+while k le 20
+  setplot $tplot
+  let th = tx - const.k*0.1n
+  set thv = "$&th"
+  foreach ph p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6
+    meas tran v_$ph find v($ph) at=$&th > /dev/null
+  end
+  alter va0 dc = $&v_p0
+  alter va1 dc = $&v_p1
+  alter va2 dc = $&v_p2
+  alter va3 dc = $&v_p3
+  alter va4 dc = $&v_p4
+  alter va5 dc = $&v_p5
+  alter va6 dc = $&v_p6
+  alter vb0 dc = $&v_n0
+  alter vb1 dc = $&v_n1
+  alter vb2 dc = $&v_n2
+  alter vb3 dc = $&v_n3
+  alter vb4 dc = $&v_n4
+  alter vb5 dc = $&v_n5
+  alter vb6 dc = $&v_n6
+  op
+  let dd = abs(v(o2p) - v(o2n))
+  set ddv = "$&dd"
+  setplot const
+  if $ddv lt best
+    let best = $ddv
+    let tbest = $thv
+  end
+  let k = k + 1
+end
+
+* the noise at that instant
+setplot $tplot
+let th = const.tbest
+foreach ph p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6
+  meas tran v_$ph find v($ph) at=$&th > /dev/null
+end
+  alter va0 dc = $&v_p0
+  alter va1 dc = $&v_p1
+  alter va2 dc = $&v_p2
+  alter va3 dc = $&v_p3
+  alter va4 dc = $&v_p4
+  alter va5 dc = $&v_p5
+  alter va6 dc = $&v_p6
+  alter vb0 dc = $&v_n0
+  alter vb1 dc = $&v_n1
+  alter vb2 dc = $&v_n2
+  alter vb3 dc = $&v_n3
+  alter vb4 dc = $&v_n4
+  alter vb5 dc = $&v_n5
+  alter vb6 dc = $&v_n6
 op
 print v(o2p) v(o2n)
+* the integrated noise is the current plot after the analysis
 noise v(o2p,o2n) va0 dec 20 1e5 2e10
-setplot noise2
 let sigma = onoise_total
 let slope = abs({$tplot}.slope)
 let jitter_fs = sigma/slope*1e15
 let slope_v_per_ns = slope*1e-9
 let noise_uv = sigma*1e6
+let held_before_ns = ({$tplot}.tx - const.tbest)*1e9
+let held_offset_mv = const.best*1e3
 echo "slope_v_per_ns = $&slope_v_per_ns"
+echo "held_before_ns = $&held_before_ns"
+echo "held_offset_mv = $&held_offset_mv"
 echo "noise_uv = $&noise_uv"
 echo "jitter_fs = $&jitter_fs"
 .endc
