@@ -22,46 +22,81 @@ module raplock_ctrl #(
     output logic       cal_ok    // calibration landed within CAL_TOL half-cycles
 );
     // gray code helpers
-    function automatic logic [7:0] bin2gray(input logic [7:0] b);
-        return b ^ (b >> 1);
-    endfunction
-    function automatic logic [7:0] gray2bin(input logic [7:0] g);
-        logic [7:0] b;
-        b[7] = g[7];
-        for (int i = 6; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    function automatic logic [5:0] gray2bin(input logic [5:0] g);
+        logic [5:0] b;
+        b[5] = g[5];
+        for (int i = 4; i >= 0; i--) b[i] = b[i+1] ^ g[i];
         return b;
+    endfunction
+    function automatic logic [5:0] gray_step(input logic [5:0] g);
+        logic [5:0] b;
+        b = gray2bin(g) + 6'd1;
+        return b ^ (b >> 1);
     endfunction
 
     // Each counter has only same-edge paths (DR-12). They are cleared by cnt_run, a REF-domain
     // flop that follows the synchronised EN and is cleared while EN is low, because CNT is held
     // in power-down and an EN held low from power-up has no edge to clear them with (DR-19).
-    // The clear is released asynchronously to CNT. A counter flop caught at the release only
+    // The clear is released asynchronously to CNT. A Johnson flop caught at the release only
     // moves the start value, and every count is a difference of two samples taken at least
-    // nine cycles later.
-    logic       en_s1, en_s2, cnt_run;
-    logic [7:0] gray_r, gray_f;
+    // nine cycles later. The Gray counters cannot be caught, because q1 first rises on the
+    // second CNT edge after the release.
+    logic en_s1, en_s2, cnt_run;
+
+    // edge counters
+    // A two-flop Johnson ring on each edge of CNT (00, 01, 11, 10) clocks two 6-bit Gray counters
+    // with its q1, gray_*a on the rising edge and gray_*b on the falling edge. Each Gray counter
+    // then has four CNT periods for its decode, increment and encode.
+    logic [1:0] johnson_r, johnson_f;
+    logic [5:0] gray_ra, gray_rb, gray_fa, gray_fb;
     always_ff @(posedge cnt or negedge cnt_run)
-        if (!cnt_run) gray_r <= '0;
-        else          gray_r <= bin2gray(gray2bin(gray_r) + 8'd1);
+        if (!cnt_run) johnson_r <= '0;
+        else          johnson_r <= {johnson_r[0], ~johnson_r[1]};
+    always_ff @(posedge johnson_r[1] or negedge cnt_run)
+        if (!cnt_run) gray_ra <= '0;
+        else          gray_ra <= gray_step(gray_ra);
+    always_ff @(negedge johnson_r[1] or negedge cnt_run)
+        if (!cnt_run) gray_rb <= '0;
+        else          gray_rb <= gray_step(gray_rb);
+
     always_ff @(negedge cnt or negedge cnt_run)
-        if (!cnt_run) gray_f <= '0;
-        else          gray_f <= bin2gray(gray2bin(gray_f) + 8'd1);
+        if (!cnt_run) johnson_f <= '0;
+        else          johnson_f <= {johnson_f[0], ~johnson_f[1]};
+    always_ff @(posedge johnson_f[1] or negedge cnt_run)
+        if (!cnt_run) gray_fa <= '0;
+        else          gray_fa <= gray_step(gray_fa);
+    always_ff @(negedge johnson_f[1] or negedge cnt_run)
+        if (!cnt_run) gray_fb <= '0;
+        else          gray_fb <= gray_step(gray_fb);
 
     // synchronisers
-    // Gray code changes one bit per count, so a sample caught mid-change is off by at most one.
-    logic [7:0] gr_s1, gr_s2, gf_s1, gf_s2;
-    logic       oeq_s1, oeq_s2;
+    logic [13:0] rise_s1, rise_s2, fall_s1, fall_s2;
+    logic        oeq_s1, oeq_s2;
     always_ff @(posedge ref_clk or negedge en)
         if (!en) begin
             en_s1 <= 1'b0; en_s2 <= 1'b0; cnt_run <= 1'b0;
-            gr_s1 <= '0; gr_s2 <= '0; gf_s1 <= '0; gf_s2 <= '0;
+            rise_s1 <= '0; rise_s2 <= '0; fall_s1 <= '0; fall_s2 <= '0;
             oeq_s1 <= 1'b0; oeq_s2 <= 1'b0;
         end else begin
             en_s1 <= 1'b1; en_s2 <= en_s1; cnt_run <= en_s1;
-            gr_s1 <= gray_r; gr_s2 <= gr_s1;
-            gf_s1 <= gray_f; gf_s2 <= gf_s1;
+            rise_s1 <= {johnson_r, gray_ra, gray_rb}; rise_s2 <= rise_s1;
+            fall_s1 <= {johnson_f, gray_fa, gray_fb}; fall_s2 <= fall_s1;
             oeq_s1 <= oeq; oeq_s2 <= oeq_s1;
         end
+
+    // Edges counted, mod 256, from a sample {q1, q0, gray_a, gray_b}. The ring gives the two low
+    // bits, and q0 chooses the counter for the rest (gray_b in 01 and 11, gray_a in 00 and 10,
+    // less one in 10 because gray_a has already stepped there).
+    // The counter that is read never steps near the sample, because gray_a steps as the ring
+    // enters 11 and gray_b as it enters 00, each one CNT edge from the states it is read in. The
+    // ring itself changes one bit per edge, so a sample caught mid-change is off by at most one.
+    // q1 must not choose, because the clock tree on q1 can bring a Gray counter's step to its
+    // sampler before q1's own change.
+    function automatic logic [7:0] edges_of(input logic [13:0] s);
+        logic q1, q0;
+        {q1, q0} = s[13:12];
+        return {q0 ? gray2bin(s[5:0]) : gray2bin(s[11:6]) - 6'(q1), q1, q1 ^ q0};
+    endfunction
 
     // A window: TRIM changes at its cycle 0; the count runs over counter time [SETTLE,
     // SETTLE+COUNT]; the synchronisers deliver its end 2 cycles later, when the SAR decides and
@@ -96,8 +131,8 @@ module raplock_ctrl #(
     // Half-cycles in the window now closing: each difference is taken mod 256.
     logic [7:0] r1, f1, dr, df;
     logic [8:0] halfc;
-    assign r1    = gray2bin(gr_s2);
-    assign f1    = gray2bin(gf_s2);
+    assign r1    = edges_of(rise_s2);
+    assign f1    = edges_of(fall_s2);
     assign dr    = r1 - r0;
     assign df    = f1 - f0;
     assign halfc = {1'b0, dr} + {1'b0, df};

@@ -54,7 +54,8 @@ The kit's OpenRCX rules hold one process corner, so both corners read the same S
 | CNT (`cnt`), clock `cnt_high` | 3.3 ns, high 1.5246 ns | 1.35 x 224 MHz during the search, shortest measured high phase (46.2%, ss_cold) |
 | CNT, clock `cnt_low` | 3.3 ns, high 1.749 ns | shortest measured low phase (47.0%, high 53.0% at ff_hot) |
 | `cnt_high`, `cnt_low` | physically exclusive | two views of one clock |
-| REF and CNT | max delay 3.3 ns without clock latency, no hold check | asynchronous clocks, and a Gray sample must be off by at most one count |
+| `cnt_rise_div4`, `cnt_fall_div4` | generated on each Johnson ring's q1, CNT divided by 4 (13.2 ns), in `cnt_high`'s group | the Gray counters step on q1's two edges |
+| REF and CNT | max delay 3.3 ns without clock latency, no hold check | asynchronous clocks, and a sample of the ring and its Gray counters must be off by at most one count |
 | EN, OEQ | false path | asynchronous inputs with their own synchronisers |
 | derate | early 0.95, late 1.05 | on cells and nets, both corners |
 
@@ -68,27 +69,23 @@ drive analog blocks and are judged by the DR-16 check instead.
 
 ## Results
 
-Run: `signoff sim signoff/raplock.toml flow --out build/sim_flow` on the RTL of this branch
-(rtl/raplock_ctrl.sv as at 95a9ae9), two threads, on the shared 8-core machine. The whole flow
-ran, through detailed route, with timing after route. Signoff's own block checks (DRC, LVS,
-its timing) were not run on this layout.
+Run: `signoff sim signoff/raplock.toml flow --out build/sim_flow` on the RTL with the Johnson-ring
+edge counters (branch h_count), two threads, on the shared 8-core machine. The whole flow ran,
+through detailed route, with timing after route. Signoff's own block checks (DRC, LVS, its
+timing) were not run on this layout.
 
 | figure | value | at |
 |---|---|---|
-| `flow.setup_slack_ns` | -1.738 | slow, `gray_f[7]` (CNT counter, falling edge) |
-| `flow.hold_slack_ns` | 0.191 | fast, `gr_s2[3]` (REF domain) |
+| `flow.setup_slack_ns` | 0.780 | slow, `johnson_f[0]` (falling ring, q1 to q0) |
+| `flow.hold_slack_ns` | 0.200 | fast, `fall_s2[1]` (REF domain) |
 | `flow.route_violations` | 0 | |
-| `flow.unregistered_outputs` | 1 | INJ_EN, `or4_1` of three state flops and OEQ |
-| worst Gray crossing (max delay) | 1.501 | slow, `gr_s1[6]` |
-| worst REF setup | 7.555 | slow, `nb_code[5]` |
-| run time | 176 s wall, 256 s CPU | |
+| `flow.unregistered_outputs` | 0 | |
+| worst CNT sample into REF (max delay) | 0.830 | slow, `fall_s1[13]` |
+| worst REF setup | 10.838 | slow, `trim[3]` |
+| run time | 253 s wall, 415 s CPU | |
 
-An earlier run of the same RTL and SDC, before the parasitic annotation report was added to
-`flow/timing.tcl`, gave the same four figures in 182 s. The block has 843 standard cells (no
-taps, fills or decaps) in 9102 um2. Detailed route reached zero violations in its fifth
-iteration. The 21 drivers that the SPEF leaves unannotated drive no load (the tree's dummy
-loads, unused half-adder sums and a tie cell).
-
-Two misses are open, each in its own note: the CNT counters miss setup at the slow corner
-(notes/flow-cnt-counter-setup.md), and INJ_EN is decoded from three state flops
-(notes/flow-inj-en-decoded.md). Both need changes to the RTL.
+The block has 877 cells in 9094 um2 after synthesis. A run of an earlier version of the counters
+took 455 s, most of it in detailed route, so the run time varies with placement by close to a
+factor of two. The setup miss of the old 8-bit Gray counters and its fix are in
+notes/flow-cnt-counter-setup.md. The INJ_EN decode of notes/flow-inj-en-decoded.md is gone from
+this RTL (`inj_q | oeq`).

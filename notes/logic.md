@@ -1,6 +1,6 @@
 # logic: raplock_ctrl, its search model and its bench
 
-rtl/raplock_ctrl.sv runs the wake-up on REF and counts CNT with two free-running Gray counters,
+rtl/raplock_ctrl.sv runs the wake-up on REF and counts CNT with two free-running edge counters,
 one on each edge. raplock/search.py is the same search in Python, and the `logic` command bench
 runs the RTL against it in Verilator and runs the Icarus reset test.
 
@@ -23,8 +23,29 @@ The CNT counters are cleared by `cnt_run`, a REF-domain flop that follows the sy
 in place of EN's falling edge (DR-19). The failure and its fix are in
 notes/logic-counter-clear.md. The clear is released asynchronously to CNT. That is safe because
 every count is a difference of two samples taken at least nine REF cycles after the release, and
-any value a counter flop settles to is a valid Gray code. The flow's crossing list must name
-`cnt_run` as the counters' reset.
+a ring flop caught at the release can only settle to 00 or 01, both consistent with Gray counters
+at zero. The Gray counters cannot be caught, because q1 first rises on the second CNT edge after
+the release. The flow's crossing list must name `cnt_run` as the counters' reset.
+
+## Edge counters
+
+Each edge counter is a two-flop Johnson ring on its edge of CNT (`johnson_r`, `johnson_f`) and
+two 6-bit Gray counters clocked by the ring's q1, `gray_*a` on its rising edge and `gray_*b` on
+its falling edge. Only q1 to q0 runs at the CNT rate, and the Gray counters step once per four
+edges, which closes setup at the slow corner (notes/flow-cnt-counter-setup.md). The REF domain
+samples each counter as one 14-bit vector {q1, q0, gray_a, gray_b} (`rise_s1`, `fall_s1`, then
+`rise_s2`, `fall_s2`) and rebuilds its edge count mod 256.
+
+| ring (q1 q0) | edges mod 256 |
+|---|---|
+| 00 | 4 bin(gray_a) |
+| 01 | 4 bin(gray_b) + 1 |
+| 11 | 4 bin(gray_b) + 2 |
+| 10 | 4 bin(gray_a) - 1 |
+
+q0 chooses the counter, so each Gray counter is read only at least one CNT edge away from its
+own step, and only the ring's one changing bit can be caught mid-change. The count seen by the
+sequencer is unchanged, so the search model and both benches are as before.
 
 ## Timeline
 
@@ -100,12 +121,14 @@ EN. It prints `reset_unknowns`, the number of output bits that were ever X or Z.
 
 | run | figures |
 |---|---|
-| `signoff sim signoff/raplock.toml logic --corner tt --out build/sim_logic` (RTL of this branch) | failures = 0, cases = 300, cases_landed = 273, reset_unknowns = 0; 27 s |
-| Icarus reset test on the RTL before the fix | reset_unknowns = 1 (CAL_OK), 2 of 35 wake-ups short of READY |
-| the same `signoff sim` on a copy of the tree with tests/faults/logic_gray_decode.patch applied | failures = 261, cases_landed = 63, reset_unknowns = 0; 44 s |
-| `python3 -m pytest -q tests` | 83 passed, 1 expected failure (a case of tests/test_lock_search.py marked so before this work) |
+| `signoff sim signoff/raplock.toml logic --out build/sim_logic` (Johnson-ring counters) | failures = 0, cases = 300, cases_landed = 273, reset_unknowns = 0; 26 s |
+| the same on a copy of the tree with tests/faults/logic_gray_decode.patch applied | failures = 201, cases_landed = 111, reset_unknowns = 0; 37 s |
+| `python3 -m pytest -q tests` (Johnson-ring counters) | 112 passed, 1 expected failure (a case of tests/test_lock_search.py marked so before this work) |
+| `signoff sim signoff/raplock.toml logic --corner tt --out build/sim_logic` (8-bit Gray counters, RTL as at ac8acde) | failures = 0, cases = 300, cases_landed = 273, reset_unknowns = 0; 27 s |
+| the same with the fault patch of the 8-bit decode | failures = 261, cases_landed = 63, reset_unknowns = 0; 44 s |
+| Icarus reset test on the RTL before the `cnt_run` clear | reset_unknowns = 1 (CAL_OK), 2 of 35 wake-ups short of READY |
 
-The comparison is sensitive. Run against the results of the first row, the model with TARGET
+The comparison is sensitive. Run against the results of the 8-bit counters' first row, the model with TARGET
 225 in place of 224 disagreed in 170 cases, SETTLE 3 in place of 2 in 274 cases, and CNT's duty
 replaced by one minus the duty in 31 cases.
 
