@@ -53,7 +53,8 @@ away from its step, so a sample is safe by one CNT period less the time by which
 step reaches its sampler after the q0 change next to it. `flow/sample_order.tcl` prints these
 four margins for each ring and corner from a routed block (environment as for `flow/timing.tcl`,
 plus `SPEF`). The logic bench cannot tell the two versions apart, because its model has no
-delays. It does check the decode: the RTL without the "- 1" in state 10 failed 186 of 300 cases.
+delays. It does check the decode. With the "- 1" in state 10 left out, `signoff sim ... logic` on a
+scratch copy of the tree gave 186 failures in 300 cases.
 
 ## Results
 

@@ -132,23 +132,25 @@ The comparison is sensitive. Run against the results of the 8-bit counters' firs
 225 in place of 224 disagreed in 170 cases, SETTLE 3 in place of 2 in 274 cases, and CNT's duty
 replaced by one minus the duty in 31 cases.
 
-The whole IP still wakes with the new logic. `make cosim`, then `signoff sim signoff/raplock.toml
-wake --corner tt --out build/sim_wake_logic`, with the ring and combiner from their extraction
-(the run folder's cells.spice) and the other blocks from their netlists, took 716 s of one core.
-Only tt was run.
+The whole IP wakes with the Johnson-ring counters. `make cosim`, then `signoff sim
+signoff/raplock.toml wake --corner tt --out build/sim_wake_count`, with the ring and combiner
+from their extraction (the run folder's cells.spice) and the other blocks from their netlists,
+took 663 s of one core. Only tt was run. The second column is the same command on the 8-bit Gray
+counters (RTL as at ac8acde, run folder build/sim_wake_logic, 716 s).
 
-| figure | this run | CI run of 4c1cb80 at tt (README) |
+| figure | Johnson-ring counters | 8-bit Gray counters |
 |---|---|---|
 | trim_code | 26 | 26 |
-| cal_ok | 1 | |
-| ready_us | 5.2682 | 5.268 |
-| subperiod_spread_pct | 2.515 | 2.468 |
-| spur_dbc | 40.16 | 40.69 |
-| free_run_error_pct | 0.117 | 0.132 |
-| locked_current_ma | 0.659 | 0.654 |
-| sleep_current_ua | 0.043 | 0.027 |
+| cal_ok | 1 | 1 |
+| ready_us | 5.2682 | 5.2682 |
+| subperiod_spread_pct | 2.515 | 2.515 |
+| spur_dbc | 40.16 | 40.16 |
+| free_run_error_pct | 0.117 | 0.117 |
+| locked_current_ma | 0.659 | 0.659 |
+| first_pulse_pct | 50.74 | |
+| lock_settle_ref | 0.517 | |
+| cnt_edges_after_ready | 0 | |
+| sleep_current_ua | 0.043 | 0.043 |
 
-Every row of the wake bench was met at tt (function, period_error, free_run_error, spur,
-subperiod_spread, supply_current, first_pulse, cnt_quiet, lock_settle, ready_time,
-sleep_current). The CI column comes from an older tree, and no run of the old logic on this tree
-was made, so the small differences are not attributed to the logic.
+Every row of the wake bench was met at tt in both runs. The search chose the same code at the same time, so the transistor figures
+repeat to the digits shown.
