@@ -41,8 +41,12 @@ of the last CI run at every corner.
      - Both-edge counting inside one rising-edge window gives only even counts.
      - Logic bench (``tests/logic/tb_raplock_ctrl.sv``, run by ``tests/test_logic.py``): cases
        ``count_within_half_cycle_*`` (CNT swept in 0.1% steps at random phase) and
-       ``count_odd_seen``.
-     - shown (logic, Icarus)
+       ``count_odd_seen``. The ``logic`` bench runs the RTL in Verilator against the search model
+       (``raplock/search.py``, counts of every CNT edge) on 300 seeded rings, non-linear with a
+       step at the MSB carry, CNT duty 40 to 60%: row ``logic_bench`` (chosen code, CAL_OK and
+       READY's cycle); planted fault ``logic_gray_decode`` (one bit of a Gray decode wrong).
+     - shown: 0 failures in 300 cases; the fault gives 201 (``signoff sim ... logic``,
+       ``notes/logic.md``)
    * - DR-4
      - A runt CLK pulse at enable.
      - Project row ``raplock:spec:first_pulse`` (``wake.first_pulse_pct`` >= 45, every corner).
@@ -95,8 +99,14 @@ of the last CI run at every corner.
      - wake figures printed; model pending (model issue)
    * - DR-12
      - The count clock's timing ignored both-edge counting.
-     - The flow's slack rows (``flow.setup_slack_ns``, ``flow.hold_slack_ns``).
-     - pending (model, logic and flow issue)
+     - The ``flow`` command bench (``flow/run.sh``: the kit's stock OpenROAD flow, sky130hd, on
+       ``raplock_ctrl``; SDC with REF at 31.25 ns and CNT at 3.3 ns with its worst measured
+       duty on each edge, asynchronous to each other; slow and fast Liberty, 5% derate): rows
+       ``flow_setup_slack``, ``flow_hold_slack``, ``flow_route_violations``. Each counter has
+       only same-edge paths: a two-flop Johnson ring on its CNT edge and two 6-bit Gray counters
+       on the ring's q1 (``notes/flow-cnt-counter-setup.md``).
+     - shown: setup 0.780 ns, hold 0.200 ns, 0 violations (``signoff sim ... flow``, notes/flow.md);
+       the 8-bit Gray counters missed setup by 1.96 ns at the slow corner and were replaced
    * - DR-13
      - A fixed 10 ps step would put CI past its aim.
      - The benches take no print step below 1 ns and set ``xtrtol``; one wake run's time is
@@ -122,8 +132,11 @@ of the last CI run at every corner.
      - shown at every corner (schematic buffer; ``notes/buf-clear-corners.md``)
    * - DR-16
      - PD and INJ_EN were decoded from a binary state register.
-     - The flow's netlist, read for the drivers of PD, PRE, INJ_EN, OE and TRIM.
-     - pending (model, logic and flow issue); the landed RTL still decodes PD and INJ_EN
+     - The flow's routed netlist, read for the drivers of PD, PRE, INJ_EN, OE and TRIM: project
+       row ``flow_unregistered_outputs`` (each bit a flop, or one gate of one flop and OEQ).
+     - shown: 0 (PD is ``pd_q & ~oeq``, INJ_EN ``inj_q | oeq``, the others flops; the RTL before
+       the change gave 1, INJ_EN as an OR of three one-hot state flops and OEQ,
+       ``notes/flow-inj-en-decoded.md``)
    * - DR-17
      - The wake-up margin shrank to 4%, and SETTLE was assumed.
      - ``codestep`` bench (rows ``code_settle``: <= 62.5 ns, the logic's SETTLE) and project row
@@ -141,8 +154,12 @@ of the last CI run at every corner.
      - shown: both end SIGNOFF PASS; the IP's runs use both extractions
    * - DR-19
      - The edge counters never clear in Icarus when EN is low from time zero.
-     - The Icarus reset test from EN low at time zero (``logic.reset_unknowns``).
-     - pending (model, logic and flow issue)
+     - The Icarus reset test (``tests/logic/tb_raplock_reset.sv`` in the ``logic`` bench): EN low
+       from time zero, then wakes, EN toggled in every state, power-down; row ``logic_reset``
+       (every X or Z on an output counted). The counters now clear from ``cnt_run``, a REF-domain
+       flop (``notes/logic-counter-clear.md``).
+     - shown: 0 unknowns (the RTL before the fix gave 1: CAL_OK X, and 2 of 35 wake-ups never
+       reached READY)
    * - DR-20
      - CI would not land on a two-core machine: fifteen whole wake-ups, ten of them the
        mismatch samples.
