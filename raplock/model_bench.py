@@ -446,6 +446,10 @@ def figures(curve: model.TrimCurve, code: int, f_ring: float, segments: list[dic
         fig[f"f{int(c)}_mhz"] = f / 1e6
     fig["code"] = code
     fig["f_code_mhz"] = f_ring / 1e6
+    fig["code_error_pct"] = (f_ring / F_TARGET - 1.0) * 100.0
+    if abs(fig["code_error_pct"]) > 100 * curve.lsb(code):
+        print(f"note: code {code} runs {fig['code_error_pct']:+.2f}% from 224 MHz: the trim range "
+              "does not reach the target")
     fig["lsb_pct"] = curve.lsb(code) * 100.0
     fig["dnl_carry_lsb"] = curve.dnl_carry()
 
