@@ -13,6 +13,7 @@ import numpy as np
 from scipy import integrate, optimize
 
 from raplock import measure as m
+from raplock import search as logic_search
 
 TREF = 1.0 / m.F_REF
 CELLS = 7
@@ -333,6 +334,12 @@ def wake_time(rtl: dict[str, int], settle_periods: float, tref: float = TREF) ->
         "wake_s": max(ready, locked) * tref,
         "late_s": max(0.0, locked - (release + rtl["INJ_WAIT"])) * tref,
     }
+
+
+def search_code(curve: TrimCurve, duty: float = 0.5) -> logic_search.Result:
+    """The logic's own search (raplock/search.py: SAR and neighbour window on half-cycle counts)
+    run on the fitted trim curve."""
+    return logic_search.search([float(curve.f(c)) for c in range(64)], duty=duty)
 
 
 def calibration_residual(curve: TrimCurve, rtl: dict[str, int], f_target: float) -> float:

@@ -546,7 +546,11 @@ def measure_and_model(directory: str, corner: str) -> dict[str, float]:
     rtl = model.rtl_parameters(open(os.path.join(ROOT, "rtl", "raplock_ctrl.sv")).read())
     segments = lock_segments(load(os.path.join(directory, "model_lock.dat")), setup["schedule"],
                              setup["f_ring"])
-    return figures(curve, setup["code"], setup["f_ring"], segments, rtl, corner)
+    fig = figures(curve, setup["code"], setup["f_ring"], segments, rtl, corner)
+    found = model.search_code(curve)
+    fig["search_code"] = found.code
+    fig["search_cal_ok"] = float(found.cal_ok)
+    return fig
 
 
 def main(argv: list[str]) -> int:
@@ -563,7 +567,8 @@ def main(argv: list[str]) -> int:
             cpu_trim = run_deck(directory, "model_trim", deck)
             trim = trim_points(load(os.path.join(directory, "model_trim.dat")))
             curve = model.fit_trim(list(trim), list(trim.values()))
-            code = curve.nearest(F_TARGET)
+            found = model.search_code(curve)
+            code = found.code if found.cal_ok else curve.nearest(F_TARGET)
             f_ring = float(curve.f(code))
             schedule = lock_schedule(f_ring)
             with open(os.path.join(directory, "model_lock.json"), "w") as fh:

@@ -354,3 +354,29 @@ def test_garbled_trim_record_fails():
 def test_missing_run_folder_fails(tmp_path, capsys):
     assert mb.main(["model_bench", "--post", str(tmp_path / "none")]) == 1
     assert "error: model:" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------- the search
+
+def linear_curve(f26=223.7e6, lsb=1.42e6):
+    codes = [0, 16, 31, 32, 48, 63]
+    return model.fit_trim(codes, [f26 + (c - 26) * lsb for c in codes])
+
+
+def test_search_lands_on_the_nearest_code():
+    curve = linear_curve()
+    found = model.search_code(curve)
+    assert found.cal_ok
+    assert found.code == curve.nearest(224e6) == 26
+    assert model.search_code(linear_curve(f26=226.5e6)).code == 24
+
+
+def test_wake_time_is_the_searchs_ready_cycle_plus_ens_phase():
+    # the model counts from EN, the search from the first REF edge after it (up to one cycle)
+    rtl = model.rtl_parameters(rtl_text())
+    found = model.search_code(linear_curve())
+    assert model.wake_time(rtl, 0.0)["ready_cycles"] == found.ready_cycle + 1
+
+
+def test_search_off_the_range_fails_cal_ok():
+    assert not model.search_code(linear_curve(f26=150e6)).cal_ok
