@@ -1,11 +1,13 @@
 """The datasheet's plots, drawn from the run folders of one `signoff run signoff/raplock.toml`.
 
-    python3 -m raplock.plots RUN_DIR OUT_DIR [LABEL]
+    python3 -m raplock.plots RUN_DIR OUT_DIR [LABEL [DETUNE_DIR]]
 
 RUN_DIR is the configuration's build folder (build/signoff/raplock); LABEL names the run in
-each PNG's metadata (for instance "CI run of 95a9ae9"). A plot whose run folder is missing is
-an error."""
+each PNG's metadata (for instance "CI run of 95a9ae9"); DETUNE_DIR is the folder of `make
+spur-detune` (build/long_detune), whose points join the spur plot. A plot whose run folder is
+missing is an error."""
 
+import json
 import os
 import sys
 
@@ -16,6 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from raplock import measure as m  # noqa: E402
+from raplock import model  # noqa: E402
+from raplock import model_bench  # noqa: E402
 from raplock.post import load  # noqa: E402
 
 TREF = 1.0 / m.F_REF
@@ -115,6 +119,75 @@ def wakeup(run_dir: str, out: str, label: str) -> None:
     save(fig, out, label)
 
 
+CORNERS = ["tt", "ss_cold", "ff_hot", "ff_cold", "ss_hot"]
+
+
+def model_folder(run_dir: str, corner: str) -> str:
+    path = os.path.join(run_dir, "spec", "model", corner)
+    if not os.path.isfile(os.path.join(path, "model_trim.dat")):
+        raise FileNotFoundError(f"no model run at {path}")
+    return path
+
+
+def trim_curves(run_dir: str, out: str, label: str) -> None:
+    """The model bench's measured CNT frequency against code at each corner, with its fit."""
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    codes = np.arange(64)
+    for corner in CORNERS:
+        points = model_bench.trim_points(load(os.path.join(model_folder(run_dir, corner), "model_trim.dat")))
+        curve = model.fit_trim(list(points), list(points.values()))
+        line, = ax.plot(codes, [float(curve.f(c)) / 1e6 for c in codes], lw=1, label=corner)
+        ax.plot(list(points), [f / 1e6 for f in points.values()], "o", ms=4, color=line.get_color())
+    ax.axhline(224, color="0.5", lw=0.8)
+    ax.set_xlabel("TRIM code")
+    ax.set_ylabel("free-running CNT frequency (MHz)")
+    ax.set_title("frequency against code (model bench; points transistors, lines the fit)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    save(fig, out, label)
+
+
+def spur_detune(run_dir: str, detune_dir: str | None, out: str, label: str) -> None:
+    """The model's +/-32 and +/-64 MHz spurs against detuning at tt, with the transistor points
+    of the model bench's locked runs and, when given, of `make spur-detune`."""
+    folder = model_folder(run_dir, "tt")
+    with open(os.path.join(folder, "model_lock.json")) as fh:
+        setup = json.load(fh)
+    segments = model_bench.lock_segments(load(os.path.join(folder, "model_lock.dat")),
+                                         setup["schedule"], setup["f_ring"])
+    locked = [s for s in segments if s["locked"]]
+    detunings = [s["detuning"] for s in locked]
+    takes = model.cell0_takes(detunings, [s["pattern"] for s in locked])
+    ring = model.ring_model(detunings, [s["clock"] for s in locked], *takes)
+    d = np.linspace(-0.05, 0.05, 41)
+    sp = [model.spurs(ring, x) for x in d]
+
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    ax.plot(d * 100, [x["spur_dbc"] for x in sp], color="tab:blue", label="model, +/-32 MHz")
+    ax.plot(d * 100, [x["spur64_dbc"] for x in sp], color="tab:orange", label="model, +/-64 MHz")
+    ax.plot([s["detuning"] * 100 for s in locked], [s["spur_dbc"] for s in locked], "s",
+            color="tab:blue", mfc="none", label="transistors, model bench")
+    if detune_dir:
+        pts = []
+        for name in sorted(os.listdir(os.path.join(detune_dir, "spec", "detune"))):
+            log = os.path.join(detune_dir, "spec", "detune", name, "post.log")
+            vals = dict(line.split(" = ") for line in open(log).read().splitlines() if " = " in line)
+            if float(vals.get("locked", 0)) == 1:
+                pts.append((float(vals["detune_set_pct"]), float(vals["spur_dbc"]), float(vals["spur64_dbc"])))
+        pts.sort()
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], "o", color="tab:blue", label="transistors, make spur-detune")
+        ax.plot([p[0] for p in pts], [p[2] for p in pts], "o", color="tab:orange")
+    ax.axhline(18, color="tab:red", lw=0.8, label="18 dB row")
+    ax.set_xlabel("REF detuning against the ring (%)")
+    ax.set_ylabel("spur (dB below carrier)")
+    ax.set_title("spur against detuning at tt")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    save(fig, out, label)
+
+
 def main(argv: list[str]) -> int:
     if len(argv) < 3:
         print(__doc__)
@@ -124,6 +197,9 @@ def main(argv: list[str]) -> int:
     os.makedirs(out_dir, exist_ok=True)
     clk_spectrum(run_dir, os.path.join(out_dir, "clk_spectrum_tt.png"), label)
     wakeup(run_dir, os.path.join(out_dir, "wakeup_tt.png"), label)
+    trim_curves(run_dir, os.path.join(out_dir, "trim_curves.png"), label)
+    detune_dir = argv[4] if len(argv) > 4 else None
+    spur_detune(run_dir, detune_dir, os.path.join(out_dir, "spur_detune_tt.png"), label)
     return 0
 
 
