@@ -32,7 +32,9 @@ IBIAS ->|  dac  |--------------------+                           +-----------+
 | buf | `cells/raplock_buf.spice` | rail-to-rail buffer, integrated clock gate on the ungated clock, clock-free clear |
 | top | `cells/raplock.spice` | the five blocks wired, with estimated 2 fF loads on the nets between blocks that are not drawn |
 | layout | `layout/core.py` | one klayout.db script drawing `raplock_ring` (phase wires inside it, to pins that meet the combiner by abutment) and `raplock_comb`; `make layout` writes the GDS under `build/layout/` and the PNGs below |
-| ctrl | `rtl/raplock_ctrl.sv` | wake-up sequencer, SAR and neighbour window, Gray edge counters; runs inside ngspice via d_cosim |
+| ctrl | `rtl/raplock_ctrl.sv` | wake-up sequencer, SAR and neighbour window, CNT edge counters (a two-flop Johnson ring on each edge and two 6-bit Gray counters of its cycles); runs inside ngspice via d_cosim |
+| model | `raplock/model.py`, `raplock/search.py` | the behavioural model (trim curve, Adler lock, the injected cell's share, spurs from the edge train, detuning range, settling and wake time) and the logic's search in Python; the `model` bench fits it at each corner from transistor block runs (`raplock/model_bench.py`) |
+| flow | `flow/run.sh` | the kit's stock OpenROAD flow (sky130hd) on `raplock_ctrl`, timed after route at a slow and a fast corner with a 5% derate |
 
 ## Wake-up timeline
 
@@ -110,7 +112,8 @@ model is row `ci_time` in `signoff/pending`.
 
 ## On a fresh machine
 
-The flow needs ngspice 45 (with XSPICE and d_cosim), Verilator, Icarus Verilog, make, g++,
+The flow needs ngspice 45 (with XSPICE and d_cosim), Verilator, Icarus Verilog, OpenROAD and
+Yosys with OpenROAD-flow-scripts in `$FLOW_HOME`, make, g++,
 Python 3 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT/sky130A`,
 and `signoff`, the project's sign-off tool (`signoff help`). Only a last line `SIGNOFF PASS`
 from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
@@ -135,9 +138,17 @@ every process it started) and its five longest simulation runs.
 ## Where things are
 
 `cells/` the blocks, `rtl/` the logic, `benches/` the ngspice decks (`benches/blocks/` are the
-blocks' own design decks), `raplock/` the measurements (`measure.py`), the benches' figure
-scripts (`post.py`) and the results table (`results.py`), `signoff/` the sign-off configurations
-(the IP, the two drawn blocks, and the crossing corners of `signoff/raplock_crossings.toml`), the
-locked limits and the pending list, `tests/` the Python and logic tests, `notes/` one note per
-design failure met, with its cause and fix, and the design notes of each block and deck,
-`doc/design_review.rst` the review table.
+blocks' own design decks; `detune.sp` and `jitter.sp` run outside CI), `raplock/` the
+measurements (`measure.py`), the benches' figure scripts (`post.py`), the model
+(`model.py`, `model_bench.py`), the logic's search and its bench (`search.py`, `logic_bench.py`),
+the flow's reports (`flow.py`), the results tables (`results.py`) and the datasheet's plots
+(`plots.py`), `flow/` the OpenROAD script and SDC, `signoff/` the sign-off configurations (the
+IP, the two drawn blocks, and the crossing corners of `signoff/raplock_crossings.toml`), the
+locked limits and the pending list, `tests/` the Python and logic tests, the planted faults
+(`tests/faults/`) and the test inputs (`tests/cases/`), `notes/` one note per design failure met,
+with its cause and fix, and the design notes of each block and deck, `doc/datasheet.md` the
+datasheet and `doc/design_review.rst` the review table.
+
+Two long runs are make targets with their results in `notes/long-runs.md`: `make spur-detune`
+(the spur against detuning on transistors at tt, -4% to +4%) and `make mismatch100` (the
+sub-period spread on 100 mismatch samples of the lock bench).

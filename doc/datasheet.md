@@ -77,7 +77,38 @@ RESULTS_TABLE
 
 ## Plots
 
-PLOTS
+The plots are drawn by `python3 -m raplock.plots` from the run folders of the CI run named in
+Results, and the spur plot's filled points from `make spur-detune` (notes/long-runs.md).
+
+![CLK spectrum](clk_spectrum_tt.png)
+
+The CLK spectrum at tt over the last 16 locked reference periods of the wake bench (exact
+Fourier series of the edge train, transistors, extracted ring and combiner).
+
+![Frequency against code](trim_curves.png)
+
+Free-running CNT frequency against TRIM code at the five corners (the model bench's trim run:
+codes 0, 16, 31, 32, 48 and 63 measured on transistors, lines the model's fit). Every corner
+brackets 224 MHz with codes to spare at both ends.
+
+![One wake-up](wakeup_tt.png)
+
+One wake-up at tt, with the logic in the loop: TRIM through the six search windows and the
+neighbour window, CNT's frequency cycle by cycle, and CLK once OE opens the gate.
+
+![Spur against detuning](spur_detune_tt.png)
+
+The +/-32 MHz and +/-64 MHz spurs against REF's detuning from the ring at tt: lines the model,
+open squares the model bench's own locked runs, filled points the locked transistor runs of
+`make spur-detune`, which the model was not fitted to. The +/-32 MHz spur (the specification's
+row) follows the injected cell's share and the half-period asymmetry, not the detuning.
+
+![raplock_ring](raplock_ring.png)
+![raplock_comb](raplock_comb.png)
+
+The drawn core: `raplock_ring` (cells folded 0, 6, 1, 5, 2, 4, 3, the fourteen phase wires
+inside the cell to pins on its edge) and `raplock_comb`, which meets them by abutment
+(`layout/core.py`).
 
 ## Jitter (estimate)
 

@@ -10,7 +10,8 @@ Detuning d is REF's frequency against the ring's free-running frequency, minus o
 Trim curve. The free-running output frequency (seven times the ring's) is fitted against the code
 by one quadratic through the three measured codes of each half of the range (0, 16, 31 and 32, 48,
 63), so the MSB carry keeps its own step. The calibrated code is the one whose fitted frequency is
-nearest 224 MHz, and REF's period in the lock deck is set from that frequency.
+the logic's search chooses on the fitted curve (below), and REF's period in the lock deck is set
+from that code's fitted frequency.
 
 Lock strength. Adler's locked phase obeys sin(theta) = d / K. K is fitted to P0's locked phase at
 the three detunings run, as 1/K so that a phase that hardly moves gives a large K. The settling
@@ -104,11 +105,42 @@ the transistor spread's trend, not a row.
 
 - Agreement is checked on the runs that the model is fitted to: at tt the model's spurs at
   +/-2.5% come from parameters taken from those same two runs and the zero-detuning one. The row
-  tests the linear correction model, not an independent prediction.
+  tests the linear correction model, not an independent prediction. The detuning runs of `make
+  spur-detune` are one (below).
 - The range beyond +/-2.5% was not simulated and no edge of lock was searched on transistors,
   because every run locked.
-- Mismatch, noise, the injection shift (taken at its 0.3% bound) and the search itself (the logic's
-  own model) are not in it. The calibration residual counts half an LSB and one half-cycle, not
-  the search's measured landing.
+- Mismatch, noise and the injection shift (taken at its 0.3% bound) are not in it. The calibration
+  residual counts half an LSB and one half-cycle, not the search's landing on the curve.
 - The restart offset is measured with the dac already running under PRE for at least 110 ns, which
   is shorter than in the wake-up, where the bias has run through the whole search.
+
+## An independent check against the transistors
+
+The detuning runs of `make spur-detune` (notes/long-runs.md: the whole IP at code 26 locked at
+-4 to +4% in 1% steps, a deck of its own) were not used to fit the model. The model of the tt
+run above, evaluated at the same detunings (`model.spurs` on the ring pattern rebuilt from that
+run's folder), gives:
+
+| detuning | +/-32 MHz, transistors / model (dB) | +/-64 MHz, transistors / model (dB) |
+|---|---|---|
+| -4% | 38.96 / 39.06 | 14.94 / 14.94 |
+| -3% | 39.38 / 39.27 | 17.82 / 17.76 |
+| -2% | 39.70 / 39.50 | 21.65 / 21.54 |
+| -1% | 39.55 / 39.73 | 27.65 / 27.43 |
+| 0 | 39.94 / 39.99 | 35.91 / 35.97 |
+| +1% | 39.38 / 39.80 | 27.39 / 27.79 |
+| +2% | 39.02 / 39.38 | 21.86 / 22.11 |
+| +3% | 38.93 / 39.00 | 18.24 / 18.45 |
+| +4% | 38.31 / 38.65 | 15.49 / 15.71 |
+
+The model stays within 0.42 dB of the transistors at +/-32 MHz and 0.40 dB at +/-64 MHz over
++/-4%, twice the span it was fitted on. The range beyond +/-4% is still an extrapolation.
+
+## The search joined
+
+`model.search_code` runs the logic's own search (`raplock/search.py`, the same SAR and neighbour
+window on half-cycle counts that the Verilator bench checks the RTL against) on the fitted trim
+curve. The bench locks at the code that search chooses (the nearest code when it fails CAL_OK)
+and prints `search_code` and `search_cal_ok`. tests/test_model.py checks that the search lands on
+the nearest code of a linear curve and that the model's wake-up cycles are the search's READY
+cycle plus up to one cycle of EN's phase against REF.
