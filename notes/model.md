@@ -9,7 +9,7 @@ Detuning d is REF's frequency against the ring's free-running frequency, minus o
 
 Trim curve. The free-running output frequency (seven times the ring's) is fitted against the code
 by one quadratic through the three measured codes of each half of the range (0, 16, 31 and 32, 48,
-63), so the MSB carry keeps its own step. The calibrated code is the one whose fitted frequency is
+63), so the MSB carry keeps its own step. The calibrated code is the one that
 the logic's search chooses on the fitted curve (below), and REF's period in the lock deck is set
 from that code's fitted frequency.
 
