@@ -24,8 +24,13 @@ of the last CI run at every corner.
        asymmetry, not the detuning; the detuning drives +/-64 MHz.
      - ``wake`` prints ``spur_dbc`` and ``spur64_dbc``; ``tests/test_measure.py`` checks the
        spectrum on edge trains and sampled waveforms with analytic spectra, a 55%-duty square
-       wave among them. The model's measurement of cell 0's two corrections: the model issue.
-     - measurement shown; transistors at tt (schematic): see README; model pending (model issue)
+       wave among them. The ``model`` bench measures cell 0's two corrections at three
+       detunings at every corner and models the spurs from the edge train (``notes/model.md``);
+       ``make spur-detune`` runs the transistors locked at -4 to +4% (``notes/long-runs.md``).
+     - shown: the share a is 0.499 to 0.501 at every corner, and the +/-32 MHz spur stays 38.3
+       to 39.9 dB below the carrier over +/-4% on transistors while +/-64 MHz falls from 35.9
+       to 15 dB; the model is within 0.42 dB of those runs (CI run of 022e794 for the model,
+       ``make spur-detune`` for the points)
    * - DR-2
      - Sub-period spread: 7 max(a, 1-a) d plus mismatch; mismatch needs its own budget.
      - ``raplock:spec:subperiod_spread`` (every corner) and
@@ -94,9 +99,10 @@ of the last CI run at every corner.
        itself: ``notes/inj-shift-static.md``
    * - DR-11
      - The Adler step was too short.
-     - ``wake`` prints ``ready_us`` and ``lock_settle_ref``; ``model.wake_us`` from the worst
-       restart phase.
-     - wake figures printed; model pending (model issue)
+     - ``wake`` prints ``ready_us`` and ``lock_settle_ref``; ``model.wake_us`` from the RTL's
+       cycles and the Adler settling from the worst measured restart phase (row ``wake_time``).
+     - shown: wake_us 5.281 at every corner (169 cycles, settling 0.05 to 0.21 periods inside
+       INJ_WAIT); READY at 5.268 us on transistors (CI run of 022e794)
    * - DR-12
      - The count clock's timing ignored both-edge counting.
      - The ``flow`` command bench (``flow/run.sh``: the kit's stock OpenROAD flow, sky130hd, on
@@ -118,7 +124,8 @@ of the last CI run at every corner.
        ``lock_settle_ref`` (reference periods from PRE's release until every P0 period stays
        within 0.1% of the reference, up to OE); project row ``raplock:spec:lock_settle``
        (``lock_settle_ref`` <= 16, the logic's INJ_WAIT, now 16) at every corner.
-     - fixed (logic); shown at every corner (CI run of 95a9ae9: 0.51 to 0.53 periods)
+     - fixed (logic); shown at every corner (CI run of 022e794: 0.51 to 0.53 periods; the model
+       bench's three releases from PRE settle within 0.51 to 1.52 periods)
    * - DR-15 / R2-2
      - Power-down hung when the ring stopped with the clock gate open.
      - The buffer's clock-free clear and PD's clear of the gate latches; ``gateoff`` bench
@@ -173,7 +180,9 @@ of the last CI run at every corner.
        95a9ae9). CI cost: the run of 4ceaa24 took 158.8 core-minutes; KLU on the short benches
        and a shorter lock search followed (``notes/bench-run-times.md``); the run of 95a9ae9
        shared the machine with other work (181.5 core-minutes), so the cost before the model is
-       not yet measured: ``ci_time`` in ``signoff/pending``
+       not yet measured. The CI run of 022e794 (model, logic and flow in, nothing else on the
+       machine) took 218.2 core-minutes and 2351 s, over the budget: ``ci_time`` in
+       ``signoff/pending``
    * - DR-21
      - The shift when injection turns on was never measured.
      - ``codestep`` holds code 63 with INJ_EN low and then high, INJP and INJN low; project row

@@ -121,7 +121,9 @@ def main(run: str, config: str = CONFIG) -> None:
             name = r["row"]
             where = r["where"]
             rows.setdefault(name, []).append(f"{where.replace('_sample_', ' sample ')}: {float(r['value']):.4g}")
-            kinds.setdefault(name, set()).add(netlists(run_folder(run, benches[name], where)))
+            bench = benches[name]
+            kinds.setdefault(name, set()).add(SOURCES[bench] if bench in SOURCES
+                                              else netlists(run_folder(run, bench, where)))
     print("| row | limit | figure at each corner (or mismatch sample) | netlists |")
     print("|---|---|---|---|")
     for name, figs in rows.items():

@@ -73,7 +73,63 @@ READY rose 5.268 us after EN in the wake bench at all five corners.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification and the project's own rows, from one `.ci/run` on a clean clone
+of commit 022e794 (8 cores, empty HOME). `signoff run signoff/raplock.toml` ended SIGNOFF OPEN:
+32 of 33 spec items met, and the one miss (subperiod_spread at ss_cold) stands in
+`signoff/pending`. The table is printed by `python3 -m raplock.results --datasheet` from that
+run's folder. "Source" names where a figure comes from: transistors with the netlists that the
+run simulated ("extracted" is the drawn ring and combiner, capacitance only), the model (its
+parameters fitted at the corner from transistor block runs of the same netlists), the logic
+benches or the OpenROAD flow. The worst margin is the distance to the limit, in the row's unit,
+over every corner; negative where the row is missed. Stretch rows gate nothing.
+
+| row | limit | tt | ss_cold | ff_hot | ff_cold | ss_hot | worst margin | source |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | >= 112 <= 112 cycles | 112 |  |  |  |  | 0 cycles | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| function | >= 112 <= 112 cycles | 112 | 112 | 112 | 112 | 112 | 0 cycles | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| period_error | <= 0.1 % | 0.0002725 | 0.0002154 | 0.0002586 | 0.0001455 | 0.0001902 | 0.09973 % | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| free_run_error | <= 2 % | 0.1169 | 0.3558 | 0.1049 | 0.4717 | 0.1828 | 1.528 % | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| wake_time | <= 6 us | 5.281 | 5.281 | 5.281 | 5.281 | 5.281 | 0.7188 us | model |
+| spur | >= 18 dB below carrier | 40.16 | 31.13 | 39.47 | 29.41 | 37.03 | 11.41 dB below carrier | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| subperiod_spread | <= 8 % of period | 2.515 | 13.38 | 1.362 | 4.781 | 5.907 | -5.376 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| subperiod_spread_mismatch | <= 8 % of period | 10 samples, 2.49 to 7.442 |  |  |  |  | 0.5577 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| detune_range | >= 2.5 % of reference | 16.42 | 17.49 | 15.02 | 15.47 | 17.08 | 12.52 % of reference | model |
+| supply_current | <= 0.75 mA | 0.6593 |  |  |  |  | 0.09073 mA | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| powerdown_current | <= 2 uA |  |  | 0.8053 |  |  | 1.195 uA | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| spur_stretch (stretch) | >= 25 dB below carrier | 40.16 |  |  |  |  | 15.16 dB below carrier | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| detune_range_stretch (stretch) | >= 4 % of reference | 16.42 | 17.49 | 15.02 | 15.47 | 17.08 | 11.02 % of reference | model |
+| model_agreement | <= 3 dB | 0.1205 |  |  |  |  | 2.88 dB | model |
+| ring_startup | <= 200 ns | 111.5 | 115.3 | 119 | 117.4 | 113.5 | 81.03 ns | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| logic_bench | <= 0 failures | 0 |  |  |  |  | 0 failures | logic (Verilator, Icarus) |
+| logic_reset | <= 0 outputs | 0 |  |  |  |  | 0 outputs | logic (Verilator, Icarus) |
+| flow_setup_slack | >= 0 ns | 0.7796 |  |  |  |  | 0.7796 ns | OpenROAD flow |
+| flow_hold_slack | >= 0 ns | 0.2003 |  |  |  |  | 0.2003 ns | OpenROAD flow |
+| flow_route_violations | <= 0 violations | 0 |  |  |  |  | 0 violations | OpenROAD flow |
+| first_pulse | >= 45 % of period | 50.74 | 46.88 | 52.56 | 50.89 | 50.35 | 1.876 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| cnt_quiet | <= 0 edges | 0 | 0 | 0 | 0 | 0 | 0 edges | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| gate_close | <= 40 ns | 24.98 | 30.91 | 22.5 | 30.16 | 20.64 | 9.086 ns | extracted comb; schematic buf |
+| gate_no_runt | >= 45 % of period | 51.47 | 48.15 | 52.86 | 51.26 | 51.55 | 3.147 % of period | extracted comb; schematic buf |
+| buf_start | <= 100 ns | 17.08 | 22.01 | 16.92 | 16.97 | 17.38 | 77.99 ns | extracted comb; schematic buf |
+| lock_settle | <= 16 reference periods | 0.5173 | 0.5277 | 0.5109 | 0.5125 | 0.5223 | 15.47 reference periods | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| ready_time | <= 5.4 us | 5.268 | 5.268 | 5.268 | 5.268 | 5.268 | 0.1318 us | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| sleep_current | <= 2 uA | 0.04262 | 0.02417 | 0.8457 | 0.03302 | 0.0535 | 1.154 uA | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| code_settle | <= 62.5 ns | 28.51 | 26.17 | 28.03 | 22.6 | 32.25 | 30.25 ns | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_span_low | >= 3 LSB | 27.24 | 45.93 | 40.52 | 38.41 | 27.93 | 24.24 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_span_high | >= 3 LSB | 35.76 | 17.07 | 22.48 | 24.59 | 35.07 | 14.07 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_dnl_carry | <= 0.25 LSB | 0.007147 | 0.03229 | 0.006791 | 0.001576 | 0.01749 | 0.2177 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
+| inj_shift | >= -0.3 <= 0.3 % | 0.007004 | -0.002215 | 0.01286 | 0.003495 | -0.002452 | 0.2871 % | extracted ring, comb; schematic dac_unit, dac, buf |
+| detune_range_tt | >= 2.5 % of reference | 16.42 |  |  |  |  | 13.92 % of reference | model |
+| flow_unregistered_outputs | <= 0 outputs | 0 |  |  |  |  | 0 outputs | OpenROAD flow |
+
+The model also prints its spur after calibration at each corner (`model.spur_dbc`: 39.7, 30.6,
+39.4, 29.1 and 36.7 dB below the carrier at tt, ss_cold, ff_hot, ff_cold and ss_hot, same CI
+run). The logic's search, run by the model on each corner's fitted trim curve, lands on codes
+26, 45, 40, 38 and 27 with CAL_OK at every corner. The mismatch row ran ten fixed-seed samples of the lock bench at tt; the
+100-sample run (`make mismatch100`) has not been run (notes/long-runs.md).
+
+Not met: the sub-period spread at ss_cold (1.62 V, -40 C), 13.38% against 8%. There the ring's
+pfet stack is slow, so cell 0's push-pull edge stands out; seven attempts are recorded in
+notes/wake-spread.md (DR-24). At the other corners the spread is 1.36 to 5.91%.
 
 ## Plots
 

@@ -124,3 +124,30 @@ ff_hot); comb_alone 11 to 17 s.
 The CI cost before the model therefore still stands unmeasured on an unloaded machine; the paired
 runs above give about 6 core-minutes for KLU and about 4 for the shorter lock search against the
 158.8 of the run of 4ceaa24.
+
+## The CI run of 022e794 (model, logic and flow in)
+
+`.ci/run` on a clean clone of 022e794 with an empty HOME, with nothing else running on the
+machine: 2351 s on 8 cores, 218.2 core-minutes, over the budget's 200 core-minutes and 30
+minutes. Run folder times (seconds; sums over corners or samples):
+
+| bench | runs | seconds | each |
+|---|---|---|---|
+| wake | 5 | 5196 | 928 to 1235 |
+| lock | 10 samples | 3516 | |
+| model | 5 | 1588 | |
+| codestep | 5 | 641 | |
+| ring_alone (raplock_ring) | 3 | 583 | |
+| fault std_injn_pullup_min (model at tt) | | 507 | |
+| startup | 5 | 490 | |
+| std (raplock_crossings) | 2 | 300 | |
+| flow (two threads) | 1 | 286 | |
+| other benches and faults | | 430 | |
+
+The wake deck alone at tt took 663 s of one core (`signoff sim ... wake --corner tt`, the counter
+work); in CI, with six to nine simulations at once, each wake took 928 to 1235 s. The same deck
+took 702 to 840 s in the CI run of 4ceaa24. So the CPU time of a run grows by a third to a half
+when the machine is full, and the core-minutes that `.ci/run` prints depend on how many runs
+share it. Without the model, logic, flow and their two faults (about 44 core-minutes) this run
+would have cost about 175 core-minutes against the 150 planned. Not yet tried: fewer runs at
+once in `make signoff`, and shorter wake and lock decks.
