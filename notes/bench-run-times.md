@@ -138,16 +138,16 @@ minutes. Run folder times (seconds; sums over corners or samples):
 | model | 5 | 1588 | |
 | codestep | 5 | 641 | |
 | ring_alone (raplock_ring) | 3 | 583 | |
-| fault std_injn_pullup_min (model at tt) | | 507 | |
+| fault std_injn_pullup_min (model at tt, with its re-extraction) | 1 | 255 | |
 | startup | 5 | 490 | |
 | std (raplock_crossings) | 2 | 300 | |
 | flow (two threads) | 1 | 286 | |
-| other benches and faults | | 430 | |
+| other benches and faults | | 327 | |
 
 The wake deck alone at tt took 663 s of one core (`signoff sim ... wake --corner tt`, the counter
 work); in CI, with six to nine simulations at once, each wake took 928 to 1235 s. The same deck
 took 702 to 840 s in the CI run of 4ceaa24. So the CPU time of a run grows by a third to a half
 when the machine is full, and the core-minutes that `.ci/run` prints depend on how many runs
-share it. Without the model, logic, flow and their two faults (about 44 core-minutes) this run
-would have cost about 175 core-minutes against the 150 planned. Not yet tried: fewer runs at
+share it. Without the model, logic, flow and their two faults (about 39 core-minutes) this run
+would have cost about 179 core-minutes against the 150 planned. Not yet tried: fewer runs at
 once in `make signoff`, and shorter wake and lock decks.
