@@ -6,7 +6,7 @@ pseudo-differential ring at its fundamental, and a 7-push combiner sums the seve
 ring, one seventh of a period apart, into seven times the reference. At every wake-up a 6-bit
 binary search first trims the ring's free-running frequency to within a few half-cycles of
 224 MHz over 16 reference periods, and only then is injection turned on. The clock is back
-5.27 us after enable, against 20 us or more for a charge-pump PLL on the same kit.
+5.27 us after enable (wake bench at all five corners, CI run of 022e794), against 20 us or more for a charge-pump PLL on the same kit.
 
 ## Pins
 
@@ -32,6 +32,9 @@ clock gate's state).
 | power-down current | 0.805 uA | ff_hot, REF running, IBIAS off (row powerdown_current, limit 2 uA) |
 | current 500 ns after EN falls | 0.024 to 0.85 uA | five corners, REF stopped, IBIAS off (row sleep_current) |
 | bias | 10 uA | into IBIAS, from the system's reference |
+
+The currents come from the CI run of 022e794 (transistors, the ring and combiner extracted, the
+other blocks from their netlists).
 
 ## Operation
 
