@@ -151,3 +151,7 @@ when the machine is full, and the core-minutes that `.ci/run` prints depend on h
 share it. Without the model, logic, flow and their two faults (about 39 core-minutes) this run
 would have cost about 179 core-minutes against the 150 planned. Not yet tried: fewer runs at
 once in `make signoff`, and shorter wake and lock decks.
+
+A second `.ci/run` on a clean clone of c24eecd (docs, notes and pending changed since 022e794),
+again with nothing else running: 2123 s and 194.2 core-minutes, the five wakes 753 to 915 s.
+The same work cost a tenth less than in the run before it.
