@@ -45,6 +45,8 @@ CCNT cnt 0 40f
 COEQ oeq 0 5f
 CWP outp 0 2f
 CWN outn 0 2f
+CWBP vbp 0 2f
+CWBN vbn 0 2f
 
 * a second combiner and buffer, their phases held by sources at one crossing's values
 VA0 a0 0 dc 0 ac 1

@@ -39,16 +39,18 @@ IBIAS ->|  dac  |--------------------+                           +-----------+
 ## Wake-up timeline
 
 In REF cycles (31.25 ns), as `rtl/raplock_ctrl.sv` does it; READY is read 5.268 us after EN in
-the wake bench at every corner where the IP wakes (last CI run). The architecture's plan had a
-32-cycle injection wait and 5.78 us (4% margin to the 6 us row); the wait is now 16 cycles, 4.5
-times the worst settling measured on transistors (`lock_settle`, at most 3.5 REF periods from
-PRE's release), for a project row `ready_time` of at most 5.4 us (10% margin, DR-17).
+the wake bench at all five corners (CI run of 022e794, transistors with the ring and combiner
+extracted), and the model's worst case from EN's phase against REF is 169 cycles, 5.281 us. The
+architecture's plan had a 32-cycle injection wait and 5.78 us (4% margin to the 6 us row); the
+wait is now 16 cycles, set at 4.5 times the worst settling measured on transistors when it was
+chosen (3.5 REF periods from PRE's release; `lock_settle` reads 0.51 to 0.53 in the CI run of
+022e794), for a project row `ready_time` of at most 5.4 us (10% margin, DR-17).
 
 | step | REF cycles | time |
 |---|---|---|
 | EN synchronised, sequencer leaves OFF | 3 | 0.09 us |
 | start-up wait, less the first window's settling (ring start-up row: 200 ns) | 6 | 0.19 us |
-| six SAR windows, each 2 settle + 16 count + 2 synchroniser (the dac settles in 42 ns or less, `codestep`) | 120 | 3.75 us |
+| six SAR windows, each 2 settle + 16 count + 2 synchroniser (the dac settles in 32.3 ns or less, `codestep`, CI run of 022e794) | 120 | 3.75 us |
 | neighbour window | 20 | 0.63 us |
 | PRE: ring preset with injection on, released on a REF edge (DR-14) | 1 | 0.03 us |
 | injection wait INJ_WAIT | 16 | 0.50 us |

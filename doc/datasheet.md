@@ -177,8 +177,9 @@ estimated, from `.noise`: benches/jitter.sp runs the ring free at code 26, takes
 phases at the instant 0.4 ns before a crossing of OUTP and OUTN (the held copy's operating point
 then lies 15 mV from the crossing), holds a second combiner and buffer at those phases, and
 integrates the differential noise at OUTP and OUTN from 100 kHz to 20 GHz. 2.48 mV rms over the
-crossing's slope of 0.535 V/ns gives about 4.6 ps rms per edge (`signoff sim
-signoff/raplock.toml jitter --corner tt`, extracted combiner, schematic buffer; not run in CI).
+crossing's slope of 0.533 V/ns gives about 4.7 ps rms per edge (`signoff sim
+signoff/raplock.toml jitter --corner tt` at 1723c43 with 2 fF on VBP and VBN added, extracted ring
+and combiner, schematic dac and buffer; not run in CI).
 The held point puts the cross-coupled pair at its highest small-signal gain, and a real crossing
 passes through it in a fraction of a nanosecond, so this is an upper estimate, not a
 measurement. The buffer's own stages are left out.
