@@ -3,11 +3,14 @@
 * unit: a mirror device under two steering switches
 * The current is steered to VBP or dumped to VDD, never switched off, so the mirror's drain never
 * collapses and a code step puts no charge on NB.
-.subckt raplock_dac_unit D DUMP G S SW SWB VSS
-XMS D SW X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ to VBP while the bit is 1
-XMD DUMP SWB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ to VDD while it is 0
-XMU X G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ W/L 1/16 at 0.33 uA: strong inversion for matching, high output resistance
-CX X VSS 2f
+* n: units in parallel. m = n on each device is n identical devices in parallel, and mult = n is
+* the kit's mismatch of n devices (sigma over sqrt(n)), so one instance of n units is a bit's n
+* units, nominal and in mismatch, at one device evaluation instead of n.
+.subckt raplock_dac_unit D DUMP G S SW SWB VSS n=1
+XMS D SW X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n}   $ to VBP while the bit is 1
+XMD DUMP SWB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n}   $ to VDD while it is 0
+XMU X G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={n} mult={n}   $ W/L 1/16 at 0.33 uA: strong inversion for matching, high output resistance
+CX X VSS {2f*n}   $ 2 fF a unit
 .ends raplock_dac_unit
 
 .subckt raplock_dac VDD VSS PD IBIAS T0 T1 T2 T3 T4 T5 VBP VBN
@@ -160,75 +163,13 @@ XMBS VBP PDB NBX VSS sky130_fd_pr__nfet_01v8 w=38.64 l=0.15 ad=11.21 as=11.21 pd
 XMBD VDD PDI NBX VSS sky130_fd_pr__nfet_01v8 w=38.64 l=0.15 ad=11.21 as=11.21 pd=77.86 ps=77.86   $ 92 dump switches in one: the base's drain held up in PD
 XMBU NBX NB VSS VSS sky130_fd_pr__nfet_01v8 w=46 l=8 ad=13.34 as=13.34 pd=92.58 ps=92.58   $ 92 units (w=0.5 l=8) in one
 CNBX NBX VSS 2f
-* bit 0 units
-XT0_00 VBP VDD NB VSS SW0 SWB0 VSS raplock_dac_unit
-* bit 1 units
-XT1_00 VBP VDD NB VSS SW1 SWB1 VSS raplock_dac_unit
-XT1_01 VBP VDD NB VSS SW1 SWB1 VSS raplock_dac_unit
-* bit 2 units
-XT2_00 VBP VDD NB VSS SW2 SWB2 VSS raplock_dac_unit
-XT2_01 VBP VDD NB VSS SW2 SWB2 VSS raplock_dac_unit
-XT2_02 VBP VDD NB VSS SW2 SWB2 VSS raplock_dac_unit
-XT2_03 VBP VDD NB VSS SW2 SWB2 VSS raplock_dac_unit
-* bit 3 units
-XT3_00 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_01 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_02 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_03 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_04 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_05 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_06 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
-XT3_07 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit
-* bit 4 units
-XT4_00 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_01 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_02 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_03 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_04 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_05 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_06 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_07 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_08 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_09 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_10 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_11 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_12 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_13 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_14 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-XT4_15 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit
-* bit 5 units
-XT5_00 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_01 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_02 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_03 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_04 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_05 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_06 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_07 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_08 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_09 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_10 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_11 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_12 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_13 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_14 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_15 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_16 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_17 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_18 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_19 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_20 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_21 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_22 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_23 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_24 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_25 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_26 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_27 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_28 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_29 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_30 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
-XT5_31 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit
+* the binary units, each bit's units as one instance
+XT0 VBP VDD NB VSS SW0 SWB0 VSS raplock_dac_unit n=1   $ bit 0: 1 unit
+XT1 VBP VDD NB VSS SW1 SWB1 VSS raplock_dac_unit n=2   $ bit 1: 2 units
+XT2 VBP VDD NB VSS SW2 SWB2 VSS raplock_dac_unit n=4   $ bit 2: 4 units
+XT3 VBP VDD NB VSS SW3 SWB3 VSS raplock_dac_unit n=8   $ bit 3: 8 units
+XT4 VBP VDD NB VSS SW4 SWB4 VSS raplock_dac_unit n=16   $ bit 4: 16 units
+XT5 VBP VDD NB VSS SW5 SWB5 VSS raplock_dac_unit n=32   $ bit 5: 32 units
 
 * output diodes
 * The ring's pfets carry I_dac / 1.5 and its nfets I_dac / 2.16, so a pfet stack gets 1.44 times
