@@ -35,9 +35,10 @@ of the last CI run at every corner.
      - Sub-period spread: 7 max(a, 1-a) d plus mismatch; mismatch needs its own budget.
      - ``raplock:spec:subperiod_spread`` (every corner) and
        ``raplock:spec:subperiod_spread_mismatch`` (10 fixed-seed samples at tt), ``wake`` bench.
-     - met at tt (2.50%), ff_hot, ff_cold and ss_hot (1.35 to 5.89%); miss at ss_cold (13.40%):
-       pending. Mismatch: met, ten samples of ``lock`` 2.49 to 7.44% (CI run of 95a9ae9,
-       extracted ring and combiner). Seven
+     - met at tt (2.49%), ff_hot, ff_cold and ss_hot (1.37 to 5.91%); miss at ss_cold (13.39%):
+       pending (CI run of c0e9f88, extracted ring and combiner). Mismatch: miss, ten samples of
+       ``lock`` 3.90 to 8.20%, one over (CI run of c0e9f88); the ten draws before the dac's units
+       were merged gave 2.49 to 7.44% (CI run of 95a9ae9, ``notes/dac-units-merged.md``). Seven
        attempts in ``notes/wake-spread.md``; taken: INJP held low in the search, nfet current
        1.25 x, then push-pull injection on cell 0 with its pull-ups off whenever injection is off
        and the ring's P/N currents balanced by the dac (attempt 7). What remains at ss_cold: the
@@ -181,8 +182,11 @@ of the last CI run at every corner.
        and a shorter lock search followed (``notes/bench-run-times.md``); the run of 95a9ae9
        shared the machine with other work (181.5 core-minutes), so the cost before the model is
        not yet measured. The CI run of 022e794 (model, logic and flow in, nothing else on the
-       machine) took 218.2 core-minutes and 2351 s, over the budget: ``ci_time`` in
-       ``signoff/pending``
+       machine) took 218.2 core-minutes and 2351 s, over the budget. With the dac's units
+       merged into one instance a bit, the CI run of c0e9f88 took 125.9 core-minutes and
+       1429 s on 8 cores, the whole run with the model, every bench within its budget row
+       (``notes/bench-run-times.md``); its ten new mismatch draws put one sample at 8.196%
+       (DR-2)
    * - DR-21
      - The shift when injection turns on was never measured.
      - ``codestep`` holds code 63 with INJ_EN low and then high, INJP and INJN low; project row

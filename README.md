@@ -64,9 +64,9 @@ The layout of the core (`make layout`; `doc/raplock_ring.png`, `doc/raplock_comb
 
 ## Results
 
-From one `.ci/run` on a clean clone of commit 022e794 with an empty HOME (8 cores, 2351 s,
-218.2 core-minutes; `signoff run signoff/raplock.toml` ended SIGNOFF OPEN, 32 of 33 spec items
-met, the one miss in `signoff/pending`; its three planted faults caught). Transistors:
+From one `.ci/run` on a clean clone of commit c0e9f88 with an empty HOME (8 cores, 1429 s,
+125.9 core-minutes; `signoff run signoff/raplock.toml` ended SIGNOFF OPEN, 31 of 33 spec items
+met, the two misses in `signoff/pending`; its three planted faults caught). Transistors:
 `raplock_ring` and `raplock_comb` drawn and extracted (capacitance only, `layout/core.py`);
 `raplock_std`, `raplock_dac` and `raplock_buf` from their hand-written netlists with 2 fF
 estimated wire loads; the logic in the loop through d_cosim in the wake bench, bench sources in
@@ -79,46 +79,48 @@ the lock bench. The table is printed by `python3 -m raplock.results` from that r
 |---|---|---|---|
 | function_tt | >= 112 <= 112 cycles | tt: 112 | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | function | >= 112 <= 112 cycles | tt: 112; ss_cold: 112; ff_hot: 112; ff_cold: 112; ss_hot: 112 | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| period_error | <= 0.1 % | tt: 0.0002725; ss_cold: 0.0002154; ff_hot: 0.0002586; ff_cold: 0.0001455; ss_hot: 0.0001902 | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| free_run_error | <= 2 % | tt: 0.1169; ss_cold: 0.3558; ff_hot: 0.1049; ff_cold: 0.4717; ss_hot: 0.1828 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| period_error | <= 0.1 % | tt: 0.0002709; ss_cold: 0.0001102; ff_hot: 0.0001886; ff_cold: 1.439e-05; ss_hot: 1.764e-05 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| free_run_error | <= 2 % | tt: 0.1187; ss_cold: 0.3586; ff_hot: 0.1047; ff_cold: 0.4715; ss_hot: 0.1826 | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | wake_time | <= 6 us | tt: 5.281; ss_cold: 5.281; ff_hot: 5.281; ff_cold: 5.281; ss_hot: 5.281 | model |
-| spur | >= 18 dB below carrier | tt: 40.16; ss_cold: 31.13; ff_hot: 39.47; ff_cold: 29.41; ss_hot: 37.03 | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| subperiod_spread | <= 8 % of period | tt: 2.515; ss_cold: 13.38; ff_hot: 1.362; ff_cold: 4.781; ss_hot: 5.907 | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| subperiod_spread_mismatch | <= 8 % of period | tt sample 1: 4.459; tt sample 2: 7.107; tt sample 3: 4.199; tt sample 4: 7.442; tt sample 5: 5.895; tt sample 6: 5.211; tt sample 7: 6.351; tt sample 8: 6.082; tt sample 9: 5.338; tt sample 10: 2.49 | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| detune_range | >= 2.5 % of reference | tt: 16.42; ss_cold: 17.49; ff_hot: 15.02; ff_cold: 15.47; ss_hot: 17.08 | model |
+| spur | >= 18 dB below carrier | tt: 40.26; ss_cold: 31.17; ff_hot: 39.49; ff_cold: 29.4; ss_hot: 37.02 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| subperiod_spread | <= 8 % of period | tt: 2.488; ss_cold: 13.39; ff_hot: 1.374; ff_cold: 4.83; ss_hot: 5.911 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| subperiod_spread_mismatch | <= 8 % of period | tt sample 1: 4.223; tt sample 2: 4.193; tt sample 3: 6.411; tt sample 4: 7.751; tt sample 5: 7.575; tt sample 6: 5.131; tt sample 7: 8.196; tt sample 8: 3.898; tt sample 9: 7.044; tt sample 10: 4.873 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| detune_range | >= 2.5 % of reference | tt: 16.42; ss_cold: 17.51; ff_hot: 15.01; ff_cold: 15.44; ss_hot: 17.1 | model |
 | supply_current | <= 0.75 mA | tt: 0.6593 | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| powerdown_current | <= 2 uA | ff_hot: 0.8053 | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| spur_stretch | >= 25 dB below carrier | tt: 40.16 | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| detune_range_stretch | >= 4 % of reference | tt: 16.42; ss_cold: 17.49; ff_hot: 15.02; ff_cold: 15.47; ss_hot: 17.08 | model |
-| model_agreement | <= 3 dB | tt: 0.1205 | model |
+| powerdown_current | <= 2 uA | ff_hot: 0.8057 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| spur_stretch | >= 25 dB below carrier | tt: 40.26 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| detune_range_stretch | >= 4 % of reference | tt: 16.42; ss_cold: 17.51; ff_hot: 15.01; ff_cold: 15.44; ss_hot: 17.1 | model |
+| model_agreement | <= 3 dB | tt: 0.2268 | model |
 | ring_startup | <= 200 ns | tt: 111.5; ss_cold: 115.3; ff_hot: 119; ff_cold: 117.4; ss_hot: 113.5 | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | logic_bench | <= 0 failures | tt: 0 | logic (Verilator, Icarus) |
 | logic_reset | <= 0 outputs | tt: 0 | logic (Verilator, Icarus) |
 | flow_setup_slack | >= 0 ns | tt: 0.7796 | OpenROAD flow |
 | flow_hold_slack | >= 0 ns | tt: 0.2003 | OpenROAD flow |
 | flow_route_violations | <= 0 violations | tt: 0 | OpenROAD flow |
-| first_pulse | >= 45 % of period | tt: 50.74; ss_cold: 46.88; ff_hot: 52.56; ff_cold: 50.89; ss_hot: 50.35 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| first_pulse | >= 45 % of period | tt: 50.73; ss_cold: 46.8; ff_hot: 52.55; ff_cold: 50.92; ss_hot: 50.46 | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | cnt_quiet | <= 0 edges | tt: 0; ss_cold: 0; ff_hot: 0; ff_cold: 0; ss_hot: 0 | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | gate_close | <= 40 ns | tt: 24.98; ss_cold: 30.91; ff_hot: 22.5; ff_cold: 30.16; ss_hot: 20.64 | extracted comb; schematic buf |
 | gate_no_runt | >= 45 % of period | tt: 51.47; ss_cold: 48.15; ff_hot: 52.86; ff_cold: 51.26; ss_hot: 51.55 | extracted comb; schematic buf |
 | buf_start | <= 100 ns | tt: 17.08; ss_cold: 22.01; ff_hot: 16.92; ff_cold: 16.97; ss_hot: 17.38 | extracted comb; schematic buf |
-| lock_settle | <= 16 reference periods | tt: 0.5173; ss_cold: 0.5277; ff_hot: 0.5109; ff_cold: 0.5125; ss_hot: 0.5223 | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| lock_settle | <= 16 reference periods | tt: 0.5176; ss_cold: 0.5271; ff_hot: 0.5114; ff_cold: 0.5124; ss_hot: 0.5222 | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | ready_time | <= 5.4 us | tt: 5.268; ss_cold: 5.268; ff_hot: 5.268; ff_cold: 5.268; ss_hot: 5.268 | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | sleep_current | <= 2 uA | tt: 0.04262; ss_cold: 0.02417; ff_hot: 0.8457; ff_cold: 0.03302; ss_hot: 0.0535 | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| code_settle | <= 62.5 ns | tt: 28.51; ss_cold: 26.17; ff_hot: 28.03; ff_cold: 22.6; ss_hot: 32.25 | extracted ring, comb; schematic dac_unit, dac, buf |
-| trim_span_low | >= 3 LSB | tt: 27.24; ss_cold: 45.93; ff_hot: 40.52; ff_cold: 38.41; ss_hot: 27.93 | extracted ring, comb; schematic dac_unit, dac, buf |
-| trim_span_high | >= 3 LSB | tt: 35.76; ss_cold: 17.07; ff_hot: 22.48; ff_cold: 24.59; ss_hot: 35.07 | extracted ring, comb; schematic dac_unit, dac, buf |
-| trim_dnl_carry | <= 0.25 LSB | tt: 0.007147; ss_cold: 0.03229; ff_hot: 0.006791; ff_cold: 0.001576; ss_hot: 0.01749 | extracted ring, comb; schematic dac_unit, dac, buf |
-| inj_shift | >= -0.3 <= 0.3 % | tt: 0.007004; ss_cold: -0.002215; ff_hot: 0.01286; ff_cold: 0.003495; ss_hot: -0.002452 | extracted ring, comb; schematic dac_unit, dac, buf |
+| code_settle | <= 62.5 ns | tt: 28.51; ss_cold: 26.02; ff_hot: 31.9; ff_cold: 22.59; ss_hot: 32.25 | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_span_low | >= 3 LSB | tt: 27.23; ss_cold: 45.94; ff_hot: 40.51; ff_cold: 38.41; ss_hot: 27.93 | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_span_high | >= 3 LSB | tt: 35.77; ss_cold: 17.06; ff_hot: 22.49; ff_cold: 24.59; ss_hot: 35.07 | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_dnl_carry | <= 0.25 LSB | tt: 0.0008598; ss_cold: 0.007704; ff_hot: 0.006276; ff_cold: 0.001534; ss_hot: 0.01036 | extracted ring, comb; schematic dac_unit, dac, buf |
+| inj_shift | >= -0.3 <= 0.3 % | tt: -0.006743; ss_cold: -0.006246; ff_hot: 0.004362; ff_cold: -0.002167; ss_hot: 0.003224 | extracted ring, comb; schematic dac_unit, dac, buf |
 | detune_range_tt | >= 2.5 % of reference | tt: 16.42 | model |
 | flow_unregistered_outputs | <= 0 outputs | tt: 0 | OpenROAD flow |
 
-Not met (in `signoff/pending`): subperiod_spread at ss_cold (13.38%; seven attempts in
-`notes/wake-spread.md`, DR-24). The drawn blocks' own sign-off (`signoff/raplock_ring.toml`,
+Not met (in `signoff/pending`): subperiod_spread at ss_cold (13.39%; seven attempts in
+`notes/wake-spread.md`, DR-24), and subperiod_spread_mismatch at one of the ten samples (8.196%,
+sample 7 at its upper code; the others 3.90 to 7.75%): merging the dac's units
+(`notes/dac-units-merged.md`) gave the ten samples new mismatch draws, where the old ones gave
+2.49 to 7.44%. The drawn blocks' own sign-off (`signoff/raplock_ring.toml`,
 `signoff/raplock_comb.toml`: DRC, LVS, extraction, one row each, the ring's LVS fault) and the
 crossing corners' row (`signoff/raplock_crossings.toml`: std_skew) ended `SIGNOFF PASS` in the
-same run. The run's cost is over the 200 core-minutes of the CI budget and its 30 minutes on 8
-cores: row `ci_time` in `signoff/pending`.
+same run. Run times of every bench: `notes/bench-run-times.md`.
 
 ## On a fresh machine
 

@@ -29,11 +29,11 @@ clock gate's state).
 | quantity | value | condition |
 |---|---|---|
 | supply current, locked | 0.659 mA | tt, CLK into 100 fF (row supply_current, limit 0.75 mA) |
-| power-down current | 0.805 uA | ff_hot, REF running, IBIAS off (row powerdown_current, limit 2 uA) |
+| power-down current | 0.806 uA | ff_hot, REF running, IBIAS off (row powerdown_current, limit 2 uA) |
 | current 500 ns after EN falls | 0.024 to 0.85 uA | five corners, REF stopped, IBIAS off (row sleep_current) |
 | bias | 10 uA | into IBIAS, from the system's reference |
 
-The currents come from the CI run of 022e794 (transistors, the ring and combiner extracted, the
+The currents come from the CI run of c0e9f88 (transistors, the ring and combiner extracted, the
 other blocks from their netlists).
 
 ## Operation
@@ -77,9 +77,9 @@ READY rose 5.268 us after EN in the wake bench at all five corners.
 ## Results
 
 Every row of the specification and the project's own rows, from one `.ci/run` on a clean clone
-of commit 022e794 (8 cores, empty HOME). `signoff run signoff/raplock.toml` ended SIGNOFF OPEN:
-32 of 33 spec items met, and the one miss (subperiod_spread at ss_cold) stands in
-`signoff/pending`. The table is printed by `python3 -m raplock.results --datasheet` from that
+of commit c0e9f88 (8 cores, empty HOME, 1429 s). `signoff run signoff/raplock.toml` ended SIGNOFF
+OPEN: 31 of 33 spec items met, and the two misses (subperiod_spread at ss_cold,
+subperiod_spread_mismatch at one sample of ten) stand in `signoff/pending`. The table is printed by `python3 -m raplock.results --datasheet` from that
 run's folder. "Source" names where a figure comes from: transistors with the netlists that the
 run simulated ("extracted" is the drawn ring and combiner, capacitance only), the model (its
 parameters fitted at the corner from transistor block runs of the same netlists), the logic
@@ -90,54 +90,60 @@ over every corner; negative where the row is missed. Stretch rows gate nothing.
 |---|---|---|---|---|---|---|---|---|
 | function_tt | >= 112 <= 112 cycles | 112 |  |  |  |  | 0 cycles | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | function | >= 112 <= 112 cycles | 112 | 112 | 112 | 112 | 112 | 0 cycles | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| period_error | <= 0.1 % | 0.0002725 | 0.0002154 | 0.0002586 | 0.0001455 | 0.0001902 | 0.09973 % | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| free_run_error | <= 2 % | 0.1169 | 0.3558 | 0.1049 | 0.4717 | 0.1828 | 1.528 % | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| period_error | <= 0.1 % | 0.0002709 | 0.0001102 | 0.0001886 | 1.439e-05 | 1.764e-05 | 0.09973 % | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| free_run_error | <= 2 % | 0.1187 | 0.3586 | 0.1047 | 0.4715 | 0.1826 | 1.529 % | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | wake_time | <= 6 us | 5.281 | 5.281 | 5.281 | 5.281 | 5.281 | 0.7188 us | model |
-| spur | >= 18 dB below carrier | 40.16 | 31.13 | 39.47 | 29.41 | 37.03 | 11.41 dB below carrier | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| subperiod_spread | <= 8 % of period | 2.515 | 13.38 | 1.362 | 4.781 | 5.907 | -5.376 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| subperiod_spread_mismatch | <= 8 % of period | 10 samples, 2.49 to 7.442 |  |  |  |  | 0.5577 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| detune_range | >= 2.5 % of reference | 16.42 | 17.49 | 15.02 | 15.47 | 17.08 | 12.52 % of reference | model |
-| supply_current | <= 0.75 mA | 0.6593 |  |  |  |  | 0.09073 mA | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| powerdown_current | <= 2 uA |  |  | 0.8053 |  |  | 1.195 uA | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| spur_stretch (stretch) | >= 25 dB below carrier | 40.16 |  |  |  |  | 15.16 dB below carrier | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| detune_range_stretch (stretch) | >= 4 % of reference | 16.42 | 17.49 | 15.02 | 15.47 | 17.08 | 11.02 % of reference | model |
-| model_agreement | <= 3 dB | 0.1205 |  |  |  |  | 2.88 dB | model |
+| spur | >= 18 dB below carrier | 40.26 | 31.17 | 39.49 | 29.4 | 37.02 | 11.4 dB below carrier | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| subperiod_spread | <= 8 % of period | 2.488 | 13.39 | 1.374 | 4.83 | 5.911 | -5.385 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| subperiod_spread_mismatch | <= 8 % of period | 10 samples, 3.898 to 8.196 |  |  |  |  | -0.1963 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| detune_range | >= 2.5 % of reference | 16.42 | 17.51 | 15.01 | 15.44 | 17.1 | 12.51 % of reference | model |
+| supply_current | <= 0.75 mA | 0.6593 |  |  |  |  | 0.09074 mA | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| powerdown_current | <= 2 uA |  |  | 0.8057 |  |  | 1.194 uA | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| spur_stretch (stretch) | >= 25 dB below carrier | 40.26 |  |  |  |  | 15.26 dB below carrier | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| detune_range_stretch (stretch) | >= 4 % of reference | 16.42 | 17.51 | 15.01 | 15.44 | 17.1 | 11.01 % of reference | model |
+| model_agreement | <= 3 dB | 0.2268 |  |  |  |  | 2.773 dB | model |
 | ring_startup | <= 200 ns | 111.5 | 115.3 | 119 | 117.4 | 113.5 | 81.03 ns | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | logic_bench | <= 0 failures | 0 |  |  |  |  | 0 failures | logic (Verilator, Icarus) |
 | logic_reset | <= 0 outputs | 0 |  |  |  |  | 0 outputs | logic (Verilator, Icarus) |
 | flow_setup_slack | >= 0 ns | 0.7796 |  |  |  |  | 0.7796 ns | OpenROAD flow |
 | flow_hold_slack | >= 0 ns | 0.2003 |  |  |  |  | 0.2003 ns | OpenROAD flow |
 | flow_route_violations | <= 0 violations | 0 |  |  |  |  | 0 violations | OpenROAD flow |
-| first_pulse | >= 45 % of period | 50.74 | 46.88 | 52.56 | 50.89 | 50.35 | 1.876 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| first_pulse | >= 45 % of period | 50.73 | 46.8 | 52.55 | 50.92 | 50.46 | 1.796 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | cnt_quiet | <= 0 edges | 0 | 0 | 0 | 0 | 0 | 0 edges | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | gate_close | <= 40 ns | 24.98 | 30.91 | 22.5 | 30.16 | 20.64 | 9.086 ns | extracted comb; schematic buf |
 | gate_no_runt | >= 45 % of period | 51.47 | 48.15 | 52.86 | 51.26 | 51.55 | 3.147 % of period | extracted comb; schematic buf |
 | buf_start | <= 100 ns | 17.08 | 22.01 | 16.92 | 16.97 | 17.38 | 77.99 ns | extracted comb; schematic buf |
-| lock_settle | <= 16 reference periods | 0.5173 | 0.5277 | 0.5109 | 0.5125 | 0.5223 | 15.47 reference periods | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| lock_settle | <= 16 reference periods | 0.5176 | 0.5271 | 0.5114 | 0.5124 | 0.5222 | 15.47 reference periods | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | ready_time | <= 5.4 us | 5.268 | 5.268 | 5.268 | 5.268 | 5.268 | 0.1318 us | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | sleep_current | <= 2 uA | 0.04262 | 0.02417 | 0.8457 | 0.03302 | 0.0535 | 1.154 uA | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| code_settle | <= 62.5 ns | 28.51 | 26.17 | 28.03 | 22.6 | 32.25 | 30.25 ns | extracted ring, comb; schematic dac_unit, dac, buf |
-| trim_span_low | >= 3 LSB | 27.24 | 45.93 | 40.52 | 38.41 | 27.93 | 24.24 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
-| trim_span_high | >= 3 LSB | 35.76 | 17.07 | 22.48 | 24.59 | 35.07 | 14.07 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
-| trim_dnl_carry | <= 0.25 LSB | 0.007147 | 0.03229 | 0.006791 | 0.001576 | 0.01749 | 0.2177 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
-| inj_shift | >= -0.3 <= 0.3 % | 0.007004 | -0.002215 | 0.01286 | 0.003495 | -0.002452 | 0.2871 % | extracted ring, comb; schematic dac_unit, dac, buf |
+| code_settle | <= 62.5 ns | 28.51 | 26.02 | 31.9 | 22.59 | 32.25 | 30.25 ns | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_span_low | >= 3 LSB | 27.23 | 45.94 | 40.51 | 38.41 | 27.93 | 24.23 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_span_high | >= 3 LSB | 35.77 | 17.06 | 22.49 | 24.59 | 35.07 | 14.06 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_dnl_carry | <= 0.25 LSB | 0.0008598 | 0.007704 | 0.006276 | 0.001534 | 0.01036 | 0.2396 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
+| inj_shift | >= -0.3 <= 0.3 % | -0.006743 | -0.006246 | 0.004362 | -0.002167 | 0.003224 | 0.2933 % | extracted ring, comb; schematic dac_unit, dac, buf |
 | detune_range_tt | >= 2.5 % of reference | 16.42 |  |  |  |  | 13.92 % of reference | model |
 | flow_unregistered_outputs | <= 0 outputs | 0 |  |  |  |  | 0 outputs | OpenROAD flow |
 
 The model also prints its spur after calibration at each corner (`model.spur_dbc`: 39.7, 30.6,
-39.4, 29.1 and 36.7 dB below the carrier at tt, ss_cold, ff_hot, ff_cold and ss_hot, same CI
+39.2, 29.2 and 36.8 dB below the carrier at tt, ss_cold, ff_hot, ff_cold and ss_hot, same CI
 run). The logic's search, run by the model on each corner's fitted trim curve, lands on codes
-26, 45, 40, 38 and 27 with CAL_OK at every corner. The mismatch row ran ten fixed-seed samples of the lock bench at tt; the
+26, 45, 40, 38 and 26 with CAL_OK at every corner. The mismatch row ran ten fixed-seed samples of the lock bench at tt; the
 100-sample run (`make mismatch100`) has not been run (notes/long-runs.md).
 
-Not met: the sub-period spread at ss_cold (1.62 V, -40 C), 13.38% against 8%. There the ring's
+Not met: the sub-period spread at ss_cold (1.62 V, -40 C), 13.39% against 8%. There the ring's
 pfet stack is slow, so cell 0's push-pull edge stands out; seven attempts are recorded in
-notes/wake-spread.md (DR-24). At the other corners the spread is 1.36 to 5.91%.
+notes/wake-spread.md (DR-24). At the other corners the spread is 1.37 to 5.91%. Under mismatch
+at tt one of the ten samples spreads 8.196% at the upper of its two codes (the others 3.90 to
+7.75%); the ten samples of the run before the dac's units were merged gave 2.49 to 7.44%
+(notes/dac-units-merged.md). In every sample cell 0's delay against the other six is the
+largest term, the same edge as at ss_cold.
 
 ## Plots
 
-The plots are drawn by `python3 -m raplock.plots` from the run folders of the CI run named in
-Results, and the spur plot's filled points from `make spur-detune` (notes/long-runs.md).
+The plots are drawn by `python3 -m raplock.plots` from the run folders of the CI run of 022e794
+(before the dac's units were merged; the Results above are the run of c0e9f88, whose wake at tt
+chose the same code with its figures within their run-to-run noise, notes/dac-units-merged.md),
+and the spur plot's filled points from `make spur-detune` (notes/long-runs.md).
 
 ![CLK spectrum](clk_spectrum_tt.png)
 

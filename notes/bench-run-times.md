@@ -155,3 +155,31 @@ once in `make signoff`, and shorter wake and lock decks.
 A second `.ci/run` on a clean clone of c24eecd (docs, notes and pending changed since 022e794),
 again with nothing else running: 2123 s and 194.2 core-minutes, the five wakes 753 to 915 s.
 The same work cost a tenth less than in the run before it.
+
+## The CI run of c0e9f88 (the dac's units merged)
+
+`.ci/run` on a clean clone of c0e9f88 with an empty HOME, with nothing else running on the
+machine: 1429 s on 8 cores, 125.9 core-minutes, within the 150 core-minutes (the whole run, the
+model included) and the 30 minutes on 8 cores. The change against c24eecd is the dac's units as
+one instance a bit (notes/dac-units-merged.md): 189 device instances fewer in every bench with
+the dac. Run folder times (seconds, run folder's deck written to its log last written; for the
+command benches, first file to last file of the folder):
+
+| bench | tt | ss_cold | ff_hot | ff_cold | ss_hot | sum | CI budget |
+|---|---|---|---|---|---|---|---|
+| wake | 513 | 488 | 532 | 577 | 476 | 2586 s (43.1 min) | 60 min |
+| lock (10 samples at tt) | 200 to 248 | | | | | 2237 s (37.3 min) | 45 min |
+| codestep | 83 | 74 | 78 | 80 | 76 | 391 s (6.5 min) | 15 min |
+| startup | 63 | 61 | 60 | 68 | 52 | 304 s (5.1 min) | 12 min |
+| pd, gateoff, bufstart | 10 + 13 | 9 + 12 | 8 + 10 + 13 | 12 + 15 | 8 + 13 | 123 s (2.1 min) | 5 min |
+| model (command bench) | 201 | 191 | 188 | 191 | 171 | 942 s (15.7 min) | 25 min |
+| ring_alone, comb_alone | 118 + 11 | 67 + 20 | 109 + 6 | | | 331 s (5.5 min) | 8 min |
+| std at the crossings | | | | | | 128 s (45 + 83) | |
+| logic, flow | | | | | | 28 + 258 s (4.8 min) | 10 min |
+| faults | | | | | | 140 + 33 + 32 + 2 s | 2 + 10 min |
+
+The wakes took 476 to 577 s (753 to 1235 s in the runs of 022e794 and c24eecd), the lock samples
+200 to 248 s (328 to 438 s). Six simulations ran at once in `make signoff` as before, so part
+of the cut is the lighter load on the machine as well as the fewer devices: the wake at tt alone
+took 434 s against 644 s (notes/dac-units-merged.md). On a two-core machine the same work would
+take about 63 minutes of wall time or more, inside CI's 120. The `ci_time` pending row is removed.
