@@ -38,7 +38,9 @@ of the last CI run at every corner.
      - met at tt (2.49%), ff_hot, ff_cold and ss_hot (1.37 to 5.91%); miss at ss_cold (13.39%):
        pending (CI run of c0e9f88, extracted ring and combiner). Mismatch: miss, ten samples of
        ``lock`` 3.90 to 8.20%, one over (CI run of c0e9f88); the ten draws before the dac's units
-       were merged gave 2.49 to 7.44% (CI run of 95a9ae9, ``notes/dac-units-merged.md``). Seven
+       were merged gave 2.49 to 7.44% (CI run of 95a9ae9, ``notes/dac-units-merged.md``); the
+       100-sample run (``make mismatch100``, ``notes/long-runs.md``) gave 2.56 to 10.77% on 99
+       samples, 15 over 8%: a miss in distribution. Seven
        attempts in ``notes/wake-spread.md``; taken: INJP held low in the search, nfet current
        1.25 x, then push-pull injection on cell 0 with its pull-ups off whenever injection is off
        and the ring's P/N currents balanced by the dac (attempt 7). What remains at ss_cold: the

@@ -19,6 +19,7 @@ F_REF = 32.0e6          # reference frequency (Hz)
 MULT = 7                # output cycles per reference period
 N_WINDOW = 16           # reference periods in a measurement window
 REL_WHOLE = 1e-6        # tolerance on "a whole number of reference periods"
+EDGE_GUARD = 0.05       # output periods: a clock edge this close to a window's end moves the window
 
 
 class MeasureError(ValueError):
@@ -86,10 +87,28 @@ def edges_in(e: np.ndarray, t0: float, t1: float) -> np.ndarray:
 
 # ----------------------------------------------------------------------------------- period
 
-def count_edges(e: np.ndarray, t0: float, t1: float, tref: float,
-                record: tuple[float, float] | None = None) -> int:
-    """Edges in [t0, t1) (a window of whole reference periods)."""
+def clock_window(e: np.ndarray, t0: float, t1: float, tref: float,
+                 record: tuple[float, float] | None = None, mult: int = MULT) -> tuple[float, float]:
+    """The window [t0, t1) in which a clock's edges are counted: as given, or half an output
+    period earlier when one of the edges e lies within EDGE_GUARD output periods of either end.
+
+    On a locked clock an edge that sits on the window's end is counted at both ends or at neither
+    by a fraction of a picosecond of drift over the window, which gives mult * N +/- 1 edges (two
+    of the 100 mismatch samples of the lock bench, notes/long-runs.md). Half an output period away
+    the ends lie between edges. The window keeps its length and must lie inside the record."""
     check_window(t0, t1, tref, record)
+    e = np.asarray(e, dtype=float)
+    guard = EDGE_GUARD * tref / mult
+    if np.any(np.abs(e - t0) < guard) or np.any(np.abs(e - t1) < guard):
+        t0, t1 = t0 - 0.5 * tref / mult, t1 - 0.5 * tref / mult
+        check_window(t0, t1, tref, record)
+    return t0, t1
+
+
+def count_edges(e: np.ndarray, t0: float, t1: float, tref: float,
+                record: tuple[float, float] | None = None, mult: int = MULT) -> int:
+    """Edges in the clock window of [t0, t1) (a window of whole reference periods)."""
+    t0, t1 = clock_window(e, t0, t1, tref, record, mult)
     return int(edges_in(e, t0, t1).size)
 
 
@@ -97,8 +116,10 @@ def locked_period(rise: np.ndarray, t0: float, t1: float, tref: float,
                   record: tuple[float, float] | None = None, mult: int = MULT) -> float:
     """Mean output period over the window from intervals between edges at the same position in
     the pattern: each of the window's mult * N rising edges against the edge mult places before
-    it, one reference period earlier (so the record must hold one period before the window)."""
+    it, one reference period earlier (so the record must hold one period before the window).
+    The window is the clock window of [t0, t1)."""
     n = check_window(t0, t1, tref, record)
+    t0, t1 = clock_window(rise, t0, t1, tref, record, mult)
     if record is not None and t0 - tref < record[0] - 1e-6 * tref:
         raise MeasureError("the record must hold one reference period before the window")
     rise = np.sort(np.asarray(rise, dtype=float))
@@ -124,8 +145,10 @@ def subperiods(rise: np.ndarray, t0: float, t1: float, tref: float,
     """The mult sub-periods of a reference period, each the mean over the window's periods.
 
     Sub-period j ends at the j-th rising edge of each reference period in the window (counted
-    from the window's first edge) and starts at the edge before it."""
+    from the window's first edge) and starts at the edge before it. The window is the clock
+    window of [t0, t1)."""
     n = check_window(t0, t1, tref, record)
+    t0, t1 = clock_window(rise, t0, t1, tref, record, mult)
     rise = np.sort(np.asarray(rise, dtype=float))
     inside = np.nonzero((rise >= t0) & (rise < t1))[0]
     if inside.size != mult * n:

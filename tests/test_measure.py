@@ -236,3 +236,42 @@ def test_phase_deg():
     tref = 1.0 / m.F_REF
     ref = np.arange(10) * tref
     assert m.phase_deg(3 * tref + tref / 4, ref, tref) == pytest.approx(90.0)
+
+
+# ---- an edge on the window's end (lock bench, mismatch samples 58 and 70 of the 100-sample run)
+
+def edge_on_window_end(drift):
+    """A locked clock whose first edge in the window sits 0.1 ps after its start and whose period
+    is short by the fraction drift, so that the edge 112 periods on lands just before the end."""
+    tout = TREF / 7 * (1 - drift)
+    t0, t1 = 10 * TREF, 26 * TREF
+    rise = t0 + 0.1e-12 + (np.arange(-30, 150) * tout)
+    return rise, t0, t1
+
+
+def test_edge_on_window_end_is_counted_once():
+    rise, t0, t1 = edge_on_window_end(1e-6)
+    assert m.edges_in(rise, t0, t1).size == 113   # the plain count takes the edge at both ends
+    assert m.count_edges(rise, t0, t1, TREF) == 112
+    assert m.subperiod_spread_pct(rise, t0, t1, TREF) == pytest.approx(0.0, abs=1e-6)
+    assert m.period_error_pct(rise, t0, t1, TREF) == pytest.approx(1e-4, rel=1e-3)
+
+
+def test_clock_window_moves_only_near_an_edge():
+    rise, fall = square_edges(224e6, 0.5, 0.0, 30 * TREF, phase=1.1e-9)
+    assert m.clock_window(rise, 10 * TREF, 26 * TREF, TREF) == (10 * TREF, 26 * TREF)
+    rise, t0, t1 = edge_on_window_end(1e-6)
+    a, b = m.clock_window(rise, t0, t1, TREF)
+    assert a == pytest.approx(t0 - TREF / 14) and b - a == pytest.approx(t1 - t0)
+
+
+def test_edge_on_window_end_of_an_unlocked_clock_still_fails():
+    rise, t0, t1 = edge_on_window_end(0.02)   # 2% fast: 114 or more edges in the window
+    with pytest.raises(m.MeasureError, match="not locked"):
+        m.subperiods(rise, t0, t1, TREF)
+
+
+def test_moved_window_outside_the_record_fails():
+    rise, t0, t1 = edge_on_window_end(1e-6)
+    with pytest.raises(m.MeasureError, match="truncated record"):
+        m.count_edges(rise, t0, t1, TREF, record=(t0, t1 + 1e-9))

@@ -128,7 +128,9 @@ The model also prints its spur after calibration at each corner (`model.spur_dbc
 39.2, 29.2 and 36.8 dB below the carrier at tt, ss_cold, ff_hot, ff_cold and ss_hot, same CI
 run). The logic's search, run by the model on each corner's fitted trim curve, lands on codes
 26, 45, 40, 38 and 26 with CAL_OK at every corner. The mismatch row ran ten fixed-seed samples of the lock bench at tt; the
-100-sample run (`make mismatch100`) has not been run (notes/long-runs.md).
+100-sample run (`make mismatch100` at the circuit of c0e9f88, notes/long-runs.md) spread 2.56 to
+10.77% on 99 samples (mean 6.17%, sigma 1.67), 15 of them over 8%; one sample gave no figure
+(a missed stop in the deck).
 
 Not met: the sub-period spread at ss_cold (1.62 V, -40 C), 13.39% against 8%. There the ring's
 pfet stack is slow, so cell 0's push-pull edge stands out; seven attempts are recorded in

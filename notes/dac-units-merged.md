@@ -57,8 +57,9 @@ The distribution is the same, the ten samples are not.
 sample over the 8% row: sample 7, 8.196% at code_hi (17, free-running error 0.435%; 7.73% at
 code_lo). The old draws gave 2.49 to 7.44% (CI run of 95a9ae9). So the row's margin on ten
 samples was a matter of the draw: the worst sample of either set lies within 0.6 points of the
-8% limit, one under it and one over. The row stays in `signoff/pending` with this figure until the 100-sample
-run (`make mismatch100`, now about a third cheaper) gives the distribution.
+8% limit, one under it and one over. The 100-sample run (`make mismatch100`,
+notes/long-runs.md) then gave the distribution: 2.56 to 10.77% on 99 samples, 15 over 8%, so
+the row is missed in distribution, whichever ten samples CI draws.
 
 In every sample cell 0's delay against the other six is about 4.5 points larger at code_hi
 (ring faster than REF, injection pulling it back) than at code_lo (0.14 to 6.15% at code_lo,

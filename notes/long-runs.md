@@ -40,7 +40,46 @@ detuning on transistors inside +/-4%. The spread row (8%) is met only within abo
 
 `signoff sim -j N signoff/raplock.toml lock --corner tt --samples 100` runs the lock bench
 (its own search, then locked at the two codes that bracket 224 MHz) on 100 fixed-seed mismatch
-samples. Each sample costs 330 to 440 s of one core (CI run of 95a9ae9), so the run needs about
-10 core-hours, about 80 minutes of all 8 cores. It was not run in this issue: the machine was
-shared with the model, logic and flow work and the CI runs. The ten samples of CI (2.49 to 7.44%,
-CI run of 95a9ae9) are the only mismatch figures so far.
+samples (transistors: extracted ring and combiner, schematic std, dac and buf).
+
+Run: `make mismatch100` at c0e9f88's circuit (the dac's units merged), alone on the 8 cores:
+3297 s of wall time, 421 core-minutes (200 to 290 s a sample). signoff printed `3 of 100 runs
+failed` and no figure for the row. The three:
+
+- samples 58 and 70: locked (every P0 period within 0.002% of REF's), but 113 and 111 CLK rising
+  edges in a 16-period window. The lock bench's windows start on REF's grid, and in this bench
+  one of CLK's seven edges sits within a few degrees of REF's edge in most samples; where it sat
+  within a fraction of a picosecond of the window's start, the drift over 16 periods decided
+  whether it was counted at both ends or at neither. A fault of `raplock/measure.py`, fixed:
+  the clock window (`measure.clock_window`) moves half an output period earlier when a CLK edge
+  lies within 5% of an output period of either end, keeping its length (tests in
+  `tests/test_measure.py`). Run again on the same records (`python3 -m raplock.post lock DIR`):
+  58 and 70 give 5.03% and 5.51%; in 68 of the other 97 the window moved, which changed the
+  period error by up to 0.0002 points and the spread by at most 0.011 points (sample 49).
+- sample 14: the deck's third search window (code 28) did not stop the transient: ngspice ran
+  on to the end of the 5 us transient, so TRIM never left 28, and the post script failed on its
+  check that TRIM holds the claimed code in the locked window ("TRIM is [28] in 1661.25 ..
+  2161.25 ns, not 27"). Cause not found (the run log shows no stop at 1.055 us and then "stop
+  would set breakpoint in the past"); one run in 100, and the check fails it as it should. Left
+  as it is; a sample that hits it in CI fails the row.
+
+Figures of the 99 samples (post script run again with the fixed clock window):
+
+| figure | min | median | max | mean | sigma |
+|---|---|---|---|---|---|
+| subperiod_spread_pct (worse of the two codes) | 2.56 | 5.97 | 10.77 | 6.17 | 1.67 |
+| code_lo | 12 | | 39 | 26.4 | 5.5 |
+| free_run_error at code_lo / code_hi (%) | 0.002 / 0.002 | | 0.673 / 0.662 | 0.305 / 0.332 | 0.18 |
+| cell0_delay at code_lo / code_hi (%) | 0.14 / 4.52 | | 8.35 / 12.94 | 4.82 / 9.44 | 1.6 |
+| spur_dbc (worse code) | 17.93 | | 49.17 | 29.7 | 6.0 |
+| period_error_pct | 0.0000 | | 0.0005 | 0.0002 | |
+
+15 of 99 samples spread more than 8% (the 90th and 95th percentiles are 8.33 and 8.85%); the
+better of the two codes is also over 8% in 8 of them, so the bracketing rule is not what puts
+them over. The spread at a code correlates only weakly with the detuning or with cell 0's
+delay, so most of the mismatch term is the ring cells' own delay mismatch (as in attempt 4 of
+notes/wake-spread.md, where larger starve devices cut the free-running spread but grew the
+injected cell's distortion). The row `subperiod_spread_mismatch` is not met in distribution;
+the ten CI samples (3.90 to 8.20%) are a fair draw of it. For the spread work (DR-24). The
+spur, which the specification judges without mismatch, fell to 17.93 dB below the carrier in
+one sample (limit 18 dB at the corners).
