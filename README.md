@@ -66,7 +66,9 @@ The layout of the core (`make layout`; `doc/raplock_ring.png`, `doc/raplock_comb
 
 From one `.ci/run` on a clean clone of commit c0e9f88 with an empty HOME (8 cores, 1429 s,
 125.9 core-minutes; `signoff run signoff/raplock.toml` ended SIGNOFF OPEN, 31 of 33 spec items
-met, the two misses in `signoff/pending`; its three planted faults caught). Transistors:
+met, the two misses in `signoff/pending`; its three planted faults caught). A second run on
+95f4390 (a measurement fix since) printed the same table to every digit shown (1453 s, 126.4
+core-minutes). Transistors:
 `raplock_ring` and `raplock_comb` drawn and extracted (capacitance only, `layout/core.py`);
 `raplock_std`, `raplock_dac` and `raplock_buf` from their hand-written netlists with 2 fF
 estimated wire loads; the logic in the loop through d_cosim in the wake bench, bench sources in

@@ -183,3 +183,8 @@ The wakes took 476 to 577 s (753 to 1235 s in the runs of 022e794 and c24eecd), 
 of the cut is the lighter load on the machine as well as the fewer devices: the wake at tt alone
 took 434 s against 644 s (notes/dac-units-merged.md). On a two-core machine the same work would
 take about 63 minutes of wall time or more, inside CI's 120. The `ci_time` pending row is removed.
+
+A second `.ci/run` on a clean clone of 95f4390 (the clock window of `raplock/measure.py` moved
+off an edge on its end, notes/long-runs.md), again alone on the machine: 1453 s on 8 cores,
+126.4 core-minutes, the wakes 442 to 610 s. `python3 -m raplock.results` printed the same table
+as for c0e9f88, every figure to its four digits.
