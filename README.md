@@ -119,8 +119,8 @@ Not met (in `signoff/pending`): subperiod_spread at ss_cold (13.39%; seven attem
 `notes/wake-spread.md`, DR-24), and subperiod_spread_mismatch at one of the ten samples (8.196%,
 sample 7 at its upper code; the others 3.90 to 7.75%): merging the dac's units
 (`notes/dac-units-merged.md`) gave the ten samples new mismatch draws, where the old ones gave
-2.49 to 7.44%; the 100-sample run (`make mismatch100`, `notes/long-runs.md`) spread 2.56 to
-10.77% on 99 samples, 15 over 8%. The drawn blocks' own sign-off (`signoff/raplock_ring.toml`,
+2.49 to 7.44%; the 100-sample run (`make mismatch100`, extracted ring and combiner, `notes/long-runs.md`)
+spread 2.56 to 10.77% on 99 samples, 15 over 8%. The drawn blocks' own sign-off (`signoff/raplock_ring.toml`,
 `signoff/raplock_comb.toml`: DRC, LVS, extraction, one row each, the ring's LVS fault) and the
 crossing corners' row (`signoff/raplock_crossings.toml`: std_skew) ended `SIGNOFF PASS` in the
 same run. Run times of every bench: `notes/bench-run-times.md`.

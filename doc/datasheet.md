@@ -128,7 +128,8 @@ The model also prints its spur after calibration at each corner (`model.spur_dbc
 39.2, 29.2 and 36.8 dB below the carrier at tt, ss_cold, ff_hot, ff_cold and ss_hot, same CI
 run). The logic's search, run by the model on each corner's fitted trim curve, lands on codes
 26, 45, 40, 38 and 26 with CAL_OK at every corner. The mismatch row ran ten fixed-seed samples of the lock bench at tt; the
-100-sample run (`make mismatch100` at the circuit of c0e9f88, notes/long-runs.md) spread 2.56 to
+100-sample run (`make mismatch100` at the circuit of c0e9f88, transistors with the ring and
+combiner extracted, notes/long-runs.md) spread 2.56 to
 10.77% on 99 samples (mean 6.17%, sigma 1.67), 15 of them over 8%; one sample gave no figure
 (a missed stop in the deck).
 
@@ -137,8 +138,10 @@ pfet stack is slow, so cell 0's push-pull edge stands out; seven attempts are re
 notes/wake-spread.md (DR-24). At the other corners the spread is 1.37 to 5.91%. Under mismatch
 at tt one of the ten samples spreads 8.196% at the upper of its two codes (the others 3.90 to
 7.75%); the ten samples of the run before the dac's units were merged gave 2.49 to 7.44%
-(notes/dac-units-merged.md). In every sample cell 0's delay against the other six is the
-largest term, the same edge as at ss_cold.
+(notes/dac-units-merged.md). Over the 100-sample run the spread at a code correlates little
+with cell 0's delay or with the detuning (correlation 0.02 and 0.01 at the lower code, 0.37 and
+0.28 at the upper), so most of the mismatch term is the ring cells' own delay mismatch
+(notes/long-runs.md).
 
 ## Plots
 

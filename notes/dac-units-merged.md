@@ -63,5 +63,6 @@ the row is missed in distribution, whichever ten samples CI draws.
 
 In every sample cell 0's delay against the other six is about 4.5 points larger at code_hi
 (ring faster than REF, injection pulling it back) than at code_lo (0.14 to 6.15% at code_lo,
-4.52 to 10.90% at code_hi): the spread under mismatch is cell 0's edge again, as at ss_cold
-(DR-24).
+4.52 to 10.90% at code_hi). The spread itself follows it only weakly: over the 100-sample run
+the correlation is 0.02 at code_lo and 0.37 at code_hi (notes/long-runs.md), so most of the
+mismatch term is the ring cells' own delay mismatch.

@@ -76,8 +76,8 @@ Figures of the 99 samples (post script run again with the fixed clock window):
 
 15 of 99 samples spread more than 8% (the 90th and 95th percentiles are 8.33 and 8.85%); the
 better of the two codes is also over 8% in 8 of them, so the bracketing rule is not what puts
-them over. The spread at a code correlates only weakly with the detuning or with cell 0's
-delay, so most of the mismatch term is the ring cells' own delay mismatch (as in attempt 4 of
+them over. The spread at a code correlates only weakly with cell 0's delay or with the
+free-running error (over the 99: 0.02 and 0.01 at code_lo, 0.37 and 0.28 at code_hi), so most of the mismatch term is the ring cells' own delay mismatch (as in attempt 4 of
 notes/wake-spread.md, where larger starve devices cut the free-running spread but grew the
 injected cell's distortion). The row `subperiod_spread_mismatch` is not met in distribution;
 the ten CI samples (3.90 to 8.20%) are a fair draw of it. For the spread work (DR-24). The
