@@ -1,6 +1,8 @@
 # raplock: build the logic model, run the tests and the sign-off.
 #   make layout   the drawn core (layout/core.py): build/layout/raplock_ring.gds, raplock_comb.gds,
 #                 and the two cells abutted (raplock_core.gds); renders doc/raplock_{ring,comb}.png
+#   make balance  the drawn ring extracted (signoff extract), each cell's P and N node capacitance
+#                 and their difference (raplock/pnbalance.py); fails over 0.5 fF
 #   make wake     one wake-up at typical, with the logic in the loop; prints its figures
 #   make test     the logic model from source, the Python and logic tests, then `signoff run`
 #                 on each configuration in signoff/, whole; prints signoff/pending
@@ -16,7 +18,7 @@ COSIM   := build/cosim/raplock_ctrl_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cosim layout wake pytest signoff test mismatch100 spur-detune clean
+.PHONY: all deps cosim layout balance wake pytest signoff test mismatch100 spur-detune clean
 
 all: cosim
 
@@ -38,6 +40,11 @@ cosim: $(COSIM)
 # The ring and the combiner, drawn by one klayout.db script ($$PYTHON_EXE has the klayout module).
 layout:
 	$${PYTHON_EXE:-python3} layout/core.py build/layout doc
+
+# P/N balance of the drawn ring: the capacitance-only extraction that signoff simulates, pair by pair
+balance: layout
+	signoff extract signoff/raplock_ring.toml
+	$(PYTHON) -m raplock.pnbalance build/extracted/raplock_ring.spice --max 0.5
 
 wake: deps $(COSIM) layout
 	signoff sim signoff/raplock.toml wake --corner tt --samples 0

@@ -7,10 +7,12 @@ outdir/raplock_core.gds (both cells placed; nothing is drawn in it). With pngdir
 Floor plan. raplock_ring, bottom to top: VSS strip, N row 1 (the bias devices), band T1, N row 2 (the
 nfets on the phase nodes), band T2 (four met2 rows, the phase nodes' own), P row 2, band T3, P row 1
 (the injection pull-ups and their switches around the zone, the starve pfets outside), VDD strip; its
-seven cells sit in the folded order 0 6 1 5 2 4 3 at a 15.6 um pitch, each drawn by one function, its
-P half and N half mirror images about the cell's zone. The
+seven cells sit in the folded order 0 6 1 5 2 4 3 at a pitch set by the sizes (15.6 um at the committed
+ones), each drawn by one function, its P half and N half mirror images about the cell's zone. The
 phase wires P0..P6 and N0..N6 are the met3 connectors of the cell outputs, straight up to pins on the
-ring's top edge; the ring wires run on met4 rows over the cells. raplock_comb keeps one NMOS row, met2
+ring's top edge; the ring wires run on met4 rows over the cells, P_i's and N_i's on rows mirrored about
+the band's empty middle row, over the same x, their input connectors equally long, so that the two
+nodes of a cell carry the same wiring (python3 -m raplock.pnbalance on the extraction, make balance). raplock_comb keeps one NMOS row, met2
 rows above it and a PMOS row, with its poly resistors above: its slice for phase i stands right above
 ring cell i, its A/B inputs on met3 from pins on its bottom edge at the same x, so the two cells meet
 by abutment (raplock_core.gds shows it). Every device terminal rises (or falls) on a met1 stub to its
@@ -24,7 +26,11 @@ import klayout.db as db
 # ---------------------------------------------------------------------------------------------
 # Device sizes (um): the one table to edit for a resize. (kind, w, l); kind n, p, plvt, phvt.
 # Ring cell devices carry their cell-subcircuit names; the comb's cross pair is drawn as two
-# fingers each (w/2), ABBA, and the loads come with two dummy resistors.
+# fingers each (w/2), ABBA, and the loads come with two dummy resistors. A ring resize is RING_CELL
+# alone (and the same sizes in cells/raplock_ring.spice, which LVS compares): the starve devices SP
+# and SN are folded into fingers, or SN stood upright, by plan(), and the cell pitch and the rows'
+# heights follow; MP or MN may become lvt (plvt) or wider. Tried: SP plvt w 4..16 l 1..4, SN w 2..8
+# l 2..8, MP plvt 1.68/0.35, MN w 1.68 (notes/layout-ring-redraw.md).
 RING_CELL = {   # one entry a mirrored pair: SP = XSPP and XSPN, ..., J = XJP and XJN, F = XFP and XFN
     'SP': ('plvt', 8, 1), 'MP': ('p', 1.68, 0.15), 'MN': ('n', 0.84, 0.15), 'SN': ('n', 4, 2),
     'LN': ('n', 0.55, 3.9), 'LP': ('p', 0.55, 1.3), 'RN': ('n', 0.42, 0.15), 'RP': ('p', 0.84, 0.15),
@@ -189,12 +195,15 @@ class Block:
 
 
 # ---------------------------------------------------------------------------------------------
-# raplock_ring, compact: a cell pitch of CW = 16 um, the wiring of a phase node held near the
-# schematic's 12 fF estimate (notes/layout-ring-wire-load.md). A cell, bottom to top:
-#   VSS strip | N row 1: the bias devices SN, E (sources on the strip) | band T1 (their nets)
+# raplock_ring, compact: a cell pitch CW of 15.6 um at the committed sizes, the wiring of a phase node
+# held near the schematic's 12 fF estimate (notes/layout-ring-wire-load.md). A cell, bottom to top:
+#   VSS strip | N row 1: the bias devices SN (fingers, or upright for a long l), E (sources on the
+#   strip) | band T1 (their nets)
 #   | N row 2: MN, RN, I, the nfets on the phase node, gates contacted above | band T2
 #   | P row 2: MP, LP, RP, gates contacted below | band T3
-#   | P row 1: the injection stack J, F in the middle, SP (two fingers, one drain) outside | VDD strip
+#   | P row 1: the injection stack J, F in the middle, SP (SP_NF fingers) outside | VDD strip
+# A substrate tap under T1 and a well tap in P row 2 at each zone centre keep a tall cell's
+# diffusions within 15 um of a tap.
 # The latch nfet LN (l=3.9) stands upright between N row 2 and the zone. A phase node's drains and
 # gates reach one short met2 row of T2 from both sides (N row 2 from below, P row 2 from above), so
 # the node holds a few um of met2, one met3 connector in the zone (the phase wire, straight up to its
@@ -213,15 +222,18 @@ ROW = {'OP': 'L0', 'ON': 'L0', 'IP': 'L1', 'IN': 'L1', 'OPX': 'L2', 'ONX': 'L3',
        'xip': 'xip', 'xin': 'xip', 'vpp': 'vpp', 'vpn': 'vpp'}
 Z = 1.2        # half width of the zone: phase connectors (met3), rail stubs at its centre, LN's gate contacts
 DX_O, DX_I = 1.15, 2.35  # a cell's output connector (the phase wire) and its input connector, from the zone centre
-CW = 15.6      # cell pitch: half 1.2 + 6.15 of devices, 0.45 to the next cell's (lvtn 0.5 apart)
 # drain diffusion past the gate of the devices on a phase node (its junction): 0.3 where the gate is
 # contacted on the other side or far off (l=1.3), 0.5 where the drain's stub runs 0.425 beside the gate's
 DEXT = {'MN': 0.5, 'MP': 0.5, 'LP': 0.3, 'RN': 0.3, 'I': 0.3, 'RP': 0.3}
 W4 = 0.34      # met4 ring wire width
-# met4 rows of the ring wires, bottom to top (one row left empty): wires that share a row do not overlap,
-# and wires that overlap on neighbouring rows switch nearly together (P_i beside N_(i+1) or P_(i+2)),
-# never in antiphase (P_i beside N_i or P_(i+1)); chosen once, by weighing overlap against phase
-RING_ROWS = [['N2', 'P1'], ['N0'], ['N4', 'P6'], ['N5', 'P3'], [], ['N1'], ['N3', 'P0'], ['N6', 'P4'], ['P2', 'P5']]
+# met4 rows of the ring wires, bottom to top, the middle one left empty: wires that share a row do not
+# overlap, and wires that overlap on neighbouring rows switch nearly together (P_i beside N_(i+1) or
+# P_(i+2)), never in antiphase (P_i beside N_i or P_(i+1)). N_i lies on the mirror row of P_i's (row
+# 10 - k) and over the same x as P_i, so that each P wire's neighbours are its twin's neighbours'
+# twins, over the same lengths: of the assignments that keep these rules (searched once over the
+# committed geometry), the one with the least P/N difference in the extraction, which held at the
+# trial sizes too (notes/layout-ring-redraw.md)
+RING_ROWS = [['P0', 'P4'], ['N3'], ['N5'], ['N2', 'P6'], ['P1'], [], ['N1'], ['P2', 'N6'], ['P5'], ['P3'], ['N0', 'N4']]
 # the P half from the zone outwards, a row each: (pair, S, G, D, flip, gate away from T2); the N half is
 # its mirror image. The preset and injection gates are contacted away from T2, so that only the
 # phase nodes' four rows lie between N row 2 and P row 2.
@@ -233,14 +245,66 @@ JX = 0.6       # xjp between F and J, no contact; a wider J or F steps back 0.3 
 JU = JS + RING_CELL['F'][2] + JX + RING_CELL['J'][2] + 0.3    # the stack's half width (J's drain 0.3 past its gate)
 MIRROR = {'IP': 'IN', 'OP': 'ON', 'OPX': 'ONX', 'vnp': 'vnn', 'vpp': 'vpn', 'xip': 'xin', 'GSP': 'GSN', 'GRP': 'GRN', 'GIP': 'GIN'}
 MIRROR.update({v: k for k, v in MIRROR.items()})
+CW_MIN = 15.6  # the smallest cell pitch: half 1.2 + 6.15 of devices at the committed sizes, 0.45 to the next cell's
+EDGE = 0.45    # a cell's outermost diffusion to its own edge: neighbours' diffusions 0.9 apart, lvtn 0.4 apart
+N_START = 0.85 # the N rows' first device from the zone's edge (LN stands in between)
+
+
+def wdf(l, nf):
+    """x extent of nf fingers of gate length l in one diffusion, neighbours sharing a contact column"""
+    return nf * (2 * EXT + l) - (nf - 1) * 0.6
+
+
+def row_half(devs, start):
+    """a row's reach from the zone centre (devices from the zone outwards, GAP apart, lvt ones padded
+    0.4 on each side but the zone's when first)"""
+    off = start
+    for k, dp in enumerate(devs):
+        kind, w, l = RING_CELL[dp]
+        pad = 0.4 if kind == 'plvt' else 0
+        off += (pad if k else 0) + 2 * EXT + l + pad + GAP
+    return Z + off - GAP
+
+
+def plan():
+    """the starve devices' shapes and the cell pitch, from RING_CELL alone.
+    SN (N row 1, sources on the VSS strip): nf horizontal fingers of w/nf, or one finger standing upright
+    (channel along y, source at the strip, drain under T1, gate contacted on the zone side), for long l.
+    SP (P row 1, outside the injection stack): nf fingers of w/nf, neighbours sharing a contact column.
+    Of the shapes that fit, the one with the least phase wire (two pitches of ring wire plus the
+    height of the P rows, which the phase connectors climb); the pitch is the widest row's, rounded up
+    to 0.1 um, never under CW_MIN."""
+    _, wsn, lsn = RING_CELL['SN']
+    _, wsp, lsp = RING_CELL['SP']
+    _, we, le = RING_CELL['E']
+    base = max(row_half([r[0] for r in ROW_N2], N_START), row_half([r[0] for r in ROW_P2], 0.0))
+    best = None
+    sn_shapes = [('h', nf) for nf in (1, 2)] + [('u', 1)]
+    for sn in sn_shapes:
+        sn_x = wdf(lsn, sn[1]) if sn[0] == 'h' else wsn
+        sn_h = wsn / sn[1] if sn[0] == 'h' else lsn + 2 * EXT
+        hn1 = Z + N_START + sn_x + GAP + 2 * EXT + le
+        for nf in (1, 2, 3, 4):
+            hp1 = JU + 0.7 + wdf(lsp, nf)
+            half = max(base, hn1, hp1)
+            cw = max(CW_MIN, round(-(-(2 * (half + EDGE)) // 0.1) * 0.1, 1))
+            hp = max(wsp / nf, RING_CELL['J'][1], RING_CELL['F'][1])
+            cost = (2 * cw + hp, sn_h)
+            if best is None or cost < best[0]:
+                best = (cost, sn, sn_h, nf, hp, cw)
+    _, sn, sn_h, nf, hp, cw = best
+    return sn, sn_h, nf, hp, cw
+
+
+SN_SHAPE, H_N1, SP_NF, H_P1, CW = plan()
 # heights (um)
-Y_T1 = Y_NB + RING_CELL['SN'][1] + 1.3       # first T1 row
-Y_T2N = Y_T1 + (len(T1) - 1) * TRK + 1.4     # top of N row 2 (its devices top-aligned)
+Y_T1 = Y_NB + max(H_N1, RING_CELL['E'][1]) + 1.3                       # first T1 row
+Y_T2N = Y_T1 + (len(T1) - 1) * TRK + 0.56 + max(RING_CELL[r[0]][1] for r in ROW_N2)   # top of N row 2 (top-aligned)
 Y_T2 = Y_T2N + 0.55                            # L0 level with the gate contacts: short drain stubs
 Y_P2 = Y_T2 + (len(T2) - 1) * TRK + 0.55     # bottom of P row 2
 Y_T3 = Y_P2 + max(RING_CELL[p][1] for p in ('MP', 'LP', 'RP')) + 0.9
 Y_P1 = Y_T3 + (len(T3) - 1) * TRK + 1.0      # bottom of P row 1
-Y_PT = Y_P1 + max(RING_CELL['SP'][1] / 2, RING_CELL['J'][1], RING_CELL['F'][1])   # its top: the VDD strip
+Y_PT = Y_P1 + H_P1                           # its top: the VDD strip
 
 
 def cell_nets(i):
@@ -262,7 +326,7 @@ class Ring(Block):
 
     def __init__(self):
         self.c = ly.create_cell('raplock_ring')
-        self.tracks, self.dev = {}, []
+        self.tracks, self.dev, self.vias = {}, [], {}
         self.y = {}
         for rows, y0 in ((T1, Y_T1), (T2, Y_T2), (T3, Y_T3)):
             for k, r in enumerate(rows):
@@ -277,7 +341,13 @@ class Ring(Block):
             box(self.c, 'met1', x - 0.13, y0 - 0.145, x + 0.13, yt + 0.16)
         else:
             box(self.c, 'met1', x - 0.13, yt - 0.16, x + 0.13, y0 + 0.145)
-        sq(self.c, 'via', x, yt, 0.15)
+        vias = self.vias.setdefault((row, seg), [])
+        near = [v for v in vias if abs(v - x) < 0.35]              # a stub from the other side lands close by:
+        if near:                                                    # share its via (via.2), the met1 joined
+            box(self.c, 'met1', min(x, near[0]) - 0.13, yt - 0.16, max(x, near[0]) + 0.13, yt + 0.16)
+        else:
+            sq(self.c, 'via', x, yt, 0.15)
+            vias.append(x)
         self.tracks.setdefault((row, seg), []).append(x)
 
     def gate(self, xg, yc, g, pad):
@@ -344,6 +414,32 @@ class Ring(Block):
             self.stub(xa + w / 2, yy, net)
         self.dev.append((xa, xa + w, Y_NB, ytop, True))           # its implant joins N row 1's
 
+    def upright_sn(self, xa, w, l, s, g, d, side):
+        """a long nfet standing upright in N row 1 (channel along y): diffusion xa..xa+w from Y_NB, its
+        source row at the bottom on li to the VSS strip, its drain row at the top, the gate contacted
+        beside it (side +1: right, -1: left), near its top, all stubs up to band T1"""
+        c = self.c
+        yb, yt = Y_NB, Y_NB + l + 2 * EXT
+        box(c, 'diff', xa, yb, xa + w, yt)
+        box(c, 'poly', xa - 0.13, yb + EXT, xa + w + 0.13, yt - EXT)
+        xc = xa + w + 0.515 if side > 0 else xa - 0.515
+        yc = yt - EXT - 0.165
+        box(c, 'poly', min(xa + w / 2, xc), yc - 0.165, max(xa + w / 2, xc), yc + 0.165)
+        self.gate(xc, yc, g, True)
+        n = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)          # contacts along x, 0.34 pitch
+        xl = xa + w / 2 - (n - 1) * 0.17
+        for yy in (yb + 0.3, yt - 0.3):
+            for k in range(n):
+                sq(c, 'licon', xl + k * 0.34, yy, 0.17)
+            box(c, 'li', xl - 0.165, yy - 0.085, xl + (n - 1) * 0.34 + 0.165, yy + 0.085)
+        assert s[1] == 'strip'
+        box(c, 'li', xl - 0.165, 0.5, xl + (n - 1) * 0.34 + 0.165, yb + 0.385)
+        xd = xa + w - 0.3 if side > 0 else xa + 0.3               # the drain's stub on the zone side
+        xd = min(max(xd, xl), xl + (n - 1) * 0.34)
+        sq(c, 'mcon', xd, yt - 0.3, 0.17)
+        self.stub(xd, yt - 0.3, d)
+        self.dev.append((xa, xa + w, yb, yt, True))
+
     def injstack(self, xz, g):
         """P row 1 around the zone centre xz: OP | J | xjp | F | VDD | F | xjn | J | ON on one diffusion
         from Y_P1; where J and F differ in width the diffusion steps 0.3 from each gate. The gates are
@@ -391,6 +487,17 @@ class Ring(Block):
         for r in ('VSS1', 'VSS2', 'VDD2'):
             sq(c, 'via', x, self.y[r], 0.15)
             self.tracks.setdefault((r, seg), []).append(x)
+            self.vias.setdefault((r, seg), []).append(x)
+        # a substrate tap under T1 and a well tap in P row 2 on these stubs, so that no diffusion of a
+        # tall cell lies 15 um or more from a tap (LU.2, LU.3)
+        for y, sd, extra in ((Y_T1 - 0.7, 'psdm', None), (Y_P2 + 0.35, 'nsdm', self.y['VDD2'])):
+            box(c, 'tap', x - 0.205, y - 0.205, x + 0.205, y + 0.205)
+            box(c, sd, x - 0.33, y - 0.33, x + 0.33, y + 0.33)
+            sq(c, 'licon', x, y, 0.17)
+            box(c, 'li', x - 0.085, y - 0.17, x + 0.085, y + 0.17)
+            sq(c, 'mcon', x, y, 0.17)
+            if extra:
+                box(c, 'met1', x - 0.13, y - 0.145, x + 0.13, extra)
 
 
 def ring_cell(b, i, xz):
@@ -409,31 +516,49 @@ def ring_cell(b, i, xz):
         return (n, 'g')
 
     m = lambda n: MIRROR.get(n, n)
-    for devs, where, start, y1top in ((ROW_N2, 'n2', 0.85, None), (ROW_N1, 'n1', 0.85, Y_NB),
+
+    def fingers(x2, dp, nf, s, gg, d, where, y1, fl=0, gf=0):
+        """dp as nf fingers of w/nf on one diffusion ending at x2 (P half), neighbours sharing a contact
+        column, the outer finger's source outside; and its mirror image"""
+        kind, w, l = RING_CELL[dp]
+        wd = 2 * EXT + l
+        x0 = x2 - wdf(l, nf)
+        for k in range(nf):
+            x = x0 + k * (wd - 0.6)
+            f = bool(fl) != (k % 2 == 1)
+            b.fet2(x, kind, w / nf, l, net(s, where), net(gg, where + 'g'), net(d, where), y1, flip=f, gflip=bool(gf),
+                   dext=DEXT.get(dp))
+            b.fet2(2 * xz - x - wd, kind, w / nf, l, net(m(s), where), net(m(gg), where + 'g'), net(m(d), where), y1,
+                   flip=not f, gflip=bool(gf), dext=DEXT.get(dp))
+
+    for devs, where, start, y1top in ((ROW_N2, 'n2', N_START, None), (ROW_N1, 'n1', N_START, Y_NB),
                                       (ROW_P2, 'p2', 0.0, Y_P2)):
         off = start
-        for dp, s, gg, d, fl, gf in devs:
+        for k, (dp, s, gg, d, fl, gf) in enumerate(devs):
             kind, w, l = RING_CELL[dp]
             pad = 0.4 if kind == 'plvt' else 0
-            wd = 2 * EXT + l
-            x2 = xz - Z - off - pad
+            pin_ = pad if k else 0                       # no pad on the zone's side of a row's first device
+            x2 = xz - Z - off - pin_
             y1 = Y_T2N - w if y1top is None else y1top
-            b.fet2(x2 - wd, kind, w, l, net(s, where), net(gg, where + 'g'), net(d, where), y1, flip=bool(fl), gflip=bool(gf), dext=DEXT.get(dp))
-            b.fet2(2 * xz - x2, kind, w, l, net(m(s), where), net(m(gg), where + 'g'), net(m(d), where), y1,
-                   flip=not fl, gflip=bool(gf), dext=DEXT.get(dp))
-            off += wd + GAP + 2 * pad
+            if dp == 'SN' and SN_SHAPE[0] == 'u':        # upright: source on the strip, drain up to T1
+                b.upright_sn(x2 - w, w, l, net(s, where), net(gg, where + 'g'), net(d, where), +1)
+                b.upright_sn(2 * xz - x2, w, l, net(m(s), where), net(m(gg), where + 'g'), net(m(d), where), -1)
+                wd = w
+            elif dp == 'SN':
+                fingers(x2, dp, SN_SHAPE[1], s, gg, d, where, y1, fl, gf)
+                wd = wdf(l, SN_SHAPE[1])
+            else:
+                fingers(x2, dp, 1, s, gg, d, where, y1, fl, gf)
+                wd = 2 * EXT + l
+            off += pin_ + wd + GAP + pad
     kind, w, l = RING_CELL['LN']                 # the latch nfets, upright beside the zone, drains under MP's
     b.upright(xz - Z - 0.3 - w / 2, w, l, Y_T2N, net('VSS', 'ln'), net('ONX', 'n2g'), net('OP', 'n2'), +1)
     b.upright(xz + Z + 0.3 - w / 2, w, l, Y_T2N, net('VSS', 'ln'), net('OPX', 'n2g'), net('ON', 'n2'), -1)
-    # P row 1: the injection stack across the zone, then SP outside it on each side: two fingers of
-    # w/2 on one diffusion, their drain (vpp) shared, 0.7 from the stack (lvtn 0.45 from its diffusion)
+    # P row 1: the injection stack across the zone, then SP outside it on each side: SP_NF fingers of
+    # w/SP_NF on one diffusion (two at the committed sizes, their drain vpp shared), 0.7 from the stack
+    # (lvtn 0.45 from its diffusion)
     b.injstack(xz, g)
-    kind, w, l = RING_CELL['SP']
-    wd = 2 * EXT + l
-    xa = xz - JU - 0.7 - (2 * wd - 0.6)             # the P half's outer finger (source outside)
-    for x, fl, (s, d) in ((xa, False, ('VDD', 'vpp')), (xa + wd - 0.6, True, ('VDD', 'vpp'))):
-        b.fet2(x, kind, w / 2, l, net(s, 'p1'), net('VBP', 'p1g'), net(d, 'p1'), Y_P1, flip=fl)
-        b.fet2(2 * xz - x - wd, kind, w / 2, l, net(m(s), 'p1'), net('VBP', 'p1g'), net(m(d), 'p1'), Y_P1, flip=not fl)
+    fingers(xz - JU - 0.7, 'SP', SP_NF, 'VDD', 'VBP', 'vpp', 'p1', Y_P1)
     b.railstubs(xz)
 
 
@@ -505,16 +630,35 @@ def draw_ring():
             else:
                 lo -= short
             wires.append((lo, hi, side, i, xo, xi, j, n_in, ('P%d' if side == 0 else 'N%d') % i))
+    # twins span the same x (the union of the two): P_a meets N_b over the same length as N_a meets P_b
+    span = {}
+    for w in wires:
+        e = span.setdefault(w[3], [w[0], w[1]])
+        e[0], e[1] = min(e[0], w[0]), max(e[1], w[1])
+    wires = [(span[w[3]][0], span[w[3]][1]) + w[2:] for w in wires]
     rows = [[w for w in wires if w[8] in names] for names in RING_ROWS]
     for r in rows:                                       # wires that share a row do not overlap
         r.sort()
         assert all(u[1] + 0.6 < v[0] for u, v in zip(r, r[1:])), r
+    last = len(RING_ROWS) - 1
+    rk = {n: k for k, names in enumerate(RING_ROWS) for n in names}
+    assert all(rk['N%d' % i] == last - rk['P%d' % i] for i in range(7)), 'twins on mirror rows'
+    OV_TOL = 4.0                                         # wire ends may meet over a few um
+    ph = {('P%d' if s else 'N%d') % i: (8 * i + (0 if s else 7)) % 14 for i in range(7) for s in (1, 0)}
+    for r, q in zip(rows, rows[1:]):                     # overlapping neighbours within 2/14 of a period
+        for u in r:
+            for v in q:
+                d = abs(ph[u[8]] - ph[v[8]]) % 14
+                assert min(u[1], v[1]) - max(u[0], v[0]) <= OV_TOL or min(d, 14 - d) <= 2, (u[8], v[8])
     y4a, y4b = b.y['L1'] + 0.6, height - 0.6
     p4 = (y4b - y4a) / (len(rows) - 1)
+    rowy = {w[8]: round(y4a + k * p4, 2) for k, r in enumerate(rows) for w in r}
     for k, r in enumerate(rows):
         y4 = round(y4a + k * p4, 2)
         for lo, hi, side, i, xo, xi, j, n_in, name in r:
-            b.conn(xi, b.y['L1'] - 0.2, y4 + 0.2, [('L1', (j, n_in))])
+            # the input connector climbs as high as its twin's (P_i's and N_i's the same length)
+            ytop = max(rowy['P%d' % i], rowy['N%d' % i])
+            b.conn(xi, b.y['L1'] - 0.2, ytop + 0.2, [('L1', (j, n_in))])
             box(c, 'met4', lo, y4 - W4 / 2, hi, y4 + W4 / 2)
             sq(c, 'via3', xo, y4, 0.2)
             sq(c, 'via3', xi, y4, 0.2)
