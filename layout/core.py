@@ -233,7 +233,7 @@ W4 = 0.34      # met4 ring wire width
 # twins, over the same lengths: of the assignments that keep these rules (searched once over the
 # committed geometry), the one with the least P/N difference in the extraction, which held at the
 # trial sizes too (notes/layout-ring-redraw.md)
-RING_ROWS = [['P0', 'P4'], ['N3'], ['N5'], ['N2', 'P6'], ['P1'], [], ['N1'], ['P2', 'N6'], ['P5'], ['P3'], ['N0', 'N4']]
+RING_ROWS = [['P0', 'N4'], ['P3'], ['N5'], ['N2', 'P6'], ['P1'], [], ['N1'], ['P2', 'N6'], ['P5'], ['N3'], ['N0', 'P4']]
 # the P half from the zone outwards, a row each: (pair, S, G, D, flip, gate away from T2); the N half is
 # its mirror image. The preset and injection gates are contacted away from T2, so that only the
 # phase nodes' four rows lie between N row 2 and P row 2.
@@ -612,9 +612,8 @@ def draw_ring():
     xj = x0 - 0.5 - 0.8 * 2
     b.conn(xj, b.y['xip'] - 0.2, b.y['EB'] + 0.2, [tn('enb', 1), ('EB', 'g')])
     # phase wires: OP/ON straight up (met3) to pins P_i/N_i on the top edge. Ring wires on met4, every
-    # one as long as the longest (two pitches), on the rows of RING_ROWS spread over the band above T2
+    # one as long as the longest, on the rows of RING_ROWS spread over the band above T2
     height = Y_PT + 1.6
-    seglen = 2 * CW + abs(DX_O - DX_I)
     c = b.c
     wires = []
     for i in range(7):
@@ -624,17 +623,20 @@ def draw_ring():
             b.conn(xo, b.y['L0'] - 0.2, height, [('L0', (i, o)), (ROW[o + 'X'], (i, o + 'X'))])
             pin(c, 'met3', ('P%d' if side == 0 else 'N%d') % i, xo - 0.2, height - 0.5, xo + 0.2, height)
             lo, hi = min(xo, xi) - 0.2, max(xo, xi) + 0.2
-            short = seglen + 0.4 - (hi - lo)
-            if hi + short < x0 + 7 * CW:
-                hi += short
-            else:
-                lo -= short
             wires.append((lo, hi, side, i, xo, xi, j, n_in, ('P%d' if side == 0 else 'N%d') % i))
-    # twins span the same x (the union of the two): P_a meets N_b over the same length as N_a meets P_b
+    # twins span the same x (the union of the two): P_a meets N_b over the same length as N_a meets P_b;
+    # every union as long as the longest (two pitches and both connectors), padded towards the ring's inside
     span = {}
     for w in wires:
         e = span.setdefault(w[3], [w[0], w[1]])
         e[0], e[1] = min(e[0], w[0]), max(e[1], w[1])
+    longest = max(hi - lo for lo, hi in span.values())
+    for e in span.values():
+        short = longest - (e[1] - e[0])
+        if e[1] + short < x0 + 7 * CW:
+            e[1] += short
+        else:
+            e[0] -= short
     wires = [(span[w[3]][0], span[w[3]][1]) + w[2:] for w in wires]
     rows = [[w for w in wires if w[8] in names] for names in RING_ROWS]
     for r in rows:                                       # wires that share a row do not overlap
