@@ -42,7 +42,9 @@ layout:
 	$${PYTHON_EXE:-python3} layout/core.py build/layout doc
 
 # P/N balance of the drawn ring: the capacitance-only extraction that signoff simulates, pair by pair
-balance: layout
+# (the GDS only: the PNGs in doc/ are left as they are)
+balance:
+	$${PYTHON_EXE:-python3} layout/core.py build/layout
 	signoff extract signoff/raplock_ring.toml
 	$(PYTHON) -m raplock.pnbalance build/extracted/raplock_ring.spice --max 0.5
 

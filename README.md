@@ -31,7 +31,7 @@ IBIAS ->|  dac  |--------------------+                           +-----------+
 | comb | `cells/raplock_comb.spice` | 7-push combiner: seven switches a side into res_high_po loads, a cross-coupled pair that never holds |
 | buf | `cells/raplock_buf.spice` | rail-to-rail buffer, integrated clock gate on the ungated clock, clock-free clear |
 | top | `cells/raplock.spice` | the five blocks wired, with estimated 2 fF loads on the nets between blocks that are not drawn |
-| layout | `layout/core.py` | one klayout.db script drawing `raplock_ring` (phase wires inside it, to pins that meet the combiner by abutment) and `raplock_comb`; `make layout` writes the GDS under `build/layout/` and the PNGs below |
+| layout | `layout/core.py` | one klayout.db script drawing `raplock_ring` (phase wires inside it, to pins that meet the combiner by abutment) and `raplock_comb`; `make layout` writes the GDS under `build/layout/` and the PNGs below; `make balance` prints each ring cell's P and N node capacitance in the extraction (`raplock/pnbalance.py`) |
 | ctrl | `rtl/raplock_ctrl.sv` | wake-up sequencer, SAR and neighbour window, CNT edge counters (a two-flop Johnson ring on each edge and two 6-bit Gray counters of its cycles); runs inside ngspice via d_cosim |
 | model | `raplock/model.py`, `raplock/search.py` | the behavioural model (trim curve, Adler lock, the injected cell's share, spurs from the edge train, detuning range, settling and wake time) and the logic's search in Python; the `model` bench fits it at each corner from transistor block runs (`raplock/model_bench.py`) |
 | flow | `flow/run.sh` | the kit's stock OpenROAD flow (sky130hd) on `raplock_ctrl`, timed after route at a slow and a fast corner with a 5% derate |
