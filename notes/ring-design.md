@@ -27,10 +27,14 @@ extracted (the search chose code 26 in the CI run of 4c1cb80).
   and of the same kind and length as the dac's diodes (nfet w=4 l=2 on VBN, pfet_01v8_lvt w=8 l=1
   on VBP), so the mirror ratios hold at every corner. The pfet is lvt because a regular pfet of
   l=2 needs VSG 1.66 V at 12.5 uA at ss_cold (notes/dac-headroom.md).
-- The switching pair is of minimum length and four times the minimum nfet, so it is fully on early
-  in the input ramp and the starve device alone sets the slope. With l=0.38 it limited the current
-  and f rose only 16% for +25% I_dac (notes/ring-span.md). Its gate area on the previous node is
-  about 0.38 um2.
+- The switching nfet is of minimum length and twice the minimum width. The switching pfet is
+  pfet_01v8_lvt w=1.68 l=0.35 (the kit's shortest lvt pfet): the regular pfet's threshold, not the
+  starve current, set each rising edge at 1.62 V, -40 C, and cell 0's CLK edge was one edge late
+  there (notes/spread-cell.md). w=0.84 left cell 0's lvt pull-up stronger than the cell's own
+  pull-up (4.97% at ss_cold in the locked block deck), w=3.36 slowed ff_hot by 13% (a longer
+  overlap of the two switches against the starved currents). With l=0.38 regular devices the pair
+  limited the current and f rose only 16% for +25% I_dac (notes/ring-span.md). Gate area on the
+  previous node about 0.71 um2.
 - The latch is unstarved and weak (W/L about 0.14 for the nfet, 0.42 for the narrow, high-|Vt|
   pfet), so its pull during a transition stays near 3.5 uA, under the 15 uA that a starved inverter
   gives at code 0. Its gate area, 2.9 um2 on each node, is the node's main load, sized so that
@@ -51,11 +55,14 @@ node hard and left the other to rise on the starved current, which gave one late
 nodes see the same load.
 
 The pull-downs (nfet w=0.42 l=0.5) set the lock range. Their INJ_EN switch lies below them, so with
-INJP and INJN static low the switch adds nothing to the node. The pull-ups are pfet w=2 l=0.5, the
-best of w=1, 2 and 3 in the wake bench's spread (8.3, 6.9 and 7.0% at tt; 8.0, 6.2 and 8.9% at
-ss_hot; scratch runs with the pull-ups' gates still on INJP/INJN and a schematic ring and
-combiner, notes/wake-spread.md attempt 7). Their switches have W/L 11 against the pull-up's 4, so
-the pull-up sets the current.
+INJP and INJN static low the switch adds nothing to the node. The pull-ups are pfet_01v8_lvt
+w=2 l=0.5 behind pfet_01v8_lvt switches w=1.68 l=0.35, the kind of the cells' own switching pfet,
+so that cell 0's pull-up tracks the other cells' over the corners (regular pull-ups with the lvt
+switching pfets: 6.65% at ss_cold in the locked block deck, notes/spread-cell.md). w=2 was the best
+of w=1, 2 and 3 as regular pfets in the wake bench's spread (8.3, 6.9 and 7.0% at tt; 8.0, 6.2 and
+8.9% at ss_hot; scratch runs with the pull-ups' gates still on INJP/INJN and a schematic ring and
+combiner, notes/wake-spread.md attempt 7), and was not swept again as lvt. Their switches have W/L
+4.8 against the pull-up's 4, so both share the drop.
 
 The pull-ups' gates come from their own minimum inverters (injpb, injnb). INJP and INJN are held
 low while INJ_EN is low (raplock_std), so taken straight they turned the pull-ups on and hung their
