@@ -32,10 +32,10 @@ import klayout.db as db
 # heights follow; MP or MN may become lvt (plvt) or wider. Tried: SP plvt w 4..16 l 1..4, SN w 2..8
 # l 2..8, MP plvt 1.68/0.35, MN w 1.68 (notes/layout-ring-redraw.md).
 RING_CELL = {   # one entry a mirrored pair: SP = XSPP and XSPN, ..., J = XJP and XJN, F = XFP and XFN
-    'SP': ('plvt', 8, 1), 'MP': ('p', 1.68, 0.15), 'MN': ('n', 0.84, 0.15), 'SN': ('n', 4, 2),
+    'SP': ('plvt', 8, 1), 'MP': ('plvt', 1.68, 0.35), 'MN': ('n', 0.84, 0.15), 'SN': ('n', 4, 2),
     'LN': ('n', 0.55, 3.9), 'LP': ('p', 0.55, 1.3), 'RN': ('n', 0.42, 0.15), 'RP': ('p', 0.84, 0.15),
     'I': ('n', 0.42, 0.5), 'E': ('n', 0.84, 0.15),
-    'J': ('p', 2, 0.5), 'F': ('p', 1.68, 0.15),               # injection pull-up (w 1 to 3 fits), its switch
+    'J': ('plvt', 2, 0.5), 'F': ('plvt', 1.68, 0.35),               # injection pull-up (w 1 to 3 fits), its switch
 }
 RING_TOP = {
     'PDN': ('n', 0.42, 0.15), 'PDP': ('p', 0.84, 0.15), 'PRN': ('n', 0.42, 0.15), 'PRP': ('p', 0.84, 0.15),
@@ -453,6 +453,11 @@ class Ring(Block):
         box(c, 'diff', xz - ustep, y1, xz + ustep, y1 + wf)
         for sgn in (-1, 1):
             box(c, 'diff', xz + sgn * ustep, y1, xz + sgn * JU, y1 + wj)
+        if RING_CELL['J'][0] == 'plvt' or RING_CELL['F'][0] == 'plvt':   # one diffusion: both lvt
+            # J and F share a diffusion, so one kind; the implant reaches the starve pfets' own
+            # (their diffusion 0.7 out, implant 0.25 beyond it) so that no 0.38 lvtn gap is left
+            assert RING_CELL['J'][0] == RING_CELL['F'][0] == RING_CELL['SP'][0], 'P row 1: one kind'
+            box(c, 'lvtn', xz - JU - 0.5, y1 - 0.25, xz + JU + 0.5, y1 + max(wj, wf) + 0.25)
         n = max(1, int((wf - 0.29) / 0.34 + 1e-6) + 1)       # VDD source at the centre, on li to the strip
         yl = y1 + wf / 2 - (n - 1) * 0.17
         for k in range(n):
