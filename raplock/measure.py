@@ -165,6 +165,39 @@ def subperiod_spread_pct(rise, t0, t1, tref, record=None, mult: int = MULT) -> f
     return float((s.max() - s.min()) / (tref / mult) * 100.0)
 
 
+def high_times(rise: np.ndarray, fall: np.ndarray, t0: float, t1: float, tref: float,
+               record: tuple[float, float] | None = None, mult: int = MULT) -> np.ndarray:
+    """The high time of every pulse whose rising edge lies in the clock window of [t0, t1) (the
+    window of the sub-periods), from that edge to the next falling edge.
+
+    Every pulse counts, one by one, so a runt or a notch (a pulse or a gap that crosses the
+    threshold) gives a short high time rather than a count error; the sub-periods already say
+    whether the clock is locked. Raises when no rising edge lies in the window or a pulse's
+    falling edge is missing (a truncated record)."""
+    t0, t1 = clock_window(rise, t0, t1, tref, record, mult)
+    rise = np.sort(np.asarray(rise, dtype=float))
+    fall = np.sort(np.asarray(fall, dtype=float))
+    r = rise[(rise >= t0) & (rise < t1)]
+    if r.size == 0:
+        raise MeasureError("no rising edge in the window: no high time")
+    idx = np.searchsorted(fall, r, side="right")
+    if np.any(idx >= fall.size):
+        raise MeasureError("a rising edge in the window has no falling edge after it (truncated record)")
+    f = fall[idx]
+    nxt = np.searchsorted(rise, r, side="right")
+    later = nxt < rise.size
+    if np.any(f[later] > rise[nxt[later]]):
+        raise MeasureError("two rising edges without a falling edge between them")
+    return f - r
+
+
+def min_high_pct(rise, fall, t0, t1, tref, record=None, mult: int = MULT) -> float:
+    """The shortest high time in the clock window of [t0, t1), as % of the output period
+    Tref / mult."""
+    h = high_times(rise, fall, t0, t1, tref, record, mult)
+    return float(np.min(h) / (tref / mult) * 100.0)
+
+
 def frequency(rise: np.ndarray, t0: float, t1: float) -> float:
     """Mean frequency from the first to the last rising edge in [t0, t1)."""
     e = edges_in(rise, t0, t1)

@@ -90,6 +90,11 @@ def wake(d: str) -> dict[str, float]:
         fig["subperiod_spread_pct"] = m.subperiod_spread_pct(clk_r, t0, t1, TREF, record)
     except m.MeasureError as e:
         print(f"note: not locked, no period figures: {e}")
+    # CLK's shortest high time in the spread's window (DR-24), every pulse one by one
+    try:
+        fig["clk_min_high_pct"] = m.min_high_pct(clk_r, clk_f, t0, t1, TREF, record)
+    except m.MeasureError as e:
+        print(f"note: no CLK high-time figure: {e}")
     spurs = m.clock_spurs(clk_r, clk_f, t0, t1, TREF, record)
     fig.update(spurs)
     fig["locked_current_ma"] = m.mean_value(t, w["ivdd"], t0, t1, TREF) * 1e3
@@ -433,6 +438,9 @@ def lock(d: str) -> dict[str, float]:
     code 0 above it, fails. Locked means 112 CLK rising edges in each 16-period window and every P0
     period there within 0.1% of the reference period, with TRIM, INJ_EN and OE as the deck claims.
 
+    clk_min_high_pct is CLK's shortest high time in either locked window (the spread's clock
+    window), against the output period, in %: the worse of the two codes.
+
     cell0_delay_pct is the mean delay from a crossing of P6 and N6 to the next crossing of P0 and
     N0, against the mean of the other six cells' delays (each from its previous cell's crossing),
     in %, over the locked window whose spread is the worse; positive when cell 0 is the slower."""
@@ -494,7 +502,7 @@ def lock(d: str) -> dict[str, float]:
     p0_r = m.crossings(t, w["p0"], half, "rise")
     p = [w[f"p{i}"] for i in range(7)]
     n = [w[f"n{i}"] for i in range(7)]
-    spread, perr, spur, cell0 = {}, {}, {}, {}
+    spread, perr, spur, cell0, high = {}, {}, {}, {}, {}
     for k, name, c in ((1, "lo", lo), (2, "hi", hi)):
         a = float(t0s[kind == k][0])
         b = float(t1s[kind == k][0])
@@ -515,16 +523,19 @@ def lock(d: str) -> dict[str, float]:
         perr[name] = m.period_error_pct(clk_r, a, b, TREF, record)
         spur[name] = m.clock_spurs(clk_r, clk_f, a, b, TREF, record)["spur_dbc"]
         cell0[name] = m.cell0_delay_pct(t, p, n, a, b, TREF)
+        high[name] = m.min_high_pct(clk_r, clk_f, a, b, TREF, record)
         fig[f"subperiod_spread_{name}_pct"] = spread[name]
         fig[f"period_error_{name}_pct"] = perr[name]
         fig[f"spur_{name}_dbc"] = spur[name]
         fig[f"cell0_delay_{name}_pct"] = cell0[name]
+        fig[f"clk_min_high_{name}_pct"] = high[name]
         fig[f"locked_phase_{name}_deg"] = float(np.mean([m.phase_deg(float(x), ref_r, TREF) for x in e]))
     worse = "lo" if spread["lo"] >= spread["hi"] else "hi"
     fig["subperiod_spread_pct"] = spread[worse]
     fig["period_error_pct"] = max(perr.values())
     fig["spur_dbc"] = min(spur.values())
     fig["cell0_delay_pct"] = cell0[worse]
+    fig["clk_min_high_pct"] = min(high.values())
     return fig
 
 

@@ -54,10 +54,11 @@ def ring_crossings(a, b, d0_ratio):
     return out
 
 
-def write_record(path, free, windows, locked_clk, d0_ratio=1.1, end_early=False):
+def write_record(path, free, windows, locked_clk, d0_ratio=1.1, end_early=False, highs=None):
     """free: {code: MHz}, one 8-period search window per code in the given order; windows: the
     two locked codes (lo, hi); locked_clk: per locked window, the seven sub-periods as fractions
-    of TREF / 7 (their sum is 7) or None for a ring that is not locked."""
+    of TREF / 7 (their sum is 7) or None for a ring that is not locked; highs: per locked window,
+    the seven CLK high times as fractions of TREF / 7, or None for half of each sub-period."""
     search = list(free.items())
     tb = 220e-9 + len(search) * (8 * TREF + 40e-9) - 40e-9
     start = 5e-9 + np.ceil((tb + 1e-9 - 5e-9) / TREF) * TREF + 0.6e-9
@@ -87,7 +88,7 @@ def write_record(path, free, windows, locked_clk, d0_ratio=1.1, end_early=False)
     clk_r, clk_f = [], []
     p0_r = []
     cells = [[] for _ in range(7)]
-    for (a, b), sub in zip((w_lo, w_hi), locked_clk):
+    for k_w, ((a, b), sub) in enumerate(zip((w_lo, w_hi), locked_clk)):
         w0, w1 = a - 3 * TREF, b + TREF
         if sub is None:
             per = TREF / 7 * 1.02
@@ -102,7 +103,11 @@ def write_record(path, free, windows, locked_clk, d0_ratio=1.1, end_early=False)
         n = int(np.ceil((w1 - w0) / TREF))
         r = w0 + 0.1e-9 + np.concatenate([[0.0], np.cumsum(np.tile(s, n))])
         clk_r.append(r)
-        clk_f.append(r[:-1] + 0.5 * np.tile(s, n))
+        if highs is None or highs[k_w] is None:
+            h = 0.5 * s
+        else:
+            h = np.asarray(highs[k_w]) / 7 * TREF
+        clk_f.append(r[:-1] + np.tile(h, n))
         for i, x in enumerate(ring_crossings(w0, w1, d0_ratio)):
             cells[i].append(x)
     cols = {"time": t, "ref": ref}
@@ -174,6 +179,28 @@ def test_bracketing_pair_gives_the_worse_figures(tmp_path, capsys, order):
     assert f["spur_dbc"] == pytest.approx(min(f["spur_lo_dbc"], f["spur_hi_dbc"]))
     assert f["spur_lo_dbc"] != pytest.approx(f["spur_hi_dbc"], abs=0.1)
     assert f["cell0_delay_pct"] == pytest.approx(10.0, abs=1e-3)
+    # half of each sub-period high: the shortest high time is half the shortest sub-period (0.97)
+    assert f["clk_min_high_lo_pct"] == pytest.approx(50 * min(subs[0]), abs=1e-3)
+    assert f["clk_min_high_hi_pct"] == pytest.approx(50 * min(subs[1]), abs=1e-3)
+    assert f["clk_min_high_pct"] == pytest.approx(48.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_a_short_pulse_sets_the_min_high_time(tmp_path, capsys, which):
+    # one position's pulse high for 0.30 of a period in one locked window: the spread is unchanged
+    # (it reads rising edges only) and the shortest high time is that pulse, at either code
+    short = [0.5, 0.5, 0.5, 0.30, 0.5, 0.5, 0.5]
+    highs = [None, None]
+    highs[which] = short
+    write_record(tmp_path, {26: 222.0, 27: 224.6}, (26, 27), (SPREAD_4, SPREAD_4), highs=highs)
+    rc, out, f = run_post(tmp_path, capsys)
+    assert rc == 0, out
+    name = ("lo", "hi")[which]
+    other = ("hi", "lo")[which]
+    assert f[f"clk_min_high_{name}_pct"] == pytest.approx(30.0, abs=1e-3)
+    assert f[f"clk_min_high_{other}_pct"] == pytest.approx(49.0, abs=1e-3)
+    assert f["clk_min_high_pct"] == pytest.approx(30.0, abs=1e-3)
+    assert f["subperiod_spread_pct"] == pytest.approx(4.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("free,pair,why", [

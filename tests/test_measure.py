@@ -275,3 +275,82 @@ def test_moved_window_outside_the_record_fails():
     rise, t0, t1 = edge_on_window_end(1e-6)
     with pytest.raises(m.MeasureError, match="truncated record"):
         m.count_edges(rise, t0, t1, TREF, record=(t0, t1 + 1e-9))
+
+
+# ---- CLK's shortest high time in the spread's window (clk_min_high, DR-24)
+
+def locked_train(subs, highs, periods=30, t_first=2.3e-9):
+    """Rising and falling edges of a locked clock: per reference period, the seven sub-periods
+    and the seven high times given as fractions of TREF / 7."""
+    s = np.asarray(subs, dtype=float) / 7 * TREF
+    h = np.asarray(highs, dtype=float) / 7 * TREF
+    rise = t_first + np.concatenate([[0.0], np.cumsum(np.tile(s, periods))])[:-1]
+    fall = rise + np.tile(h, periods)
+    return rise, fall
+
+
+def test_min_high_of_unequal_pulses():
+    subs = [1.05, 1.00, 0.99, 0.97, 1.01, 0.98, 1.00]
+    highs = [0.52, 0.49, 0.47, 0.46, 0.50, 0.48, 0.51]
+    rise, fall = locked_train(subs, highs)
+    t0, t1 = 10 * TREF + 1e-9, 26 * TREF + 1e-9
+    h = m.high_times(rise, fall, t0, t1, TREF)
+    assert h.size == 112
+    assert m.min_high_pct(rise, fall, t0, t1, TREF) == pytest.approx(46.0, rel=1e-9)
+
+
+def test_one_short_pulse_in_the_window_sets_the_figure():
+    rise, fall = locked_train([1.0] * 7, [0.5] * 7)
+    t0, t1 = 10 * TREF + 1e-9, 26 * TREF + 1e-9
+    k = int(np.nonzero(rise > 17 * TREF)[0][0])
+    fall[k] = rise[k] + 0.12 * TREF / 7
+    assert m.min_high_pct(rise, fall, t0, t1, TREF) == pytest.approx(12.0, rel=1e-9)
+    # the same pulse outside the window is not counted
+    rise, fall = locked_train([1.0] * 7, [0.5] * 7)
+    k = int(np.nonzero(rise > 5 * TREF)[0][0])
+    fall[k] = rise[k] + 0.12 * TREF / 7
+    assert m.min_high_pct(rise, fall, t0, t1, TREF) == pytest.approx(50.0, rel=1e-9)
+
+
+def test_a_runt_pulse_gives_a_figure_where_the_spread_gives_none():
+    # an extra 30 ps pulse in the middle of a low phase: 113 rising edges, so no sub-periods,
+    # but the high-time figure reads the runt
+    rise, fall = locked_train([1.0] * 7, [0.5] * 7)
+    t0, t1 = 10 * TREF + 1e-9, 26 * TREF + 1e-9
+    k = int(np.nonzero(rise > 17 * TREF)[0][0])
+    mid = fall[k] + 0.25 * TREF / 7
+    rise = np.sort(np.append(rise, mid))
+    fall = np.sort(np.append(fall, mid + 30e-12))
+    with pytest.raises(m.MeasureError, match="not locked"):
+        m.subperiods(rise, t0, t1, TREF)
+    assert m.min_high_pct(rise, fall, t0, t1, TREF) == pytest.approx(30e-12 / (TREF / 7) * 100, rel=1e-9)
+
+
+def test_a_notch_splits_a_pulse():
+    # a 40 ps gap in the middle of one high phase: two pulses, each shorter than half a period
+    rise, fall = locked_train([1.0] * 7, [0.5] * 7)
+    t0, t1 = 10 * TREF + 1e-9, 26 * TREF + 1e-9
+    tout = TREF / 7
+    k = int(np.nonzero(rise > 17 * TREF)[0][0])
+    a = rise[k] + 0.3 * tout
+    fall = np.sort(np.append(fall, a))
+    rise = np.sort(np.append(rise, a + 40e-12))
+    assert m.min_high_pct(rise, fall, t0, t1, TREF) == pytest.approx(
+        (0.2 * tout - 40e-12) / tout * 100, rel=1e-9)
+
+
+def test_min_high_uses_the_spread_window():
+    # an edge on the window's start moves the window half a period earlier, as for the spread:
+    # still 112 pulses, none counted twice
+    rise, t0, t1 = edge_on_window_end(1e-6)
+    fall = rise + 0.5 * TREF / 7
+    assert m.high_times(rise, fall, t0, t1, TREF).size == 112
+
+
+def test_min_high_missing_fall_or_edge_fails():
+    rise, fall = locked_train([1.0] * 7, [0.5] * 7)
+    t0, t1 = 10 * TREF + 1e-9, 26 * TREF + 1e-9
+    with pytest.raises(m.MeasureError, match="truncated"):
+        m.min_high_pct(rise, fall[fall < 20 * TREF], t0, t1, TREF)
+    with pytest.raises(m.MeasureError, match="no rising edge"):
+        m.min_high_pct(rise[rise < 5 * TREF], fall, t0, t1, TREF)
