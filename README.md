@@ -38,24 +38,30 @@ IBIAS ->|  dac  |--------------------+                           +-----------+
 
 ## Wake-up timeline
 
-In REF cycles (31.25 ns), as `rtl/raplock_ctrl.sv` does it; READY is read 5.268 us after EN in
-the wake bench at all five corners (CI run of 022e794, transistors with the ring and combiner
-extracted), and the model's worst case from EN's phase against REF is 169 cycles, 5.281 us. The
-architecture's plan had a 32-cycle injection wait and 5.78 us (4% margin to the 6 us row); the
-wait is now 16 cycles, set at 4.5 times the worst settling measured on transistors when it was
-chosen (3.5 REF periods from PRE's release; `lock_settle` reads 0.51 to 0.53 in the CI run of
-022e794), for a project row `ready_time` of at most 5.4 us (10% margin, DR-17).
+Counted from EN rising, in REF cycles (31.25 ns), as `rtl/raplock_ctrl.sv` does it (the same
+table as the datasheet's). The architecture's plan had a 32-cycle injection wait and 5.78 us (4%
+margin to the 6 us row); the wait is now 16 cycles, set at 4.5 times the worst settling measured
+on transistors when it was chosen (3.5 REF periods from PRE's release), for a project row
+`ready_time` of at most 5.4 us (10% margin, DR-17).
 
 | step | REF cycles | time |
 |---|---|---|
-| EN synchronised, sequencer leaves OFF | 3 | 0.09 us |
+| EN synchronised (two flops on REF), the sequencer leaves OFF and releases PD on the third REF edge after EN | 3 | 0.09 us |
 | start-up wait, less the first window's settling (ring start-up row: 200 ns) | 6 | 0.19 us |
-| six SAR windows, each 2 settle + 16 count + 2 synchroniser (the dac settles in 32.3 ns or less, `codestep`, CI run of 022e794) | 120 | 3.75 us |
+| six search windows, each 2 settle + 16 count + 2 synchroniser | 120 | 3.75 us |
 | neighbour window | 20 | 0.63 us |
 | PRE: ring preset with injection on, released on a REF edge (DR-14) | 1 | 0.03 us |
 | injection wait INJ_WAIT | 16 | 0.50 us |
 | OE; gate opens on the 3rd ungated edge; OEQ synchronised; READY | 3 | 0.09 us |
 | total | 169 | 5.28 us |
+
+The first step's three cycles hold the wait from EN to the first REF edge, between 0 and 1
+cycle, so READY rises 168 to 169 cycles after EN (5.25 to 5.28 us) with the logic's own gate
+delay on top; the model's worst case is 169 cycles, 5.281 us. In the wake bench EN rises 0.57 of
+a cycle before a REF edge, and READY rose 5.268 us after EN (168.57 cycles) at all five corners
+(CI run of c0e9f88, transistors with the ring and combiner extracted; there the dac settled in
+32.3 ns or less after a TRIM step, `code_settle`, within the windows' 2 settling cycles, and
+`lock_settle` read 0.51 to 0.53 REF periods, within INJ_WAIT).
 
 The layout of the core (`make layout`; `doc/raplock_ring.png`, `doc/raplock_comb.png`):
 

@@ -6,7 +6,7 @@ pseudo-differential ring at its fundamental, and a 7-push combiner sums the seve
 ring, one seventh of a period apart, into seven times the reference. At every wake-up a 6-bit
 binary search first trims the ring's free-running frequency to within a few half-cycles of
 224 MHz over 16 reference periods, and only then is injection turned on. The clock is back
-5.27 us after enable (wake bench at all five corners, CI run of 022e794), against 20 us or more for a charge-pump PLL on the same kit.
+5.27 us after enable (169 reference cycles at most; the timeline is under Operation), against 20 us or more for a charge-pump PLL on the same kit.
 
 ## Pins
 
@@ -38,9 +38,9 @@ other blocks from their netlists).
 
 ## Operation
 
-EN rising starts the sequence on REF. The logic synchronises EN, releases PD, waits 8 reference
-cycles for the ring to start, and runs six search windows and one neighbour window of 20 cycles
-each (2 to settle after a TRIM change, 16 of counting, 2 of synchronisation). The counters count
+EN rising starts the sequence on REF. The logic synchronises EN, releases PD on the third REF
+edge, waits 8 reference cycles for the ring to start, and runs six search windows and one
+neighbour window of 20 cycles each (2 to settle after a TRIM change, 16 of counting, 2 of synchronisation). The counters count
 CNT's rising and falling edges, so each window reads half-cycles (target 224). A count above the
 target clears the bit under test. The neighbour window measures whichever of the code and the
 code above lacks a count, and the nearer count wins, ties going to the lower code. The ring is
@@ -48,17 +48,25 @@ then preset with injection on (PRE) and released on a REF edge, so that locking 
 locked phase. OE rises 16 reference periods later, the clock gate opens on the third ungated
 edge, and READY follows once OEQ shows the gate open.
 
+Counted from EN rising, in REF cycles (31.25 ns), as `rtl/raplock_ctrl.sv` does it (the same
+table as the README's):
+
 | step | REF cycles | time |
 |---|---|---|
-| EN synchronised, PD released | 2 | 0.06 us |
-| start-up wait, less the first window's settling | 6 | 0.19 us |
-| six search windows and the neighbour window | 140 | 4.38 us |
-| ring preset with injection on (PRE) | 1 | 0.03 us |
-| injection wait | 16 | 0.50 us |
-| OE, gate open, READY | 3 | 0.09 us |
-| total | 168 | 5.25 us |
+| EN synchronised (two flops on REF), the sequencer leaves OFF and releases PD on the third REF edge after EN | 3 | 0.09 us |
+| start-up wait, less the first window's settling (ring start-up row: 200 ns) | 6 | 0.19 us |
+| six search windows, each 2 settle + 16 count + 2 synchroniser | 120 | 3.75 us |
+| neighbour window | 20 | 0.63 us |
+| PRE: ring preset with injection on, released on a REF edge (DR-14) | 1 | 0.03 us |
+| injection wait INJ_WAIT | 16 | 0.50 us |
+| OE; gate opens on the 3rd ungated edge; OEQ synchronised; READY | 3 | 0.09 us |
+| total | 169 | 5.28 us |
 
-READY rose 5.268 us after EN in the wake bench at all five corners.
+The first step's three cycles hold the wait from EN to the first REF edge, between 0 and 1
+cycle, so READY rises 168 to 169 cycles after EN (5.25 to 5.28 us) with the logic's own gate
+delay on top. In the wake bench EN rises 0.57 of a cycle before a REF edge, and READY rose 5.268
+us after EN (168.57 cycles) at all five corners (CI run of c0e9f88, transistors with the ring and
+combiner extracted).
 
 ### Integration rules
 
