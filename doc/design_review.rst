@@ -1,7 +1,8 @@
 raplock design review table
 ===========================
 
-Each finding of the design review of the plan (DR-1 to DR-24) and each case of the issue
+Each finding of the design review (DR-1 to DR-39: the plan, the landed logic and circuit, and
+the fourth round's review of the model, logic, flow and datasheet) and each case of the issue
 "Cases from a second review of the plan" (R2-1, R2-2), with the test or run that shows it and
 its state. *Shown* means the named test or sign-off row ran and holds, at the corners it names;
 *pending* names the issue that will show it; *miss* means the run was made and the figure does
@@ -220,5 +221,109 @@ of the last CI run at every corner.
        in the CI run of 95a9ae9).
      - ``raplock:spec:subperiod_spread`` (every corner) and
        ``raplock:spec:subperiod_spread_mismatch`` (ten samples of ``lock``); ``lock`` prints
-       ``cell0_delay_pct``.
-     - pending: the spread work follows the model (``signoff/pending``)
+       ``cell0_delay_pct``. CLK's shortest high time in the spread's window: project rows
+       ``raplock:spec:clk_min_high`` (``wake.clk_min_high_pct`` >= 45% of the period, every
+       corner) and ``raplock:spec:clk_min_high_mismatch`` (``lock.clk_min_high_pct``, the worse
+       code, ten samples at tt); ``tests/test_measure.py`` and ``tests/test_lock.py`` check the
+       figure on edge trains with a short pulse, a runt and a notch.
+     - pending: issue 17, the spread work in progress (``signoff/pending``)
+   * - DR-25
+     - At ss_cold the switching pfets, not the starve currents, set cell 0's edge (cell 0 crosses
+       2567 ps after cell 6 against about 2220 ps for the others: 12.3% schematic, 13.4%
+       extracted in CI).
+     - ``raplock:spec:subperiod_spread`` at the five corners (``wake``); the cells' P/N skew at
+       each corner in a note.
+     - pending: issue 17, the spread work in progress
+   * - DR-26
+     - The mismatch spread is the ring cells' delay mismatch, set by the lvt starve pfet (72% of
+       the delay variance from the kit's mismatch coefficients).
+     - ``raplock:spec:subperiod_spread_mismatch`` on ten ``lock`` samples; ``make mismatch100``
+       recorded in ``notes/long-runs.md``; the variance budget by device group,
+       ``python3 -m raplock.variance`` (``tests/test_variance.py``), in
+       ``notes/variance-budget.md`` before and after.
+     - pending: issue 17, the spread work in progress
+   * - DR-27
+     - Two levers measured worse as they stood: resistor averaging between phases, and starve
+       devices at l=4 without re-centring the dac's P/N ratio.
+     - Recorded as attempts in ``notes/wake-spread.md``; a retry re-centres first.
+     - pending: issue 17, the spread work in progress
+   * - DR-28
+     - The model's detuning range is where the model breaks down (cell 0's modelled interval
+       reaches zero, or a constant cap), not a spur edge.
+     - ``detune_range`` printing its limiting cause (spur, lock edge or the end of the measured
+       span); a test of the model's refusal outside that span.
+     - pending: issue 18
+   * - DR-29
+     - The model's spur agreement is fitted on the runs it is compared with.
+     - ``model_agreement`` with no parameter fitted on the +/-2.5% segments at tt; the two sides
+       named in ``notes/model.md`` and the datasheet.
+     - pending: issue 18
+   * - DR-30
+     - The Adler fit reads a phase that the injection pins, so its injection ratio bounds
+       nothing and its settling is not the transistors'.
+     - A long run at tt stepping REF outward until the ring no longer locks; the model's edge and
+       settling compared with it in ``notes/model.md``.
+     - pending: issue 18
+   * - DR-31
+     - The model's wake time restates the logic's constants and prints 5.281 us even when the
+       search fails.
+     - ``wake_time`` from the search's own READY cycle and the measured settling; a test with a
+       trim curve on which the search fails.
+     - pending: issue 18
+   * - DR-32a-d
+     - Checks of the logic and the flow that gate nothing: the Gray sampling-order check, the
+       timing report's unread sections and empty pulse-width check, slow and fast timed in one
+       session on nominal parasitics, the reset test's failed wake-ups.
+     - Each a figure with a row in ``flow`` and ``logic``; a missing report fails.
+     - pending: issue 18
+   * - DR-32e
+     - ``.ci/run``'s run-time summary exited 1 under ``set -euo pipefail`` on a run folder with
+       no ``run.log``, failing a green run.
+     - ``tests/test_ci.py`` runs the summary alone under ``set -euo pipefail`` on run folders
+       with and without logs, none at all and forty, with ``make test``'s exit code 0 and 1.
+     - shown: the exit code is kept and the folders without a log are named (the summary before
+       the fix exited 1 on a green run with one such folder)
+   * - DR-33
+     - A wrong reference gives a wrong clock (REF 20% fast locked CLK at 268.8 MHz with READY
+       high), and a failed search is silent and leaves 0.34 to 0.63 mA on until EN falls.
+     - A failure output with the analog powered down, and the bad inputs (IBIAS missing, REF 30%
+       fast, a dead CNT) as short rows or logic cases; the datasheet's rule that REF's frequency
+       is the system's to ensure, with the trim span in REF at each corner.
+     - pending: issue 21 (failure output and power-down); the datasheet's rule on REF's
+       frequency: issue 18
+   * - DR-34
+     - The datasheet's timeline was one cycle short (2 cycles for EN's synchroniser, 168 in all).
+     - One table counted from EN in the README and the datasheet: ``tests/test_timeline.py``
+       checks that both give the same rows, that the steps are the RTL's
+       (``raplock.model.wake_steps``) and that the total is the search's READY cycle plus the
+       wait for the first REF edge (169); row ``raplock:spec:ready_time`` on transistors.
+     - shown: 169 cycles, 5.28 us at most; READY at 5.268 us at every corner in the wake bench
+       (CI run of c0e9f88)
+   * - DR-35
+     - Drawing a block strands the circuit faults planted in its schematic (a schematic-only slip
+       never reaches a bench; a schematic that no longer matches fails LVS).
+     - Each circuit fault of a drawn block re-planted as the same slip in drawing and schematic,
+       the ring's LVS fault kept after any split of the layout script; the faults check.
+     - pending: issue 20 (with issue 18 choosing the model's fault so that it survives)
+   * - DR-36
+     - A drawn dac brings back the units that the merge removed (about +52 core-minutes).
+     - Wake and codestep at tt timed from the drawn dac before its layout key enters the IP's
+       configuration; the CI run's core-minutes.
+     - pending: issue 20
+   * - DR-37
+     - The agreement row is locked as it stands (+/-2.5%, tt).
+     - The row kept; no model parameter fitted on those two segments.
+     - pending: issue 18
+   * - DR-38
+     - A short warm check would accept a code the cold rows reject.
+     - The warm window's length and tolerance from the cold rows, the arithmetic in a note;
+       IBIAS stepped during the wake bench's sleep; logic cases on both sides of the tolerance;
+       row ``warm_ready_time``.
+     - pending: issue 21
+   * - DR-39
+     - A regular starve pfet has no headroom at ss_cold (a regular pfet diode at 12.5 uA needs
+       1.41 V at w=8 l=2 against 0.95 V for the lvt). Also seen: a static REF with INJ_EN high
+       holds an injection device on; a shorter INJ_WAIT needs ``lock_settle`` tightened with it.
+     - The dac sinks' headroom at ss_cold and code 63 checked before any starve-device change
+       (``notes/dac-headroom.md``); lvt devices halved in sigma by area.
+     - pending: issue 17, the spread work in progress (the static REF and INJ_WAIT: issue 21)
