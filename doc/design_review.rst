@@ -227,8 +227,10 @@ of the last CI run at every corner.
        code, ten samples at tt); ``tests/test_measure.py`` and ``tests/test_lock.py`` check the
        figure on edge trains with a short pulse, a runt and a notch.
      - pending: issue 17, the spread work in progress (``signoff/pending``); ``clk_min_high``
-       reads 39.66% at ss_cold, the pulse that starts at cell 0's late CLK edge (``wake`` at
-       ss_cold, extracted ring and combiner, spread 13.39% in the same run)
+       reads 39.66% at ss_cold, the pulse that starts at cell 0's late CLK edge (spread 13.39%
+       in the same run), and 49.73% at tt, 47.10% at ss_hot, 46.35% at ff_cold (``wake``,
+       extracted ring and combiner, ``signoff sim`` runs; ff_hot and the ten mismatch samples
+       not run)
    * - DR-25
      - At ss_cold the switching pfets, not the starve currents, set cell 0's edge (cell 0 crosses
        2567 ps after cell 6 against about 2220 ps for the others: 12.3% schematic, 13.4%
