@@ -153,6 +153,7 @@ ss_cold and 0.75% at tt, and v2 already needs code 5 at ss_cold and 46 at ff_hot
 | v8 | w=8 l=4 / w=4 l=8 (4 x area, longer) | 50.05 | 53.52 | 28.63 | 1.87 |
 | v9 | w=8 l=2 / w=4 l=4 (2 x area, longer) | 32.70 | 37.90 | 24.19 | 1.57 |
 | v14 | w=8 l=1.5 / w=4 l=4 | 32.54 | 37.47 | 24.36 | 1.54 |
+| v21 | w=8 l=1 / w=4 l=4 (the nfet alone, 2 x area) | 32.72 | 36.75 | 25.03 | 1.47 |
 
 Cause: the starve device's drain (vpp, vnp) sits at the rail while its switch is off and gives
 its charge to the output as the switch opens; a wider drain, or a longer device with a larger
