@@ -78,7 +78,7 @@ let fm = vector(64)*0
 let nw = 0
 
 * first code from PD's fall: the typical corner's code, so most runs need two or three windows
-let trial = 22
+let trial = 32
 let i = 0
 while i lt 6
   let v = vdd*(floor(trial/2^i) % 2)
@@ -131,9 +131,9 @@ while done eq 0
 
   * otherwise the code where f meets the target: between the nearest measured codes on either
   * side; from one side, on the line through its two codes nearest the target, or with f taken
-  * proportional to code + 111 while that side has one code (the tt ring with lvt switching pfets:
-  * 1.684 MHz a code, 187.16 MHz at code 0 and 293.27 at 63, 224 MHz near code 22; codestep at tt
-  * on the schematic with 13.7 fF on each phase node, notes/spread-cell.md)
+  * proportional to code + 127 while that side has one code (the drawn ring with lvt switching
+  * pfets and a 97-unit dac base: about 1.41 MHz a code, code + 125, 224 MHz between codes 31 and 32
+  * in the lock bench at tt without mismatch; notes/spread-extracted.md)
   if lo lt 0
     let cb = -1
     let ca = 64
@@ -154,7 +154,7 @@ while done eq 0
       if ca lt 64
         let cs = cb + (ftarget - fm[cb])*(ca - cb)/(fm[ca] - fm[cb])
       else
-        let cs = (cb + 111)*ftarget/fm[cb] - 111
+        let cs = (cb + 127)*ftarget/fm[cb] - 127
         let c2 = -1
         let c = 0
         while c lt cb
@@ -170,7 +170,7 @@ while done eq 0
         end
       end
     else
-      let cs = (ca + 111)*ftarget/fm[ca] - 111
+      let cs = (ca + 127)*ftarget/fm[ca] - 127
       let c2 = 64
       let c = 63
       while c gt ca
@@ -245,7 +245,9 @@ let tpre = 5n + k*tref + lag
 let trel = tpre + tref
 let toe = trel + 16*tref
 let tstep = toe + 18*tref
-let tend = 5n + (k + 67)*tref + 1n
+* the record runs one output period and 2 ns past the last window, so that the last CLK pulse
+* that starts in it also ends in it (its high time is a figure)
+let tend = 5n + (k + 67)*tref + tref/7 + 2n
 let hi = lo + 1
 let wcode[nw] = lo
 let wt0[nw] = 5n + (k + 19)*tref

@@ -1,0 +1,48 @@
+# Spread on the drawn ring: the lvt cell integrated, extracted (issue 17)
+
+The cell of notes/spread-cell.md (switching pfets and cell 0's pull-ups as pfet_01v8_lvt) met
+the spread at five corners on the schematic with 13.7 fF estimates (0.76 to 2.95%). Here it is
+drawn (layout/core.py: RING_CELL MP, J and F as plvt; the balanced ring wires of
+notes/layout-ring-redraw.md) and every figure is from `signoff sim signoff/raplock.toml BENCH
+--corner C` on the extraction of the ring and combiner (capacitance only), the other blocks from
+their netlists.
+
+## Attempt 8: the lvt cell drawn (dac base 92)
+
+`wake --samples 0`, extracted:
+
+| corner | code | spread % | spur dB | free-run error % | clk_min_high % |
+|---|---|---|---|---|---|
+| tt | 38 | 4.12 | 38.6 | 0.36 | 50.3 |
+| ss_cold | 33 | 3.25 | 47.7 | 0.05 | 46.0 |
+| ff_hot | 62 | 6.89 | 35.1 | 0.22 | 51.9 |
+| ff_cold | 56 | 3.18 | 45.0 | | 49.9 |
+| ss_hot | 33 | 5.26 | 34.9 | 0.09 | 49.8 |
+
+ss_cold, 13.39% in the CI run of c0e9f88, is 3.25%: DR-25's cause is gone on the drawn ring too.
+The same balanced drawing with the old cell (regular switching pfets) gave 5.22% at tt (code 33)
+and 12.10% at ss_cold (code 56).
+
+Failure on the way: the extracted ring runs slower than the schematic with 13.7 fF (the balanced
+wires carry about 15.5 to 16.3 fF a node, and the extraction adds coupling between phases, below),
+so `codestep` at ff_hot put 224 MHz at code 61.7 (f63 225.93 MHz, span_high 1.27 LSB against 3).
+Fix: the dac's base from 92 to 97 units; codestep then gives span_high 6.90 LSB at ff_hot and
+span_low 25.4 LSB at ss_cold (extracted), the ff_hot wake code 56 and 6.30% spread (free-run error
+0.05%).
+
+## What holds the nominal pattern on the drawn ring
+
+The schematic gives 0.76% at tt, the extraction 4.12%. The `lock` bench at tt without mismatch
+(base 92) locked at codes 31 and 32: 3.79% at -0.44% free-running error and 5.82% at +0.20%, with
+cell 0's delay 6.0 and 10.4% longer than the others' mean: the spread is smallest about 1.3% below
+the frequency that the search trims, where the schematic had it at the trimmed frequency.
+
+The extraction holds coupling capacitors between phase nodes, unequal from cell to cell: P_i to
+N_i 2.46 to 3.63 fF (P1-N1 3.63, P0-N0 2.49), neighbours on the same side 1.2 to 1.9 fF, cross
+terms up to 1.8 fF, against about 15.7 fF a node in all. P_i and N_i switch in opposite
+directions at once, so their coupling counts about twice. A copy of the wake's run folder at tt
+with every phase-to-phase capacitor of the ring's extraction moved to VSS at both ends (same
+values; plain ngspice on the run folder's deck) gave 2.63% at code 28, spur 38.6 dB, against
+4.12% at code 38. So the coupling between phases is about half of the nominal pattern; the rest
+was not located in this session (the combiner's extraction and the ring's couplings to its
+control nets are the next suspects).
