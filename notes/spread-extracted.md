@@ -42,7 +42,28 @@ N_i 2.46 to 3.63 fF (P1-N1 3.63, P0-N0 2.49), neighbours on the same side 1.2 to
 terms up to 1.8 fF, against about 15.7 fF a node in all. P_i and N_i switch in opposite
 directions at once, so their coupling counts about twice. A copy of the wake's run folder at tt
 with every phase-to-phase capacitor of the ring's extraction moved to VSS at both ends (same
-values; plain ngspice on the run folder's deck) gave 2.63% at code 28, spur 38.6 dB, against
-4.12% at code 38. So the coupling between phases is about half of the nominal pattern; the rest
-was not located in this session (the combiner's extraction and the ring's couplings to its
-control nets are the next suspects).
+values; plain ngspice on the run folder's deck) gave 2.63% at code 28 (free-running error
++0.07%), spur 38.6 dB, against 4.12% at code 38 (+0.36%). Taken at the same detuning with the
+lock bench's slope of about 3.2 points per 1% (an estimate, not a run), the unmodified drawing
+would give about 3.2% at +0.07%, so the coupling between phases is about 0.6 of the 2.4 points by
+which the drawn ring exceeds the schematic. The combiner's extraction is the same in every slice
+(each input 2.21 fF on A, 2.41 fF on B, 0.59 fF to the output it drives). The rest was not
+located in this session; the next suspects are the wiring of cell 0's injection gates (injpb and
+injnb are made by inverters inside the ring and reach the pull-ups over drawn wire, so the
+pull-up may start after the pull-down it pairs with) and the ring's couplings to its control
+nets.
+
+With the 97-unit base, `wake --corner tt` chose code 32 at +0.18% free-running error: 5.95%,
+spur 37.6 dB, clk_min_high 49.95%, locked current 0.676 mA. The search's last LSB (0.63% at tt)
+decides on which side of the trimmed frequency the ring lands, and on the drawn ring the side
+above it costs about 3 points more than the side below.
+
+## Mismatch, extracted (base 97, `lock`, ten fixed-seed samples at tt)
+
+Six of the ten samples gave figures (worse code): 8.52, 4.66, 4.83, 8.03, 7.16, 8.20%;
+clk_min_high 51.8, 48.9, 47.9, 45.4, 50.9, 41.5%. The other four failed in the post script: the
+deck stopped 1 ns after its last window, so the last CLK pulse that starts in the window had no
+falling edge in the record and the new high-time figure could not be taken. Fix: the record now
+runs one output period and 2 ns past the window (benches/lock.sp). The mismatch row is still
+missed (three of six over 8%): the cells' own mismatch is unchanged by this cell (notes/spread-cell.md,
+attempts on the starve devices), and the drawn ring's nominal pattern adds to it.
