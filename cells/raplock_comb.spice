@@ -14,35 +14,38 @@ XMREF vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.3
 XMOFF vbn pdi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ PD: vbn to VSS, every unit off
 
 * switches and their current units, one by one
-* A switch (w=1 l=0.15, 1.5 fF on its ring phase) is fully on about 0.6 V above its unit, near the
-* phases' mid-swing, so the P fall and the N rise of one cell hand over at their crossing.
-XMSA0 OUTN A0 sa0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch A0
+* A switch is w=1 l=0.4: l=0.4 leaves the kit's short-channel factor on nfet_01v8's threshold
+* draw (2.36 at l=0.15, 1.59 here), so sigma Vt is 8.4 mV, not 20.4 (issue 17 item 2; the switches
+* were 49% of a CLK edge's variance). w stays 1: a wider switch matches better but loads its ring
+* phase more, and the slice keeps its width. It is fully on about 0.8 V above its unit, near the
+* phases' mid-swing, so the P fall and the N rise of one cell still hand over at their crossing.
+XMSA0 OUTN A0 sa0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch A0: sigma Vt 8.4 mV (kit); cgg 1.86 fF on P0 over its swing, 1.23 fF more than at l=0.15
 XMUA0 sa0 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ current unit u, 4 um2 for matching; Vdsat about 0.2 V
-XMSA1 OUTN A1 sa1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSA1 OUTN A1 sa1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUA1 sa1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA2 OUTN A2 sa2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSA2 OUTN A2 sa2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUA2 sa2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA3 OUTN A3 sa3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSA3 OUTN A3 sa3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUA3 sa3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA4 OUTN A4 sa4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSA4 OUTN A4 sa4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUA4 sa4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA5 OUTN A5 sa5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSA5 OUTN A5 sa5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUA5 sa5 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA6 OUTN A6 sa6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSA6 OUTN A6 sa6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUA6 sa6 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB0 OUTP B0 sb0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch B0
+XMSB0 OUTP B0 sb0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch B0, as A0
 XMUB0 sb0 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ current unit u, 4 um2 for matching; Vdsat about 0.2 V
-XMSB1 OUTP B1 sb1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB1 OUTP B1 sb1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUB1 sb1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB2 OUTP B2 sb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB2 OUTP B2 sb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUB2 sb2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB3 OUTP B3 sb3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB3 OUTP B3 sb3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUB3 sb3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB4 OUTP B4 sb4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB4 OUTP B4 sb4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUB4 sb4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB5 OUTP B5 sb5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB5 OUTP B5 sb5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUB5 sb5 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB6 OUTP B6 sb6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB6 OUTP B6 sb6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUB6 sb6 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled pair

@@ -9,7 +9,11 @@ sensitivities (DR-26).
     python3 -m raplock.variance --read DIR        the budget from a finished run's folder
 
 Each runs benches/blocks/ring_sens.sp (tt, 9 transients, about 12 minutes of one core) into
-build/variance/schematic or build/variance/extracted, and prints the budget.
+build/variance/schematic or build/variance/extracted, and prints the budget. Two more options:
+--comb FILE takes the combiner's cell from FILE instead of cells/raplock_comb.spice (a candidate
+size, or the committed one from git for a before-and-after pair), and --work DIR runs in DIR
+instead of build/variance, so that two runs can go side by side (the deck's copy in DIR reads
+its netlists from DIR and writes its records there).
 
 Each device's threshold sigma is the kit's own: the model subcircuit's delvto evaluated with its
 mismatch draw at one sigma and at zero, at the device's W, L and mult (for nfet_01v8 the kit
@@ -572,18 +576,39 @@ def check_deck(text: str) -> None:
         raise VarianceError(f"the deck steps {bad}, not {DV} V as raplock.variance reads them")
 
 
-def run_deck(ring_text: str, comb_text: str, ext_ring: str | None, ext_comb: str | None) -> None:
-    """Writes the deck's netlists into build/variance and runs the deck from the root."""
-    write_netlists(OUT, ring_text, comb_text, ext_ring, ext_comb)
+def deck_in(text: str, work: str) -> str:
+    """The deck's text with its build/variance paths (netlists read, records written) moved to
+    work, a folder relative to the root."""
+    work = work.rstrip("/")
+    if work == "build/variance":
+        return text
+    moved = re.sub(r"\bbuild/variance/", work + "/", text)
+    if "build/variance/" in moved or moved == text:
+        raise VarianceError(f"the deck's paths could not be moved to {work}")
+    return moved
+
+
+def run_deck(ring_text: str, comb_text: str, ext_ring: str | None, ext_comb: str | None,
+             out: str = OUT) -> None:
+    """Writes the deck's netlists into out (build/variance by default) and runs the deck from the
+    root, its copy in out when out is another folder."""
+    write_netlists(out, ring_text, comb_text, ext_ring, ext_comb)
     if shutil.which("ngspice") is None:
         raise VarianceError("ngspice is not on the path")
     for r in RUNS:
-        f = os.path.join(OUT, f"sens_{r}.dat")
+        f = os.path.join(out, f"sens_{r}.dat")
         if os.path.exists(f):
             os.remove(f)
-    log = os.path.join(OUT, "ring_sens.log")
+    deck = DECK
+    if os.path.abspath(out) != os.path.abspath(OUT):
+        with open(DECK) as fh:
+            text = deck_in(fh.read(), os.path.relpath(out, ROOT))
+        deck = os.path.join(out, "ring_sens.sp")
+        with open(deck, "w") as fh:
+            fh.write(text)
+    log = os.path.join(out, "ring_sens.log")
     with open(log, "w") as fh:
-        p = subprocess.run(["ngspice", "-b", os.path.relpath(DECK, ROOT)], cwd=ROOT,
+        p = subprocess.run(["ngspice", "-b", os.path.relpath(deck, ROOT)], cwd=ROOT,
                            stdout=fh, stderr=subprocess.STDOUT)
     if p.returncode != 0:
         raise VarianceError(f"ngspice exited {p.returncode}; see {log}")
@@ -593,12 +618,12 @@ def run_deck(ring_text: str, comb_text: str, ext_ring: str | None, ext_comb: str
         raise VarianceError(f"ngspice reported an error; see {log}")
 
 
-def keep_run(dest: str, ring_text: str, sim_ring: str, sim_comb: str) -> None:
+def keep_run(dest: str, ring_text: str, sim_ring: str, sim_comb: str, out: str = OUT) -> None:
     """The run's records and the netlists it simulated, in one folder for --read."""
     os.makedirs(dest, exist_ok=True)
     for r in RUNS:
-        shutil.move(os.path.join(OUT, f"sens_{r}.dat"), os.path.join(dest, f"sens_{r}.dat"))
-    shutil.move(os.path.join(OUT, "ring_sens.log"), os.path.join(dest, "ring_sens.log"))
+        shutil.move(os.path.join(out, f"sens_{r}.dat"), os.path.join(dest, f"sens_{r}.dat"))
+    shutil.move(os.path.join(out, "ring_sens.log"), os.path.join(dest, "ring_sens.log"))
     for name, text in (("cells_ring.spice", ring_text), ("ring.spice", sim_ring), ("comb.spice", sim_comb)):
         with open(os.path.join(dest, name), "w") as fh:
             fh.write(text)
@@ -624,6 +649,8 @@ def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m raplock.variance", description=__doc__.split("\n")[0])
     ap.add_argument("--extracted", metavar="DIR", help="a folder with Magic's raplock_ring.spice and raplock_comb.spice")
     ap.add_argument("--read", metavar="DIR", help="a kept run's folder")
+    ap.add_argument("--comb", metavar="FILE", help="the combiner's cell from FILE, not cells/raplock_comb.spice")
+    ap.add_argument("--work", metavar="DIR", help="run in DIR (under the root), not build/variance")
     args = ap.parse_args(argv[1:])
     try:
         with open(DECK) as fh:
@@ -631,16 +658,17 @@ def main(argv: list[str]) -> int:
         if args.read:
             d = args.read
         else:
-            with open(RING) as fr, open(COMB) as fc:
+            out = os.path.join(ROOT, args.work) if args.work else OUT
+            with open(RING) as fr, open(args.comb or COMB) as fc:
                 ring_text, comb_text = fr.read(), fc.read()
             ext_ring = ext_comb = None
             if args.extracted:
                 with open(os.path.join(args.extracted, "raplock_ring.spice")) as fr, \
                         open(os.path.join(args.extracted, "raplock_comb.spice")) as fc:
                     ext_ring, ext_comb = fr.read(), fc.read()
-            run_deck(ring_text, comb_text, ext_ring, ext_comb)
-            d = os.path.join(OUT, "extracted" if args.extracted else "schematic")
-            keep_run(d, ring_text, ext_ring or ring_text, ext_comb or comb_text)
+            run_deck(ring_text, comb_text, ext_ring, ext_comb, out)
+            d = os.path.join(out, "extracted" if args.extracted else "schematic")
+            keep_run(d, ring_text, ext_ring or ring_text, ext_comb or comb_text, out)
         rows, sens, label = read_run(d)
     except (VarianceError, m.MeasureError, OSError) as e:
         print(f"error: variance: {e}")

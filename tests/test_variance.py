@@ -179,6 +179,20 @@ def test_committed_deck_steps_every_group_by_dv():
         v.check_deck("alterparam dv_sp=0.02\n" + open(v.DECK).read().replace("dv_sp=0.01", ""))
 
 
+def test_deck_in_moves_every_build_variance_path_to_the_work_folder():
+    with open(v.DECK) as fh:
+        text = fh.read()
+    assert v.deck_in(text, "build/variance") == text
+    moved = v.deck_in(text, "build/var_x/")
+    assert "build/variance/" not in moved
+    assert ".include build/var_x/raplock_ring_sens.spice" in moved
+    assert ".include build/var_x/raplock_comb_sens.spice" in moved
+    assert moved.count("wrdata build/var_x/sens_") == len(v.RUNS)
+    v.check_deck(moved)
+    with pytest.raises(v.VarianceError, match="could not be moved"):
+        v.deck_in("* no paths here\n", "build/var_x")
+
+
 # ----------------------------------------------------------------------------- figures
 
 def pwl_square(t, edges, first_high, ramp=40e-12, hi=1.0, lo=-1.0):

@@ -16,8 +16,11 @@ u is a mirror of (VDD - Vgs)/Rref (Iref = 14 uA at tt, u = 2.86 Iref = 40 uA), a
 Rl (u + Ix), so the ratio Rl/Rref, not the absolute sheet resistance, sets it. With Rl = 5.2 kohm
 the high side sits at VDD - 3u Rl = 1.17 V and the low side at VDD - (4u + Ix) Rl = 0.82 V.
 
-The switches are w=1 l=0.15 (about 0.15 um2 of gate, 1.5 fF on each ring phase), with Vgs about
-0.6 V at u and a sigma Vt of about 13 mV, a few ps at 1 ns edges. The units are w=4 l=1 (4 um2,
+The switches are w=1 l=0.4 (0.4 um2 of gate, cgg 1.86 fF on each ring phase averaged over its
+swing, benches/blocks/comb_load.sp), with a sigma Vt of 8.4 mV from the kit; at l=0.15 they had
+20.4 mV (the kit scales nfet_01v8's draw by 2.36 at that length) and were about half of a CLK
+edge's timing variance (notes/comb-switch-matching.md). A switch carries 90% of its unit's
+current once its phase is at 1.26 V (tt; 1.21 V at ss_cold), still inside the phase's ramp. The units are w=4 l=1 (4 um2,
 current matched to about 1%) with Vdsat about 0.2 V, so OUTN and OUTP may fall to 0.5 V.
 
 With PD = 1 nothing draws current (vbn at VSS, the reference switch open) and OUTP = OUTN = VDD.
