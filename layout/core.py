@@ -46,9 +46,9 @@ RING_TOP = {
 }
 COMB = {
     'MI1N': ('n', 0.42, 0.15), 'MI1P': ('p', 0.84, 0.15), 'MI2N': ('n', 0.42, 0.15), 'MI2P': ('p', 0.84, 0.15),
-    'MR1': ('phvt', 1, 0.15), 'MREF': ('n', 1.4, 1), 'MOFF': ('n', 0.42, 0.15),
-    'MS': ('n', 1, 0.4), 'MU': ('n', 4, 1),                  # switch (l=0.4 for matching) and current unit, 7 a side
-    'MX': ('n', 0.5, 0.15), 'MXT': ('n', 2.8, 1),            # cross pair finger (2 a device), tail
+    'MR1': ('phvt', 1, 0.15), 'MREF': ('n', 1.4, 1.5), 'MOFF': ('n', 0.42, 0.15),
+    'MS': ('n', 1, 0.4), 'MU': ('n', 4, 1.5),                # switch and current unit, 7 a side, long for matching
+    'MX': ('n', 0.5, 0.15), 'MXT': ('n', 2.8, 1.5),          # cross pair finger (2 a device), tail (l as MU)
 }
 RES = {'RREF': (0.35, 62), 'RL': (0.69, 10)}                 # res_high_po (w, l); RL also the dummies
 

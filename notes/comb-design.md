@@ -20,8 +20,12 @@ The switches are w=1 l=0.4 (0.4 um2 of gate, cgg 1.86 fF on each ring phase aver
 swing, benches/blocks/comb_load.sp), with a sigma Vt of 8.4 mV from the kit; at l=0.15 they had
 20.4 mV (the kit scales nfet_01v8's draw by 2.36 at that length) and were about half of a CLK
 edge's timing variance (notes/comb-switch-matching.md). A switch carries 90% of its unit's
-current once its phase is at 1.26 V (tt; 1.21 V at ss_cold), still inside the phase's ramp. The units are w=4 l=1 (4 um2,
-current matched to about 1%) with Vdsat about 0.2 V, so OUTN and OUTP may fall to 0.5 V.
+current once its phase is at 1.28 V (tt; 1.23 V at ss_cold), still inside the phase's ramp.
+
+The units are w=4 l=1.5 (6 um2, sigma Vt 1.47 mV). Their Vdsat is about 0.25 V, an estimate:
+0.2 V at l=1, scaled by sqrt(1.5). The reference diode and the cross pair's tail have the same
+length, so the ratios u = 2.86 Iref and Ix = 0.7 u hold. They were l=1 until the switches grew
+long. Then the units' edge sensitivity rose, and they were 43% of the combiner's edge variance.
 
 With PD = 1 nothing draws current (vbn at VSS, the reference switch open) and OUTP = OUTN = VDD.
 
