@@ -12,7 +12,8 @@ ones), each drawn by one function, its P half and N half mirror images about the
 phase wires P0..P6 and N0..N6 are the met3 connectors of the cell outputs, straight up to pins on the
 ring's top edge; the ring wires run on met4 rows over the cells, P_i's and N_i's on rows mirrored about
 the band's empty middle row, over the same x, their input connectors equally long, so that the two
-nodes of a cell carry the same wiring (python3 -m raplock.pnbalance on the extraction, make balance). raplock_comb keeps one NMOS row, met2
+nodes of a cell carry the same wiring (python3 -m raplock.pnbalance on the extraction, make balance); VSS shields (a met3 wire at each zone centre, a met4 wire between every two rows) keep the
+phases' wires from coupling to each other. raplock_comb keeps one NMOS row, met2
 rows above it and a PMOS row, with its poly resistors above: its slice for phase i stands right above
 ring cell i, its A/B inputs on met3 from pins on its bottom edge at the same x, so the two cells meet
 by abutment (raplock_core.gds shows it). Every device terminal rises (or falls) on a met1 stub to its
@@ -221,7 +222,9 @@ T3 = ['VDD2', 'sb', 'vpp', 'VBP', 'EB', 'JP', 'JN']   # EB, JP, JN: enb, injnb, 
 ROW = {'OP': 'L0', 'ON': 'L0', 'IP': 'L1', 'IN': 'L1', 'OPX': 'L2', 'ONX': 'L3', 'vnp': 'vnp', 'vnn': 'vnp',
        'xip': 'xip', 'xin': 'xip', 'vpp': 'vpp', 'vpn': 'vpp'}
 Z = 1.2        # half width of the zone: phase connectors (met3), rail stubs at its centre, LN's gate contacts
-DX_O, DX_I = 1.15, 2.35  # a cell's output connector (the phase wire) and its input connector, from the zone centre
+DX_O, DX_I = 1.15, 2.6   # a cell's output connector (the phase wire) and its input connector, from the zone centre
+DX_S = (DX_O + DX_I) / 2  # room for a VSS shield between them (met3, 0.4 wide, 0.325 from each)
+SIDE_SHIELDS = False      # drawn, they cost 0.2% too much of ring_f_code32 at ff_hot (25.55 MHz, at least 25.6)
 # drain diffusion past the gate of the devices on a phase node (its junction): 0.3 where the gate is
 # contacted on the other side or far off (l=1.3), 0.5 where the drain's stub runs 0.425 beside the gate's
 DEXT = {'MN': 0.5, 'MP': 0.5, 'LP': 0.3, 'RN': 0.3, 'I': 0.3, 'RP': 0.3}
@@ -669,7 +672,23 @@ def draw_ring():
             box(c, 'met4', lo, y4 - W4 / 2, hi, y4 + W4 / 2)
             sq(c, 'via3', xo, y4, 0.2)
             sq(c, 'via3', xi, y4, 0.2)
-    print('ring wires on %d met4 rows, %.2f um apart' % (len(rows), p4))
+    # shields: a VSS met4 wire between every two rows of ring wires, and VSS met3 wires in each zone, at
+    # its centre (between P_i's and N_i's connectors) and between each output connector and the input
+    # connector beside it, tied to the met4 ones by via3 where they cross and to VSS2 at the centre.
+    # Without them half a phase node's load was coupling to other phases, unequal from cell to cell
+    # (P1-N1 3.6 fF, P3-N3 2.5 fF; notes/layout-ring-redraw.md)
+    ysh = [round(y4a + (k + 0.5) * p4, 2) for k in range(len(rows) - 1)]
+    xl, xr = min(w[0] for w in wires), max(w[1] for w in wires)
+    for y in ysh:
+        box(c, 'met4', xl, y - W4 / 2, xr, y + W4 / 2)
+    for i in range(7):
+        b.conn(xz[i], b.y['VSS2'] - 0.2, height - 0.6, [('VSS2', 'g')])
+        for x in [xz[i] - DX_S, xz[i] + DX_S] if SIDE_SHIELDS else []:
+            b.conn(x, b.y['L0'] - 0.2, height - 0.6, [])      # tied by the met4 shields' via3
+        for x in [xz[i] - DX_S, xz[i], xz[i] + DX_S] if SIDE_SHIELDS else [xz[i]]:
+            for y in ysh:
+                sq(c, 'via3', x, y, 0.2)
+    print('ring wires on %d met4 rows, %.2f um apart, VSS shields between' % (len(rows), p4))
     width = x0 + 7 * CW + 0.4
     ext = {}
     for r, seg in (('VBN', 'g'), ('INJP', 'g'), ('INJN', 'g'), ('VBP', 'g'), ('L0', 'top'), ('L1', 'top'), ('L2', 'top')):

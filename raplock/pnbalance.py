@@ -8,6 +8,9 @@ netlist's capacitors on the node, couplings included) and the drain junction are
 devices on it (ad/as, pd/ps), with their differences.
 
     python3 -m raplock.pnbalance NETLIST [--max FF]    prints the table; exit 1 if a |P - N| exceeds FF
+
+A second table lists the netlist's coupling capacitors between the fourteen phase nodes (P_i, N_i):
+P_i to N_i, each to its ring neighbours (i +- 1) and the largest other term, cell by cell.
 """
 import argparse
 import re
@@ -83,6 +86,39 @@ def table(path):
     return rows
 
 
+def couplings(path):
+    """cc[(a, b)] in fF, a < b, the sum of the capacitors between two phase nodes"""
+    phase = {'%s%d' % (s, i) for s in 'PN' for i in range(CELLS)}
+    cc = defaultdict(float)
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 4 and w[0][0] in 'Cc' and w[1] in phase and w[2] in phase and w[1] != w[2]:
+                cc[tuple(sorted(w[1:3]))] += value(w[3]) * 1e15
+    return cc
+
+
+def coupling_table(path):
+    cc = couplings(path)
+    get = lambda a, b: cc.get(tuple(sorted((a, b))), 0.0)
+    print('\n%-5s %8s %9s %9s %9s %9s %s' % ('cell', 'Pi-Ni', 'Pi-P(i+1)', 'Ni-N(i+1)', 'Pi-N(i+1)', 'Ni-P(i+1)',
+                                             'largest other'))
+    for i in range(CELLS):
+        j = (i + 1) % CELLS
+        near = {('P%d' % i, 'N%d' % i), ('P%d' % i, 'P%d' % j), ('N%d' % i, 'N%d' % j), ('P%d' % i, 'N%d' % j),
+                ('N%d' % i, 'P%d' % j)}
+        near = {tuple(sorted(k)) for k in near}
+        other = max(((v, k) for k, v in cc.items() if k not in near and ('P%d' % i in k or 'N%d' % i in k)),
+                    default=(0.0, ('-', '-')))
+        print('%-5d %8.3f %9.3f %9.3f %9.3f %9.3f %.3f %s-%s' % (
+            i, get('P%d' % i, 'N%d' % i), get('P%d' % i, 'P%d' % j), get('N%d' % i, 'N%d' % j),
+            get('P%d' % i, 'N%d' % j), get('N%d' % i, 'P%d' % j), other[0], other[1][0], other[1][1]))
+    total = {n: sum(v for k, v in cc.items() if n in k) for n in {x for k in cc for x in k}}
+    if cc:
+        print('phase-to-phase: largest %.3f fF, total per node %.2f to %.2f fF' % (
+            max(cc.values()), min(total.values()), max(total.values())))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument('netlist')
@@ -97,6 +133,7 @@ def main(argv=None):
     print('phase pairs: largest |P - N| %.3f fF, mean %.3f fF' % (max(out), sum(out) / len(out)))
     if inner:
         print('inner pairs: largest |P - N| %.3f fF' % max(inner))
+    coupling_table(a.netlist)
     if a.max is not None and max(out) > a.max:
         print('FAIL: a phase pair differs by more than %.3f fF' % a.max)
         return 1

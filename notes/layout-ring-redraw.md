@@ -155,3 +155,62 @@ Trial sizes (d48862f with scratch edits of RING_CELL and cells/raplock_ring.spic
 - So the trial sizes are drawn clean, but the scratch circuit around them is not a design: the
   bias settling and the dac's sizes belong to the ring's redesign. The ring's sign-off at the
   trial sizes stays open until that redesign is in.
+
+## Phase wires shielded
+
+Issue 17, item 5, second part. The balanced drawing above left large coupling capacitors between
+the fourteen phase nodes, unequal from cell to cell: P_i and N_i switch in antiphase, so their
+coupling counts about twice. `python3 -m raplock.pnbalance` now prints a second table, the
+extraction's capacitors between phase nodes (build/extracted/raplock_ring.spice, `make balance`).
+
+Where it came from: the output connectors of P_i and N_i (met3, 1.9 um apart, the ring's whole
+height), each output connector beside the input connector from the previous cell (0.8 um apart),
+and the met4 ring wires on neighbouring rows (1.33 um pitch, 0.99 um apart); P1 and N1 on rows 4
+and 6, either side of the empty row, gave the largest term.
+
+The drawing now has a VSS met3 wire at each zone centre, between P_i's and N_i's connectors (via2
+to VSS2), and a VSS met4 wire between every two rows of ring wires (0.325 um from each), tied to
+the centre wires by via3. The input connectors moved from 2.35 to 2.6 um off the zone centre.
+
+Coupling in fF, capacitance-only extraction, P_i with i+1 its ring neighbour; "node" is the
+total on each phase node (P and N out rows of the first table):
+
+| drawing | Pi-Ni | Pi-P(i+1), Ni-N(i+1) | Pi-N(i+1), Ni-P(i+1) | phase-to-phase per node | node |
+|---|---|---|---|---|---|
+| before (cd18a1a) | 2.46 to 3.63 | 1.17 to 1.92 | 0.35 to 1.79 | 7.56 to 9.73 | 15.19 to 16.32 |
+| met3 shields, met4 one on the empty row (B) | 1.89 to 1.99 | 0.56 to 1.19 | 0.34 to 1.78 | 5.34 to 7.38 | 17.55 to 18.46 |
+| met3 centre and side shields, met4 shields (A) | 1.82 to 1.93 | 0.54 to 0.75 | 0.25 to 0.53 | 3.69 to 4.54 | 20.58 to 23.10 |
+| committed: met3 centre, met4 shields (C) | 1.85 to 1.97 | 1.04 to 1.45 | 0.27 to 0.56 | 5.08 to 6.17 | 19.31 to 21.74 |
+
+(A had also a VSS met3 wire between each output connector and its input connector, 0.325 um from
+each.) The P_i-N_i term left, about 1.9 fF, is the same in every cell: it is inside the cell (the
+L2/L3 rows of OPX and ONX side by side across the zone, each connector crossing the other's row)
+and the shields do not reach it. Cells 0 and 4 carry about 2 fF less in all: their wires (P0, N4,
+N0, P4) are on the outer met4 rows, with a shield on one side only.
+
+Wake at tt, extracted ring and combiner, no mismatch (`signoff sim signoff/raplock.toml wake
+--corner tt --samples 0`), all on this branch (97-unit dac base):
+
+| drawing, run | subperiod_spread_pct | spur_dbc | trim_code | free_run_error_pct |
+|---|---|---|---|---|
+| before, build/sim_wake_tt_base | 5.95 | 37.59 | 32 | 0.176 |
+| B, build/sim_wake_tt_B | 4.51 | 38.19 | 33 | 0.035 |
+| A, build/sim_wake_tt_A | 2.58 | 37.93 | 47 | 0.362 |
+| C (committed), build/sim_wake_tt | WAKE_C |
+
+The brief's 4.12% (code 38) was taken with the 92-unit dac base; on this branch the unshielded
+drawing gave 5.95%, and that is the figure to compare against.
+
+Failure, and its fix: A failed `signoff run signoff/raplock_ring.toml` on spec alone:
+ring_f_code32 read 25.55 MHz at ff_hot (at least 25.6; 3 values 25.55 to 31.26), because its
+shields added about 6.5 fF to each phase node. DRC, LVS, pex and the fault passed. Leaving out the
+two side shields of each zone (layout/core.py, SIDE_SHIELDS = False) takes off 1.3 fF a node:
+C passes with ring_f_code32 25.79 MHz at its worst corner, though P_i-P_(i+1) rises again to
+1.0 to 1.45 fF. To get A's coupling back, the ring's free-running frequency at code 32 needs about
+1% of headroom at ff_hot, from the cell or the dac, not from the drawing.
+
+Sign-off of the committed drawing (C):
+- `signoff run signoff/raplock_ring.toml`: SIGNOFF PASS. DRC clean, LVS matched, the fault
+  ring_pins_p3_n3 caught by LVS, ring_f_code32 at least 25.79 MHz.
+- `make balance`: largest |P - N| 0.384 fF (0.256 before), mean 0.177 fF.
+- COMB_SIGNOFF
