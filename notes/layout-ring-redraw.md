@@ -196,7 +196,13 @@ Wake at tt, extracted ring and combiner, no mismatch (`signoff sim signoff/raplo
 | before, build/sim_wake_tt_base | 5.95 | 37.59 | 32 | 0.176 |
 | B, build/sim_wake_tt_B | 4.51 | 38.19 | 33 | 0.035 |
 | A, build/sim_wake_tt_A | 2.58 | 37.93 | 47 | 0.362 |
-| C (committed), build/sim_wake_tt | WAKE_C |
+| C (committed), build/sim_wake_tt | 1.61 | 38.27 | 46 | 0.070 |
+
+All rows of the wake bench were met in the four runs. The shields cost trim range: at tt the trim
+chose code 46 in place of 32 (of 63), since each phase node carries about 5 fF more; the slow
+corners' trim span with the shields has not been run (codestep at ss_cold, open). C's spread is
+below A's although A's coupling is lower; A's extra 1.3 fF a node and its larger code may account
+for it, but one run each does not tell.
 
 The brief's 4.12% (code 38) was taken with the 92-unit dac base; on this branch the unshielded
 drawing gave 5.95%, and that is the figure to compare against.
@@ -213,4 +219,5 @@ Sign-off of the committed drawing (C):
 - `signoff run signoff/raplock_ring.toml`: SIGNOFF PASS. DRC clean, LVS matched, the fault
   ring_pins_p3_n3 caught by LVS, ring_f_code32 at least 25.79 MHz.
 - `make balance`: largest |P - N| 0.384 fF (0.256 before), mean 0.177 fF.
-- COMB_SIGNOFF
+- `signoff run signoff/raplock_comb.toml`: SIGNOFF PASS (DRC, LVS, pex; comb_toggles 28, wiring_fF
+  214.5). raplock_comb is drawn as before: the ring's width and zone centres did not move.
