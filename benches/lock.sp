@@ -78,7 +78,7 @@ let fm = vector(64)*0
 let nw = 0
 
 * first code from PD's fall: the typical corner's code, so most runs need two or three windows
-let trial = 32
+let trial = 27
 let i = 0
 while i lt 6
   let v = vdd*(floor(trial/2^i) % 2)
@@ -131,9 +131,9 @@ while done eq 0
 
   * otherwise the code where f meets the target: between the nearest measured codes on either
   * side; from one side, on the line through its two codes nearest the target, or with f taken
-  * proportional to code + 127 while that side has one code (the drawn ring with lvt switching
-  * pfets and a 97-unit dac base: about 1.41 MHz a code, code + 125, 224 MHz between codes 31 and 32
-  * in the lock bench at tt without mismatch; notes/spread-extracted.md)
+  * proportional to code + 157 while that side has one code (the drawn, shielded ring with lvt
+  * switching pfets and a 113-unit dac base: 1.21 MHz a code, 191.0 MHz at code 0, 224 MHz near
+  * code 27; codestep at tt, notes/spread-extracted.md)
   if lo lt 0
     let cb = -1
     let ca = 64
@@ -154,7 +154,7 @@ while done eq 0
       if ca lt 64
         let cs = cb + (ftarget - fm[cb])*(ca - cb)/(fm[ca] - fm[cb])
       else
-        let cs = (cb + 127)*ftarget/fm[cb] - 127
+        let cs = (cb + 157)*ftarget/fm[cb] - 157
         let c2 = -1
         let c = 0
         while c lt cb
@@ -170,7 +170,7 @@ while done eq 0
         end
       end
     else
-      let cs = (ca + 127)*ftarget/fm[ca] - 127
+      let cs = (ca + 157)*ftarget/fm[ca] - 157
       let c2 = 64
       let c = 63
       while c gt ca

@@ -157,11 +157,11 @@ XMCI IBIAS PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMCN NB PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NB to VSS in PD: empties its several pF in a few ns
 XMCP PB PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ PB to VDD in PD: P2 off; hvt, off leakage stays out of the mirror
 
-* base, 97 units' worth
+* base, 113 units' worth
 * It is lumped because its mismatch is a common offset on every code, which the search trims.
-XMBS VBP PDB NBX VSS sky130_fd_pr__nfet_01v8 w=40.74 l=0.15 ad=11.8146 as=11.8146 pd=82.06 ps=82.06   $ 97 unit switches in one
-XMBD VDD PDI NBX VSS sky130_fd_pr__nfet_01v8 w=40.74 l=0.15 ad=11.8146 as=11.8146 pd=82.06 ps=82.06   $ 97 dump switches in one: the base's drain held up in PD
-XMBU NBX NB VSS VSS sky130_fd_pr__nfet_01v8 w=48.5 l=8 ad=14.065 as=14.065 pd=97.58 ps=97.58   $ 97 units (w=0.5 l=8) in one
+XMBS VBP PDB NBX VSS sky130_fd_pr__nfet_01v8 w=47.46 l=0.15 ad=13.7634 as=13.7634 pd=95.5 ps=95.5   $ 113 unit switches in one
+XMBD VDD PDI NBX VSS sky130_fd_pr__nfet_01v8 w=47.46 l=0.15 ad=13.7634 as=13.7634 pd=95.5 ps=95.5   $ 113 dump switches in one: the base's drain held up in PD
+XMBU NBX NB VSS VSS sky130_fd_pr__nfet_01v8 w=56.5 l=8 ad=16.385 as=16.385 pd=113.58 ps=113.58   $ 113 units (w=0.5 l=8) in one
 CNBX NBX VSS 2f
 * the binary units, each bit's units as one instance
 XT0 VBP VDD NB VSS SW0 SWB0 VSS raplock_dac_unit n=1   $ bit 0: 1 unit

@@ -73,14 +73,20 @@ echo pair $&lo
 @pytest.mark.parametrize("f26,base,carry,most", [
     (224.0e6, 92, 0.0, 2),
     (225.0e6, 92, 0.0, 2),
-    # a ring with the dac's own base (92 units): the deck's one-code step assumes the tt ring's
-    # base of 127 since the CI run of 4ceaa24 (notes/lock-bench.md), so this case now takes a
-    # fourth window; kept as a listed miss
+    # a ring with base 92: the deck's one-code step assumed the tt ring's base of 127 from the CI
+    # run of 4ceaa24 (notes/lock-bench.md) and 157 now, so this case takes a fourth window; kept
+    # as a listed miss
     pytest.param(214.0e6, 92, 0.0, 3, marks=pytest.mark.xfail(
-        strict=True, reason="one window more than 3 on a base-92 ring with the deck's base of 127")),
-    (214.0e6, 127, 0.0, 3),      # the ring the deck assumes, from either side
-    (236.0e6, 127, 0.0, 3),
+        strict=True, reason="one window more than 3 on a base-92 ring with the deck's base of 157")),
+    # the ring the deck assumed until the shielded ring and the 113-unit base (code + 127)
+    (214.0e6, 127, 0.0, 3),
+    pytest.param(236.0e6, 127, 0.0, 3, marks=pytest.mark.xfail(
+        strict=True, reason="one window more than 3 from above on a base-127 ring since the deck "
+                            "assumes code + 157 (notes/spread-extracted.md)")),
     (224.5e6, 127, 0.01, 3),
+    (214.0e6, 157, 0.0, 3),      # the ring the deck assumes now, from either side
+    (236.0e6, 157, 0.0, 3),
+    (224.5e6, 157, 0.01, 3),
     (190.0e6, 40, 0.0, 4),       # a steeper ring than the deck assumes
     (200.0e6, 150, 0.0, 4),      # a flatter one
     (260.0e6, 60, 0.0, 4),
