@@ -67,3 +67,15 @@ falling edge in the record and the new high-time figure could not be taken. Fix:
 runs one output period and 2 ns past the window (benches/lock.sp). The mismatch row is still
 missed (three of six over 8%): the cells' own mismatch is unchanged by this cell (notes/spread-cell.md,
 attempts on the starve devices), and the drawn ring's nominal pattern adds to it.
+
+## The attempts of this issue, in one table
+
+Attempts 1 to 7 are in notes/wake-spread.md. Each of these has its own note, with its runs:
+
+| attempt | change | note | outcome |
+|---|---|---|---|
+| 8 | switching pfets and cell 0's pull-ups as pfet_01v8_lvt | notes/spread-cell.md | taken: ss_cold 13.39 to 3.25% extracted (2.84% schematic) |
+| 9 | starve devices at four times the gate area (lvt pfet, nfet, several shapes), dac diodes matched | notes/spread-cell.md, "Matching" | not taken: ss_cold ran faster than ff_hot by more than the trim holds (ratio 1.47 to 1.87 against 1.40 at code 16); with the trim widened, ff_hot spread 12.28% |
+| 10 | the combiner's switches at l=0.4 and its units at l=1.5 | notes/comb-switch-matching.md | taken: the combiner's timing sigma per CLK edge 33.7 to 15.8 ps, the edge's 47.2 to 37.0 ps (extracted, tt) |
+| 11 | VSS shields between the ring's phase wires | notes/layout-ring-redraw.md, "Phase wires shielded" | taken: wake at tt 5.95 to 1.61% (97-unit base); about 5 fF more on each phase node |
+| - | the dac's base 92 to 97 to 113 units | this note | the trim span held at ff_hot after each drawing change |
