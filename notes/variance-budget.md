@@ -137,17 +137,32 @@ DR-26's figures are for today's sizes, ring cell only. The comparison is with th
 
 ## After: the new cell
 
-Rerun the budget on the new cell and its extraction:
+Command: `python3 -m raplock.variance --extracted build/sim_cs113_tt/netlists --work
+build/variance_after`, on the final circuit of issue 17: the ring cell with lvt switching pfets
+and pull-ups (notes/spread-cell.md), the combiner's switches at l=0.4 and units at l=1.5
+(notes/comb-switch-matching.md), the shielded phase wires (notes/layout-ring-redraw.md) and the
+113-unit dac base; the netlists are signoff's capacitance-only extraction of the ring and
+combiner for the codestep run at tt. Same deck as before: tt, 27 C, code 32, 10 mV offsets.
 
-    python3 -m raplock.variance --extracted build/<a signoff run>/netlists
+| group | devices | sigma Vt (mV) | delay per mV of one device (ps) | variance (ps^2) | share of the total | share of the ring cell |
+|---|---|---|---|---|---|---|
+| starve P | 28 in the ring, X12, X14, X17, ... | 5.45 | 3.184 | 601 | 63.6% | 83.3% |
+| starve N | 14 in the ring, X23, X47, X66, ... | 1.25 | 7.037 | 77.9 | 8.2% | 10.8% |
+| switching P | 14 in the ring, X7, X13, X18, ... | 14.20 | 0.094 | 1.8 | 0.2% | 0.2% |
+| switching N | 14 in the ring, X8, X16, X20, ... | 24.33 | 0.220 | 28.6 | 3.0% | 4.0% |
+| latch P | 14 in the ring, X11, X36, X53, ... | 6.93 | -0.380 | 6.92 | 0.7% | 1.0% |
+| latch N | 14 in the ring, X3, X9, X21, ... | 3.34 | -0.682 | 5.19 | 0.5% | 0.7% |
+| injection | X2, X15, X28, X32, ... | 10.89, 14.20, 16.07, 16.50, 24.33, 55.45 | not measured | - | - | - |
+| comb switch | X30 (one of 14) | 8.42 | 1.300 | 168 | 17.8% | - |
+| comb unit | X7 (one of 14) | 1.47 | 4.004 | 55.1 | 5.8% | - |
 
-(or `build/signoff/raplock/netlists` after `signoff run`). Then fill in this section with:
-- the table;
-- the sigmas;
-- the netlist used.
+- ring period 30.29 ns, one crossing's delay 2163 ps;
+- one crossing's delay sigma, ring cell alone: 26.9 ps (28.8 ps before);
+- one CLK edge's sigma, ring cell and combiner: 30.7 ps (42.3 ps before).
 
-`python3 -m raplock.variance` alone gives the schematic budget. Devices are grouped by their
-nets, so renamed devices need no change. A device in a new role (for instance, injection through
-the starve current) stops the script with "no group". Extend `group_of` for it.
-
-(to be filled by the lead)
+The combiner's share of a CLK edge fell from 53.6% to 23.6%, and the lvt switching pfet's
+sensitivity from 0.70 to 0.09 ps a mV: the switches no longer set the edge. What is left is the
+ring cell's starve pfet, 83% of the cell and 64% of a CLK edge. Four times its gate area
+(attempt 9, notes/spread-cell.md) changed the cell's corner behaviour more than the trim could
+hold, so it is unchanged; it is the next lever for the mismatch row (DR-26), together with a
+trim that can hold it.
