@@ -36,16 +36,11 @@ of the last CI run at every corner.
      - Sub-period spread: 7 max(a, 1-a) d plus mismatch; mismatch needs its own budget.
      - ``raplock:spec:subperiod_spread`` (every corner) and
        ``raplock:spec:subperiod_spread_mismatch`` (10 fixed-seed samples at tt), ``wake`` bench.
-     - met at tt (2.49%), ff_hot, ff_cold and ss_hot (1.37 to 5.91%); miss at ss_cold (13.39%):
-       pending (CI run of c0e9f88, extracted ring and combiner). Mismatch: miss, ten samples of
-       ``lock`` 3.90 to 8.20%, one over (CI run of c0e9f88); the ten draws before the dac's units
-       were merged gave 2.49 to 7.44% (CI run of 95a9ae9, ``notes/dac-units-merged.md``); the
-       100-sample run (``make mismatch100``, ``notes/long-runs.md``) gave 2.56 to 10.77% on 99
-       samples, 15 over 8%: a miss in distribution. Seven
-       attempts in ``notes/wake-spread.md``; taken: INJP held low in the search, nfet current
-       1.25 x, then push-pull injection on cell 0 with its pull-ups off whenever injection is off
-       and the ring's P/N currents balanced by the dac (attempt 7). What remains at ss_cold: the
-       pfet stack is slow again at 1.62 V, -40 C.
+     - met at the five corners: 1.73 to 3.59% (CI run of 3143fb0, extracted ring and combiner);
+       13.39% at ss_cold before issue 17. Mismatch: miss, ten samples of ``lock`` 2.42 to 8.10%,
+       one over (sample 1, 8.104%; same run): pending. Attempts 1 to 7 in
+       ``notes/wake-spread.md``, 8 to 11 in ``notes/spread-extracted.md``. The 100-sample run at the present
+       circuit: ``notes/long-runs.md``.
    * - DR-3
      - Both-edge counting inside one rising-edge window gives only even counts.
      - Logic bench (``tests/logic/tb_raplock_ctrl.sv``, run by ``tests/test_logic.py``): cases
@@ -226,18 +221,20 @@ of the last CI run at every corner.
        corner) and ``raplock:spec:clk_min_high_mismatch`` (``lock.clk_min_high_pct``, the worse
        code, ten samples at tt); ``tests/test_measure.py`` and ``tests/test_lock.py`` check the
        figure on edge trains with a short pulse, a runt and a notch.
-     - pending: issue 17, the spread work in progress (``signoff/pending``); ``clk_min_high``
-       reads 39.66% at ss_cold, the pulse that starts at cell 0's late CLK edge (spread 13.39%
-       in the same run), and 49.73% at tt, 47.10% at ss_hot, 46.35% at ff_cold (``wake``,
-       extracted ring and combiner, ``signoff sim`` runs; ff_hot and the ten mismatch samples
-       not run)
+     - shown for the corners: ``subperiod_spread`` 1.73 to 3.59% and ``clk_min_high`` 45.96 to
+       52.10% at the five corners (CI run of 3143fb0, extracted ring and combiner);
+       ``clk_min_high_mismatch`` 47.35 to 54.13% on the ten samples (same run). The mismatch row
+       misses at one sample (8.104%): pending, DR-26.
    * - DR-25
      - At ss_cold the switching pfets, not the starve currents, set cell 0's edge (cell 0 crosses
        2567 ps after cell 6 against about 2220 ps for the others: 12.3% schematic, 13.4%
        extracted in CI).
      - ``raplock:spec:subperiod_spread`` at the five corners (``wake``); the cells' P/N skew at
        each corner in a note.
-     - pending: issue 17, the spread work in progress
+     - shown: lvt switching pfets (w=1.68 l=0.35) and cell 0's pull-ups and their switches lvt;
+       ss_cold 13.39 to 2.82% (CI run of 3143fb0, extracted ring and combiner; 2.84% on the
+       schematic with 13.7 fF estimates); the cells' P-fall to N-rise skew per corner,
+       free-running and locked, in ``notes/spread-cell.md``.
    * - DR-26
      - The mismatch spread is the ring cells' delay mismatch, set by the lvt starve pfet (72% of
        the delay variance from the kit's mismatch coefficients).
@@ -245,12 +242,20 @@ of the last CI run at every corner.
        recorded in ``notes/long-runs.md``; the variance budget by device group,
        ``python3 -m raplock.variance`` (``tests/test_variance.py``), in
        ``notes/variance-budget.md`` before and after.
-     - pending: issue 17, the spread work in progress
+     - miss, pending: ten samples 2.42 to 8.10%, one over (CI run of 3143fb0, extracted ring and
+       combiner). The budget (``notes/variance-budget.md``): one CLK edge's sigma 42.3 ps before,
+       30.7 ps after (extracted, tt); the combiner's share 53.6 to 23.6% by its switches at l=0.4
+       and units at l=1.5 (``notes/comb-switch-matching.md``); the lvt starve pfet now 83% of the
+       ring cell, and four times its area moved the corners more than the trim holds (attempt 9,
+       ``notes/spread-cell.md``). P and N nodes of each drawn cell within 0.38 fF (``make
+       balance``), and the phase wires shielded (``notes/layout-ring-redraw.md``).
    * - DR-27
      - Two levers measured worse as they stood: resistor averaging between phases, and starve
        devices at l=4 without re-centring the dac's P/N ratio.
      - Recorded as attempts in ``notes/wake-spread.md``; a retry re-centres first.
-     - pending: issue 17, the spread work in progress
+     - shown: recorded as attempts in ``notes/wake-spread.md``; the retry of larger starve
+       devices re-centred the trim and the dac first and is attempt 9 in ``notes/spread-cell.md``
+       (not taken, with its figures).
    * - DR-28
      - The model's detuning range is where the model breaks down (cell 0's modelled interval
        reaches zero, or a constant cap), not a spur edge.
@@ -330,4 +335,8 @@ of the last CI run at every corner.
        holds an injection device on; a shorter INJ_WAIT needs ``lock_settle`` tightened with it.
      - The dac sinks' headroom at ss_cold and code 63 checked before any starve-device change
        (``notes/dac-headroom.md``); lvt devices halved in sigma by area.
-     - pending: issue 17, the spread work in progress (the static REF and INJ_WAIT: issue 21)
+     - shown for the headroom: the starve devices stay pfet_01v8_lvt w=8 l=1 with the VBP diode
+       of the same kind and length; at ss_cold and code 63 VBP sits at 0.639 V and the bit-5
+       sink's drain at 0.628 V (free-running block deck, schematic, ``notes/spread-cell.md``),
+       well above the 0.2 to 0.34 V where the sinks compressed. The static REF and INJ_WAIT:
+       pending, issue 21.

@@ -28,12 +28,12 @@ clock gate's state).
 
 | quantity | value | condition |
 |---|---|---|
-| supply current, locked | 0.659 mA | tt, CLK into 100 fF (row supply_current, limit 0.75 mA) |
-| power-down current | 0.806 uA | ff_hot, REF running, IBIAS off (row powerdown_current, limit 2 uA) |
-| current 500 ns after EN falls | 0.024 to 0.85 uA | five corners, REF stopped, IBIAS off (row sleep_current) |
+| supply current, locked | 0.676 mA | tt, CLK into 100 fF (row supply_current, limit 0.75 mA) |
+| power-down current | 1.09 uA | ff_hot, REF running, IBIAS off (row powerdown_current, limit 2 uA) |
+| current 500 ns after EN falls | 0.027 to 1.13 uA | five corners, REF stopped, IBIAS off (row sleep_current) |
 | bias | 10 uA | into IBIAS, from the system's reference |
 
-The currents come from the CI run of c0e9f88 (transistors, the ring and combiner extracted, the
+The currents come from the CI run of 3143fb0 (transistors, the ring and combiner extracted, the
 other blocks from their netlists).
 
 ## Operation
@@ -65,7 +65,7 @@ table as the README's):
 The first step's three cycles hold the wait from EN to the first REF edge, between 0 and 1
 cycle, so READY rises 168 to 169 cycles after EN (5.25 to 5.28 us) with the logic's own gate
 delay on top. In the wake bench EN rises 0.57 of a cycle before a REF edge, and READY rose 5.268
-us after EN (168.57 cycles) at all five corners (CI run of c0e9f88, transistors with the ring and
+us after EN (168.57 cycles) at all five corners (CI run of 3143fb0, transistors with the ring and
 combiner extracted).
 
 ### Integration rules
@@ -85,77 +85,74 @@ combiner extracted).
 ## Results
 
 Every row of the specification and the project's own rows, from one `.ci/run` on a clean clone
-of commit c0e9f88 (8 cores, empty HOME, 1429 s). `signoff run signoff/raplock.toml` ended SIGNOFF
-OPEN: 31 of 33 spec items met, and the two misses (subperiod_spread at ss_cold,
-subperiod_spread_mismatch at one sample of ten) stand in `signoff/pending`. The table is printed by `python3 -m raplock.results --datasheet` from that
-run's folder. "Source" names where a figure comes from: transistors with the netlists that the
-run simulated ("extracted" is the drawn ring and combiner, capacitance only), the model (its
-parameters fitted at the corner from transistor block runs of the same netlists), the logic
-benches or the OpenROAD flow. The worst margin is the distance to the limit, in the row's unit,
-over every corner; negative where the row is missed. Stretch rows gate nothing.
+of commit 3143fb0 (8 cores, empty HOME, 1739 s, 152.4 core-minutes). `signoff run
+signoff/raplock.toml` ended SIGNOFF OPEN: 34 of 35 spec items met, and the miss
+(subperiod_spread_mismatch at one sample of ten) stands in `signoff/pending`. The table is
+printed by `python3 -m raplock.results --datasheet` from that run's folder. "Source" names where
+a figure comes from: transistors with the netlists that the run simulated ("extracted" is the
+drawn ring and combiner, capacitance only), the model (its parameters fitted at the corner from
+transistor block runs of the same netlists), the logic benches or the OpenROAD flow. The worst
+margin is the distance to the limit, in the row's unit, over every corner; negative where the
+row is missed. Stretch rows gate nothing.
 
 | row | limit | tt | ss_cold | ff_hot | ff_cold | ss_hot | worst margin | source |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | >= 112 <= 112 cycles | 112 |  |  |  |  | 0 cycles | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | function | >= 112 <= 112 cycles | 112 | 112 | 112 | 112 | 112 | 0 cycles | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| period_error | <= 0.1 % | 0.0002709 | 0.0001102 | 0.0001886 | 1.439e-05 | 1.764e-05 | 0.09973 % | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| free_run_error | <= 2 % | 0.1187 | 0.3586 | 0.1047 | 0.4715 | 0.1826 | 1.529 % | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| period_error | <= 0.1 % | 0.0004637 | 0.00016 | 7.226e-05 | 3.302e-05 | 0.0001311 | 0.09954 % | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| free_run_error | <= 2 % | 0.1585 | 0.21 | 0.08739 | 0.1718 | 0.09962 | 1.79 % | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | wake_time | <= 6 us | 5.281 | 5.281 | 5.281 | 5.281 | 5.281 | 0.7188 us | model |
-| spur | >= 18 dB below carrier | 40.26 | 31.17 | 39.49 | 29.4 | 37.02 | 11.4 dB below carrier | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| subperiod_spread | <= 8 % of period | 2.488 | 13.39 | 1.374 | 4.83 | 5.911 | -5.385 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| subperiod_spread_mismatch | <= 8 % of period | 10 samples, 3.898 to 8.196 |  |  |  |  | -0.1963 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| detune_range | >= 2.5 % of reference | 16.42 | 17.51 | 15.01 | 15.44 | 17.1 | 12.51 % of reference | model |
-| supply_current | <= 0.75 mA | 0.6593 |  |  |  |  | 0.09074 mA | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| powerdown_current | <= 2 uA |  |  | 0.8057 |  |  | 1.194 uA | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| spur_stretch (stretch) | >= 25 dB below carrier | 40.26 |  |  |  |  | 15.26 dB below carrier | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| detune_range_stretch (stretch) | >= 4 % of reference | 16.42 | 17.51 | 15.01 | 15.44 | 17.1 | 11.01 % of reference | model |
-| model_agreement | <= 3 dB | 0.2268 |  |  |  |  | 2.773 dB | model |
-| ring_startup | <= 200 ns | 111.5 | 115.3 | 119 | 117.4 | 113.5 | 81.03 ns | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| spur | >= 18 dB below carrier | 38.24 | 58.56 | 35.74 | 44.82 | 35.12 | 17.12 dB below carrier | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| subperiod_spread | <= 8 % of period | 3.586 | 2.816 | 2.245 | 1.73 | 1.974 | 4.414 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| subperiod_spread_mismatch | <= 8 % of period | 10 samples, 2.419 to 8.104 |  |  |  |  | -0.1039 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| detune_range | >= 2.5 % of reference | 15.16 | 15.63 | 14.81 | 15.56 | 15.79 | 12.31 % of reference | model |
+| supply_current | <= 0.75 mA | 0.6762 |  |  |  |  | 0.07381 mA | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| powerdown_current | <= 2 uA |  |  | 1.09 |  |  | 0.9098 uA | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| spur_stretch (stretch) | >= 25 dB below carrier | 38.24 |  |  |  |  | 13.24 dB below carrier | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| detune_range_stretch (stretch) | >= 4 % of reference | 15.16 | 15.63 | 14.81 | 15.56 | 15.79 | 10.81 % of reference | model |
+| model_agreement | <= 3 dB | 0.1321 |  |  |  |  | 2.868 dB | model |
+| ring_startup | <= 200 ns | 109 | 108.8 | 117.8 | 115.1 | 111.1 | 82.21 ns | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | logic_bench | <= 0 failures | 0 |  |  |  |  | 0 failures | logic (Verilator, Icarus) |
 | logic_reset | <= 0 outputs | 0 |  |  |  |  | 0 outputs | logic (Verilator, Icarus) |
 | flow_setup_slack | >= 0 ns | 0.7796 |  |  |  |  | 0.7796 ns | OpenROAD flow |
 | flow_hold_slack | >= 0 ns | 0.2003 |  |  |  |  | 0.2003 ns | OpenROAD flow |
 | flow_route_violations | <= 0 violations | 0 |  |  |  |  | 0 violations | OpenROAD flow |
-| first_pulse | >= 45 % of period | 50.73 | 46.8 | 52.55 | 50.92 | 50.46 | 1.796 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| first_pulse | >= 45 % of period | 50.24 | 45.99 | 52.14 | 49.85 | 49.43 | 0.9853 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | cnt_quiet | <= 0 edges | 0 | 0 | 0 | 0 | 0 | 0 edges | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | gate_close | <= 40 ns | 24.98 | 30.91 | 22.5 | 30.16 | 20.64 | 9.086 ns | extracted comb; schematic buf |
-| gate_no_runt | >= 45 % of period | 51.47 | 48.15 | 52.86 | 51.26 | 51.55 | 3.147 % of period | extracted comb; schematic buf |
-| buf_start | <= 100 ns | 17.08 | 22.01 | 16.92 | 16.97 | 17.38 | 77.99 ns | extracted comb; schematic buf |
-| lock_settle | <= 16 reference periods | 0.5176 | 0.5271 | 0.5114 | 0.5124 | 0.5222 | 15.47 reference periods | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| gate_no_runt | >= 45 % of period | 51.47 | 48.22 | 52.79 | 51.14 | 51.47 | 3.223 % of period | extracted comb; schematic buf |
+| buf_start | <= 100 ns | 21.53 | 30.94 | 21.33 | 21.41 | 21.88 | 69.06 ns | extracted comb; schematic buf |
+| lock_settle | <= 16 reference periods | 0.5109 | 0.5186 | 0.5066 | 0.5063 | 1.517 | 14.48 reference periods | extracted ring, comb; schematic std, dac_unit, dac, buf |
 | ready_time | <= 5.4 us | 5.268 | 5.268 | 5.268 | 5.268 | 5.268 | 0.1318 us | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| sleep_current | <= 2 uA | 0.04262 | 0.02417 | 0.8457 | 0.03302 | 0.0535 | 1.154 uA | extracted ring, comb; schematic std, dac_unit, dac, buf |
-| code_settle | <= 62.5 ns | 28.51 | 26.02 | 31.9 | 22.59 | 32.25 | 30.25 ns | extracted ring, comb; schematic dac_unit, dac, buf |
-| trim_span_low | >= 3 LSB | 27.23 | 45.94 | 40.51 | 38.41 | 27.93 | 24.23 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
-| trim_span_high | >= 3 LSB | 35.77 | 17.06 | 22.49 | 24.59 | 35.07 | 14.06 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
-| trim_dnl_carry | <= 0.25 LSB | 0.0008598 | 0.007704 | 0.006276 | 0.001534 | 0.01036 | 0.2396 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
-| inj_shift | >= -0.3 <= 0.3 % | -0.006743 | -0.006246 | 0.004362 | -0.002167 | 0.003224 | 0.2933 % | extracted ring, comb; schematic dac_unit, dac, buf |
-| detune_range_tt | >= 2.5 % of reference | 16.42 |  |  |  |  | 13.92 % of reference | model |
+| sleep_current | <= 2 uA | 0.04526 | 0.02678 | 1.129 | 0.03298 | 0.06148 | 0.8707 uA | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| clk_min_high | >= 45 % of period | 49.91 | 45.96 | 52.1 | 49.66 | 49.34 | 0.9559 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| clk_min_high_mismatch | >= 45 % of period | 10 samples, 47.35 to 54.13 |  |  |  |  | 2.354 % of period | extracted ring, comb; schematic std, dac_unit, dac, buf |
+| code_settle | <= 62.5 ns | 26.84 | 24.85 | 26.86 | 20.94 | 30.8 | 31.7 ns | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_span_low | >= 3 LSB | 27.18 | 21.3 | 52.46 | 45.08 | 23.51 | 18.3 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_span_high | >= 3 LSB | 35.82 | 41.7 | 10.54 | 17.92 | 39.49 | 7.544 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
+| trim_dnl_carry | <= 0.25 LSB | 0.001539 | 0.02258 | 0.0005999 | 0.003167 | 0.006428 | 0.2274 LSB | extracted ring, comb; schematic dac_unit, dac, buf |
+| inj_shift | >= -0.3 <= 0.3 % | 0.001563 | 0.003303 | 0.008668 | 0.001787 | -0.001377 | 0.2913 % | extracted ring, comb; schematic dac_unit, dac, buf |
+| detune_range_tt | >= 2.5 % of reference | 15.16 |  |  |  |  | 12.66 % of reference | model |
 | flow_unregistered_outputs | <= 0 outputs | 0 |  |  |  |  | 0 outputs | OpenROAD flow |
 
-The model also prints its spur after calibration at each corner (`model.spur_dbc`: 39.7, 30.6,
-39.2, 29.2 and 36.8 dB below the carrier at tt, ss_cold, ff_hot, ff_cold and ss_hot, same CI
-run). The logic's search, run by the model on each corner's fitted trim curve, lands on codes
-26, 45, 40, 38 and 26 with CAL_OK at every corner. The mismatch row ran ten fixed-seed samples of the lock bench at tt; the
-100-sample run (`make mismatch100` at the circuit of c0e9f88, transistors with the ring and
-combiner extracted, notes/long-runs.md) spread 2.56 to
-10.77% on 99 samples (mean 6.17%, sigma 1.67), 15 of them over 8%; one sample gave no figure
-(a missed stop in the deck).
+The mismatch row ran ten fixed-seed samples of the lock bench at tt. The model's rows
+(wake_time, detune_range, model_agreement) are those that the model issue (issue 18, DR-28 to
+DR-31) will make honest; they are printed as the model computes them today.
 
-Not met: the sub-period spread at ss_cold (1.62 V, -40 C), 13.39% against 8%. There the ring's
-pfet stack is slow, so cell 0's push-pull edge stands out; seven attempts are recorded in
-notes/wake-spread.md (DR-24). At the other corners the spread is 1.37 to 5.91%. Under mismatch
-at tt one of the ten samples spreads 8.196% at the upper of its two codes (the others 3.90 to
-7.75%); the ten samples of the run before the dac's units were merged gave 2.49 to 7.44%
-(notes/dac-units-merged.md). Over the 100-sample run the spread at a code correlates little
-with cell 0's delay or with the detuning (correlation 0.02 and 0.01 at the lower code, 0.37 and
-0.28 at the upper), so most of the mismatch term is the ring cells' own delay mismatch
-(notes/long-runs.md).
+Not met: under mismatch at tt one of the ten samples spreads 8.104% at the lower of its two
+codes (the other nine 2.42 to 6.32% at their worse code). At the five corners the spread is 1.73
+to 3.59% (13.39% at ss_cold before issue 17), and CLK's shortest high time is 45.96 to 52.10%
+of the period. Each CLK edge's mismatch sigma is 30.7 ps at tt (42.3 ps before; extracted,
+notes/variance-budget.md), most of it the ring cells' lvt starve pfet; the attempts are in
+notes/spread-cell.md, notes/comb-switch-matching.md, notes/layout-ring-redraw.md and
+notes/spread-extracted.md. The 100-sample run at this circuit is in notes/long-runs.md.
 
 ## Plots
 
-The plots are drawn by `python3 -m raplock.plots` from the run folders of the CI run of 022e794
-(before the dac's units were merged; the Results above are the run of c0e9f88, whose wake at tt
-chose the same code with its figures within their run-to-run noise, notes/dac-units-merged.md),
+The plots are drawn by `python3 -m raplock.plots` from the run folders of the CI run of 022e794,
+before the dac's units were merged and before issue 17 changed the ring cell, the combiner, the
+drawn wires and the dac's base: they show that circuit, not the one of the Results above (the
+layout pictures are of the present drawing),
 and the spur plot's filled points from `make spur-detune` (notes/long-runs.md).
 
 ![CLK spectrum](clk_spectrum_tt.png)

@@ -188,3 +188,14 @@ A second `.ci/run` on a clean clone of 95f4390 (the clock window of `raplock/mea
 off an edge on its end, notes/long-runs.md), again alone on the machine: 1453 s on 8 cores,
 126.4 core-minutes, the wakes 442 to 610 s. `python3 -m raplock.results` printed the same table
 as for c0e9f88, every figure to its four digits.
+
+## The CI run of 3143fb0 (issue 17: lvt cell, longer combiner switches, shielded ring)
+
+`.ci/run` on a clean clone, 8 cores, empty HOME: 1739 s and 152.4 core-minutes (a one-core
+`python3 -m raplock.variance` run shared the machine for its first 7 minutes). Sums of the run
+folders' times (deck written to log last written), in core-minutes: wake 53.4 (five runs, 562 to
+745 s each), lock 42.9 (ten samples), codestep 7.0, startup 5.7, bufstart 1.4, gateoff 1.1,
+pd 0.2. Each is within its row of the architecture's CI budget. The whole run is 2.4
+core-minutes over issue 17's bound of 150 (pending row `ci_time`): the wake at tt took 644 s
+against 434 s in the CI run of c0e9f88, the shielded ring's extraction adding elements and the
+ring running at the same frequency with more capacitance.
