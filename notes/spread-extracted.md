@@ -79,3 +79,22 @@ Attempts 1 to 7 are in notes/wake-spread.md. Each of these has its own note, wit
 | 10 | the combiner's switches at l=0.4 and its units at l=1.5 | notes/comb-switch-matching.md | taken: the combiner's timing sigma per CLK edge 33.7 to 15.8 ps, the edge's 47.2 to 37.0 ps (extracted, tt) |
 | 11 | VSS shields between the ring's phase wires | notes/layout-ring-redraw.md, "Phase wires shielded" | taken: wake at tt 5.95 to 1.61% (97-unit base); about 5 fF more on each phase node |
 | - | the dac's base 92 to 97 to 113 units | this note | the trim span held at ff_hot after each drawing change |
+
+## The final circuit (CI run of 3143fb0, extracted ring and combiner)
+
+| corner | code | spread % | spur dB | clk_min_high % | free-run error % | span low / high LSB |
+|---|---|---|---|---|---|---|
+| tt | 26 | 3.59 | 38.2 | 49.91 | 0.16 | 27.2 / 35.8 |
+| ss_cold | 20 | 2.82 | 58.6 | 45.96 | 0.21 | 21.3 / 41.7 |
+| ff_hot | 52 | 2.24 | 35.7 | 52.10 | 0.09 | 52.5 / 10.5 |
+| ff_cold | 45 | 1.73 | 44.8 | 49.66 | 0.17 | 45.1 / 17.9 |
+| ss_hot | 22 | 1.97 | 35.1 | 49.34 | 0.10 | 23.5 / 39.5 |
+
+Mismatch (`lock`, ten samples at tt): 2.42 to 8.10% at the worse code, one over 8% (sample 1 at
+code_lo 32, 8.104%); clk_min_high 47.35 to 54.13%. The dac's LSB is now 0.54% of 224 MHz at tt
+(1.21 MHz; 0.39% at ss_cold), against 0.63% before: the base grew from 92 to 113 units.
+
+The crossing corners of signoff/raplock_crossings.toml, `codestep` alone (a scratch configuration
+with that file's corners and this bench, extracted ring and combiner, 3143fb0's circuit):
+xss_highv span 36.3 / 26.7 LSB, settling 24.0 ns, DNL at the carry 0.005 LSB, inj_shift 0.003%;
+xss_rlow 21.5 / 41.5 LSB, 25.3 ns, 0.006 LSB, 0.004%.
