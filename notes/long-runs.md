@@ -42,6 +42,23 @@ detuning on transistors inside +/-4%. The spread row (8%) is met only within abo
 (its own search, then locked at the two codes that bracket 224 MHz) on 100 fixed-seed mismatch
 samples (transistors: extracted ring and combiner, schematic std, dac and buf).
 
+### At the final circuit of issue 17
+
+Run: `make mismatch100` at the final circuit of issue 17 (3143fb0's circuit: lvt switching pfets and pull-ups, combiner switches at l=0.4, shielded phase wires, 113-unit dac base), on the 8 cores, 03:27 to 04:32 UTC (about 65 minutes of wall time; two codestep runs shared the machine for its first 5 minutes). 100 samples gave figures; 0 of the 100 had not ended when the run was read, and 0 ended with no figure.
+
+| figure | min | median | max | mean | sigma |
+|---|---|---|---|---|---|
+| subperiod_spread_pct (worse of the two codes) | 2.274 | 5.032 | 11.23 | 5.391 | 1.78 |
+| clk_min_high_pct (worse code) | 35.67 | 49.36 | 61.05 | 49.26 | 4.42 |
+| code_lo | 10 | 27 | 41 | 26.62 | 6.26 |
+| spur_dbc (worse code) | 19.32 | 30.64 | 50.14 | 31.43 | 6.1 |
+| cell0_delay at code_lo (%) | -0.02811 | 3.115 | 7.025 | 3.063 | 1.31 |
+| cell0_delay at code_hi (%) | 3.858 | 6.953 | 11.15 | 7.022 | 1.31 |
+
+10 of 100 samples spread more than 8% (the better code too in 3); mean + 3 sigma is 10.73% (11.2% in the run of c0e9f88: mean 6.17, sigma 1.67, 15 of 99 over 8%); the 90th and 95th percentiles are 7.91 and 8.33%. CLK's shortest high time is under 45% of the period in 15 of them (lowest 35.67%), where the ten CI samples gave 47.35% at the lowest. The row `subperiod_spread_mismatch` is not met in distribution; the mean is 0.78 points lower than in the run of c0e9f88 and the sigma 1.78 against 1.67: the nominal pattern fell, while the ring cells' own delay mismatch, set by the unchanged lvt starve pfet, stayed (notes/variance-budget.md).
+
+### At c0e9f88's circuit
+
 Run: `make mismatch100` at c0e9f88's circuit (the dac's units merged), alone on the 8 cores:
 3297 s of wall time, 421 core-minutes (200 to 290 s a sample). signoff printed `3 of 100 runs
 failed` and no figure for the row. The three:
