@@ -224,7 +224,10 @@ of the last CI run at every corner.
      - shown for the corners: ``subperiod_spread`` 1.73 to 3.59% and ``clk_min_high`` 45.96 to
        52.10% at the five corners (CI run of 3143fb0, extracted ring and combiner);
        ``clk_min_high_mismatch`` 47.35 to 54.13% on the ten samples (same run). The mismatch row
-       misses at one sample (8.104%): pending, DR-26.
+       misses at one sample (8.104%): pending, DR-26. ``make mismatch100`` at this circuit:
+       the shortest high time under 45% in 15 of 100 samples (lowest 35.67%), so the mismatch
+       row of the high time holds on its ten samples but not in distribution
+       (``notes/long-runs.md``).
    * - DR-25
      - At ss_cold the switching pfets, not the starve currents, set cell 0's edge (cell 0 crosses
        2567 ps after cell 6 against about 2220 ps for the others: 12.3% schematic, 13.4%
