@@ -54,7 +54,7 @@ XMUB6 sb6 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 
 * never holds.
 XMX1 OUTP OUTN sx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ full steer at +/-0.25 V; drawn as two fingers w=0.5, ABBA with XMX2 (common centroid), same W and L totals
 XMX2 OUTN OUTP sx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drawn as two fingers w=0.5 (ABBA)
-XMXT sx vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1.5 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ Ix = 0.7 u = 28 uA
+XMXT sx vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1.5 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ Ix = 0.7 u = 28 uA; l=1.5 as the units, so the ratio holds
 
 * loads
 XRLP VDD OUTP VSS sky130_fd_pr__res_high_po_0p69 l=10   $ 5.2 kohm: high side VDD - 3u Rl = 1.17 V, low side 0.82 V
