@@ -343,3 +343,8 @@ of the last CI run at every corner.
        sink's drain at 0.628 V (free-running block deck, schematic, ``notes/spread-cell.md``),
        well above the 0.2 to 0.34 V where the sinks compressed. The static REF and INJ_WAIT:
        pending, issue 21.
+   * - Issue 26
+     - REF's duty, IBIAS's tolerance and drift after wake-up were missing; detune_range was
+       mis-described (items 1 to 4).
+     - Datasheet pin and bias tables, integration rules, results; README results.
+     - documented; bias tolerance from the CI run of 3143fb0's trim rows.
