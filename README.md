@@ -140,11 +140,14 @@ cell 0's pull-ups are pfet_01v8_lvt (notes/spread-cell.md), the combiner's switc
 (notes/layout-ring-redraw.md); each CLK edge's mismatch sigma fell from 42.3 to 30.7 ps
 (notes/variance-budget.md), and what is left is mostly the ring cells' lvt starve pfet, which
 could not grow without the trim losing the corners (notes/spread-extracted.md, attempts 8 to 11).
-CI took 152.4 core-minutes against issue 17's bound of 150 (pending row `ci_time`); every bench
-stays within its row of the architecture's CI budget (wake 53.4 of 60, lock 42.9 of 45). The
+CI took 152.4 core-minutes against issue 17's bound of 150; every bench stayed within its row of
+the architecture's CI budget (wake 53.4 of 60, lock 42.9 of 45). The CI run of 1b8ecf4 printed
+the same table on a machine about three times slower per core: 450.7 core-minutes and 4845 s,
+with wake, lock, codestep and startup over their budget rows (pending row `ci_time`,
+`notes/bench-run-times.md`). The
 drawn blocks' own sign-off (`signoff/raplock_ring.toml`, `signoff/raplock_comb.toml`: DRC, LVS,
 extraction, one row each, the ring's LVS fault) and the crossing corners' row
-(`signoff/raplock_crossings.toml`: std_skew) ended `SIGNOFF PASS` in the same run. Run times of
+(`signoff/raplock_crossings.toml`: std_skew) ended `SIGNOFF PASS` in both runs. Run times of
 every bench: `notes/bench-run-times.md`.
 
 ## On a fresh machine

@@ -199,3 +199,20 @@ pd 0.2. Each is within its row of the architecture's CI budget. The whole run is
 core-minutes over issue 17's bound of 150 (pending row `ci_time`): the wake at tt took 644 s
 against 434 s in the CI run of c0e9f88, the shielded ring's extraction adding elements and the
 ring running at the same frequency with more capacitance.
+
+## The CI run of 1b8ecf4 (issue 26: documents only), on a slower machine
+
+`.ci/run` on a clean clone beside the project's folder, 8 cores, empty HOME, nothing else
+running: green (exit 0), 4845 s and 450.7 core-minutes. `signoff run signoff/raplock.toml` ended
+SIGNOFF OPEN with the same miss, and `python3 -m raplock.results` printed the same table as for
+3143fb0, every figure to its four digits (the circuit is the same). Sums of the run folders'
+times, in core-minutes: wake 156.0 (five runs, 1665 to 2112 s each), lock 143.5, codestep 22.3,
+startup 17.5, bufstart 2.5, gateoff 2.0, pd 0.5: about three times each figure of 3143fb0's run.
+`signoff sim signoff/raplock.toml codestep` at the five corners, alone on the same machine
+before the CI run, took 21.1 core-minutes against 7.0 in 3143fb0's run, with the same figures.
+Cause: the machine (AMD EPYC family 23 model 1 under KVM, 2.0 GHz by its BogoMIPS) runs the same
+simulations about three times slower per core; nothing in the project changed. On it CI is 2.3
+times the 200 core-minutes, wake, lock, codestep and startup are over their rows of the
+architecture's CI budget, and a two-core machine of the same speed would need about 225 minutes
+against CI's 120 (pending row `ci_time`). The longest single run, wake at ff_cold (35 minutes),
+stays inside its 60-minute `minutes`.
