@@ -83,9 +83,9 @@ run's `build/signoff/raplock` folder; its last column names the netlists that ea
 `values_netlist_label`), or the model, logic or flow. `doc/datasheet.md` gives each row's margin.
 Every bench that drives REF drives an ideal 32 MHz pulse of 50.0% duty with 0.5 ns edges through
 500 ohm; a REF buffered by a standard cell (about 50.5% at the pin) leaves much less spur margin
-and brings the spread at ss_cold close to its 8% limit (REF's duty and IBIAS's tolerance: the
-datasheet's pin and bias tables). The commits after 3143fb0 change notes, documents and comments
-only.
+and brings the spread at ss_cold close to its 8% limit (issue 26's runs: transistors, extracted
+ring and combiner, not in CI; REF's duty and IBIAS's tolerance: the datasheet's pin and bias
+tables). The commits after 3143fb0 change notes, documents and comments only.
 
 | row | limit | figure at each corner (or mismatch sample) | netlists |
 |---|---|---|---|
@@ -128,9 +128,10 @@ only.
 | flow_unregistered_outputs | <= 0 outputs | tt: 0 | OpenROAD flow |
 
 detune_range and its stretch and tt rows are where the model stops, its modelled cell 0 interval
-reaching zero (at every corner), not where the spur reaches 18 dB below the carrier or where lock
-is lost; on transistors the spur was measured at +/-2.5% at the five corners and to +/-4% at tt
-only (the datasheet's integration rules), and a ring detuned by 12.7% did not lock.
+reaching zero (at every corner: `signoff sim` of the model bench on 3143fb0's circuit), not where
+the spur reaches 18 dB below the carrier or where lock is lost; on transistors the spur was
+measured at +/-2.5% at the five corners and to +/-4% at tt only (the datasheet's integration
+rules), and a ring detuned by 12.7% did not lock (issue 26's run).
 
 Not met (in `signoff/pending`): subperiod_spread_mismatch at one of the ten samples, 8.104%
 (sample 1 at its lower code; the other nine 2.42 to 6.32% at their worse code). The spread at

@@ -14,7 +14,7 @@ binary search first trims the ring's free-running frequency to within a few half
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for every analog block |
 | IBIAS | in | 10 uA into the pin (an NMOS diode in the dac) |
-| REF | in | 32 MHz reference, 50.0% duty at the pin; may keep running in power-down. Both edges inject, so cell 0's half-periods follow REF's duty: at tt, 49% or 51% misses both the spur and the spread rows, and no duty tolerance has been shown |
+| REF | in | 32 MHz reference, 50.0% duty at the pin; may keep running in power-down. Both edges inject, so cell 0's half-periods follow REF's duty: at tt, 49% or 51% misses both the spur and the spread rows (issue 26's runs: transistors, extracted ring and combiner, not in CI), and no duty tolerance has been shown |
 | EN | in, logic | enable, asynchronous; low powers the IP down with or without a clock on REF |
 | CLK | out | 224 MHz rail-to-rail core clock, up to 100 fF (the clock tree's root); low while gated or powered down |
 | READY | out, logic | CLK is locked and running |
@@ -31,7 +31,7 @@ clock gate's state).
 | supply current, locked | 0.676 mA | tt, CLK into 100 fF (row supply_current, limit 0.75 mA) |
 | power-down current | 1.09 uA | ff_hot, REF running, IBIAS off (row powerdown_current, limit 2 uA) |
 | current 500 ns after EN falls | 0.027 to 1.13 uA | five corners, REF stopped, IBIAS off (row sleep_current) |
-| bias | 10 uA +/-4% | into IBIAS, from the system's reference. IBIAS scales every dac unit (1% of bias is 1.76 codes at code 63, 1.13 at code 0), so the trim rows keep their 3 LSB in reserve from 4.3% low (ff_hot) to 16.2% high (ss_cold), to first order; 10% low at ff_hot leaves no code that reaches 224 MHz, CAL_OK low and no clock |
+| bias | 10 uA +/-4% | into IBIAS, from the system's reference. IBIAS scales every dac unit (1% of bias is 1.76 codes at code 63, 1.13 at code 0), so the trim rows keep their 3 LSB in reserve from 4.3% low (ff_hot) to 16.2% high (ss_cold), to first order; 10% low at ff_hot leaves no code that reaches 224 MHz, CAL_OK low and no clock (issue 26's runs: transistors, extracted ring and combiner, not in CI) |
 
 The currents and the trim rows come from the CI run of 3143fb0 (transistors, the ring and
 combiner extracted, the other blocks from their netlists).
@@ -84,14 +84,15 @@ combiner extracted).
 - The code is chosen only at wake-up, and READY stays high when lock is lost. The clock holds only
   while the ring's free-running frequency at that code stays within the detuning shown on
   transistors: +/-4% at tt for the spur (38.3 dB or more below the carrier; `make spur-detune`,
-  notes/long-runs.md, on the circuit before issue 17), and about +/-1.5% for the spread's 8% (the
-  model bench's locked runs, `signoff sim signoff/raplock.toml model` at the five corners on
-  3143fb0's circuit, spread 1.75 to 2.96% at zero detuning and 9.80 to 12.11% at +/-2.5%; linear
-  between them, 8% is reached at +1.38% at tt and beyond +/-1.5% elsewhere). The ring's frequency
-  moves with supply and temperature, so a larger move needs a new wake-up (EN low, then high). At
-  tt a code chosen at 1.8 V, 27 C and held at 1.98 V, 85 C left the ring about 11% slow (REF 12.7%
-  above it): CLK did not lock and READY stayed high; held at 1.98 V, 27 C it locked with a spread
-  of 41%.
+  notes/long-runs.md, extracted ring and combiner, on the circuit before issue 17), and about
+  +/-1.5% for the spread's 8% (the model bench's locked runs, `signoff sim signoff/raplock.toml
+  model` at the five corners on 3143fb0's circuit, extracted ring and combiner, spread 1.75 to
+  2.96% at zero detuning and 9.80 to 12.11% at +/-2.5%; linear between them, 8% is reached at
+  +1.38% at tt and beyond +/-1.5% elsewhere). The ring's frequency moves with supply and
+  temperature, so a larger move needs a new wake-up (EN low, then high). At tt a code chosen at
+  1.8 V, 27 C and held at 1.98 V, 85 C left the ring about 11% slow (REF 12.7% above it): CLK did
+  not lock and READY stayed high; held at 1.98 V, 27 C it locked with a spread of 41% (issue 26's
+  runs: transistors, extracted ring and combiner, not in CI).
 
 ## Results
 
@@ -105,9 +106,9 @@ drawn ring and combiner, capacitance only), the model (its parameters fitted at 
 transistor block runs of the same netlists), the logic benches or the OpenROAD flow. Every bench
 that drives REF drives an ideal 32 MHz pulse of 50.0% duty with 0.5 ns edges through 500 ohm. A
 REF buffered by a standard cell (about 50.5% at the pin) leaves much less spur margin and brings
-the spread at ss_cold close to its 8% limit. The worst
-margin is the distance to the limit, in the row's unit, over every corner; negative where the
-row is missed. Stretch rows gate nothing.
+the spread at ss_cold close to its 8% limit (issue 26's runs: transistors, extracted ring and
+combiner, not in CI). The worst margin is the distance to the limit, in the row's unit, over every
+corner; negative where the row is missed. Stretch rows gate nothing.
 
 | row | limit | tt | ss_cold | ff_hot | ff_cold | ss_hot | worst margin | source |
 |---|---|---|---|---|---|---|---|---|
@@ -151,12 +152,12 @@ row is missed. Stretch rows gate nothing.
 
 The mismatch row ran ten fixed-seed samples of the lock bench at tt. detune_range (and its stretch
 and tt rows) is where the model stops: at every corner (the model bench run named under the
-integration rules) its modelled cell 0 interval reaches zero at that detuning above the ring, with
-the spur still 23.7 to 42.5 dB below the carrier, and the side below stops at the model's 25% cap.
-It is neither where the spur reaches 18 dB below the carrier nor where lock is lost. On
-transistors the spur was measured at +/-2.5% at the five corners (that run: 33.3 dB or more below
-the carrier) and to +/-4% at tt only (integration rules), and a ring detuned by 12.7% did not
-lock.
+integration rules, read with `raplock.model`) its modelled cell 0 interval reaches zero at that
+detuning above the ring, with the spur still 23.7 to 42.5 dB below the carrier, and the side below
+stops at the model's 25% cap. It is neither where the spur reaches 18 dB below the carrier nor
+where lock is lost. On transistors the spur was measured at +/-2.5% at the five corners (that run:
+33.3 dB or more below the carrier) and to +/-4% at tt only (integration rules), and a ring detuned
+by 12.7% did not lock (issue 26's run).
 
 Not met: under mismatch at tt one of the ten samples spreads 8.104% at the lower of its two
 codes (the other nine 2.42 to 6.32% at their worse code). At the five corners the spread is 1.73
