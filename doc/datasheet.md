@@ -157,7 +157,9 @@ detuning above the ring, with the spur still 23.7 to 42.5 dB below the carrier, 
 stops at the model's 25% cap. It is neither where the spur reaches 18 dB below the carrier nor
 where lock is lost. On transistors the spur was measured at +/-2.5% at the five corners (that run:
 33.3 dB or more below the carrier) and to +/-4% at tt only (integration rules), and a ring detuned
-by 12.7% did not lock (issue 26's run).
+by 12.7% did not lock (issue 26's run). model_agreement compares the model with the +/-2.5% runs
+it was fitted on, and wake_time counts the logic's cycles whether or not the search succeeds
+(review table, DR-29 and DR-31).
 
 Not met: under mismatch at tt one of the ten samples spreads 8.104% at the lower of its two
 codes (the other nine 2.42 to 6.32% at their worse code). At the five corners the spread is 1.73
